@@ -1,0 +1,42 @@
+"""Command line of drawdown-sizer"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .layout import LayoutError, build_layouts
+from .render import render_all
+from .sizing import SizingError, load_sizing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="drawdown-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("render", "write the cell netlists"), ("layout", "draw the cell layouts with Magic")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--kit", default="sky130")
+        command.add_argument("--sizing", help="sizing file (default: sizing/KIT.toml)")
+        command.add_argument("--out", help="output folder (default: build/netlists/KIT or build/layout/KIT)")
+    arguments = parser.parse_args(argv)
+
+    source = arguments.sizing or f"sizing/{arguments.kit}.toml"
+    try:
+        sizing = load_sizing(source)
+        if sizing["kit"]["name"] != arguments.kit:
+            raise SizingError(f"{source}: sized for kit '{sizing['kit']['name']}', not '{arguments.kit}'")
+        if arguments.command == "render":
+            out = arguments.out or f"build/netlists/{arguments.kit}"
+            for path in render_all(sizing, source, out):
+                print(f"wrote {path}")
+        else:
+            out = arguments.out or f"build/layout/{arguments.kit}"
+            for path in build_layouts(sizing, source, Path.cwd(), out):
+                print(f"wrote {path}")
+    except (SizingError, LayoutError) as error:
+        print(f"drawdown-sizer: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+"""Netlist rendering"""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from drawdown_sizer.render import render_all, render_cell
+from drawdown_sizer.sizing import load_sizing
+
+PAIR_PORTS = ("vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b "
+              "prech2 prech2_b base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd")
+
+
+def devices(netlist, model):
+    return [line.split() for line in netlist.splitlines() if line.startswith("X") and model in line]
+
+
+@pytest.fixture
+def sizing(root):
+    return load_sizing(root / "sizing" / "sky130.toml")
+
+
+def test_pair_ports_and_devices(sizing):
+    netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    assert f".subckt cb_pair {PAIR_PORTS}" in netlist
+    capacitors = devices(netlist, "cap_mim_m3_1")
+    assert sorted(c[1] for c in capacitors) == ["e1"] * 4 + ["e2"] * 4
+    assert {c[2] for c in capacitors} == {"bot"}
+    pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
+    assert [p[1:4] for p in pnps].count(["vss", "b1", "e1"]) == 2
+    assert [p[1:4] for p in pnps].count(["vss", "b2", "e2"]) == 2
+    assert [p[1:4] for p in pnps].count(["vss", "vdd", "vdd"]) == 12
+
+
+def test_every_switch_on_a_sampled_node_is_a_t_switch(sizing):
+    netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    for mos in devices(netlist, "fet_01v8"):
+        drain, source = mos[1], mos[3]
+        for node in ("e1", "e2"):
+            if node in (drain, source):
+                other = source if drain == node else drain
+                assert re.fullmatch(r"(pm|tm)[12]", other), f"{mos[0]} joins {node} to {other}"
+
+
+def test_sizes_follow_the_sizing_file(write_sizing):
+    sizing = load_sizing(write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.42\nl_um = 0.15'))
+    netlist = render_cell("cb_pair", sizing, "test")
+    line = next(l for l in netlist.splitlines() if l.startswith("XMBG1 "))
+    assert "W=0.42 L=0.15" in line
+
+
+def test_branch_ports_and_devices(sizing):
+    netlist = render_cell("vb_branch", sizing, "sizing/sky130.toml")
+    assert ".subckt vb_branch vdd vss vb vb_prech_b vb_dis vb_dis_b" in netlist
+    pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
+    assert [p[1:4] for p in pnps].count(["vss", "vss", "ea"]) == 2
+    assert len(devices(netlist, "cap_mim_m3_1")) == 4
+
+
+def test_first_line_names_the_generator(tmp_path, sizing):
+    for path in render_all(sizing, "sizing/sky130.toml", tmp_path):
+        assert "rendered by drawdown-sizer" in path.read_text().splitlines()[0]
+
+
+def test_unknown_cell_fails(sizing):
+    with pytest.raises(ValueError, match="unknown cell"):
+        render_cell("nocell", sizing, "test")
+
+
+def run_cli(*arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "drawdown_sizer.cli", *arguments],
+                          cwd=cwd, capture_output=True, text=True)
+
+
+def test_cli_unknown_kit_fails_clearly(root, tmp_path):
+    result = run_cli("render", "--kit", "nokit", "--sizing", str(root / "sizing" / "sky130.toml"),
+                     "--out", str(tmp_path), cwd=root)
+    assert result.returncode == 2
+    assert "sized for kit 'sky130', not 'nokit'" in result.stderr
+
+
+def test_cli_bad_sizing_keeps_old_netlists(root, tmp_path, write_sizing):
+    good = run_cli("render", "--out", str(tmp_path / "out"), cwd=root)
+    assert good.returncode == 0, good.stderr
+    before = (tmp_path / "out" / "cb_pair.spice").read_text()
+    bad = write_sizing("units = 4", "units = 3")
+    result = run_cli("render", "--sizing", str(bad), "--out", str(tmp_path / "out"), cwd=root)
+    assert result.returncode == 2 and "must be even" in result.stderr
+    assert (tmp_path / "out" / "cb_pair.spice").read_text() == before
+
+
+def test_each_base_has_three_levels(sizing):
+    netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    for base in ("b1", "b2"):
+        levels = set()
+        for mos in devices(netlist, "fet_01v8"):
+            drain, source = mos[1], mos[3]
+            if base in (drain, source):
+                levels.add((mos[5].rsplit("__", 1)[1], source if drain == base else drain))
+        assert levels == {("pfet_01v8", "vdd"), ("nfet_01v8", "vss"), ("nfet_01v8", "vb"), ("pfet_01v8", "vb")}

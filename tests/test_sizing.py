@@ -1,0 +1,159 @@
+"""Sizing file checks"""
+
+import pytest
+
+from drawdown_sizer.sizing import (
+    SizingError, centroid, check_common_centroid, load_kit, load_sizing, pair_capacitor_rows,
+)
+
+
+def test_committed_sizing_loads(root):
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    assert sizing["kit"]["vdd"] == 1.2
+    assert sizing["capacitor"]["rows"] == [list("ABBA"), list("BAAB")]
+    assert sizing["bjt"]["per_side"] == 2
+    assert sum(row.count("D") for row in sizing["bjt"]["array"]) == 12
+
+
+def test_first_line_says_starting_point(sizing_text):
+    first = sizing_text.splitlines()[0].lower()
+    assert "starting point" in first and "not an optimiser result" in first
+
+
+def test_unit_capacitor_is_one_picofarad(root):
+    # 2 fF/um2 on the drawn size grown by 0.15 um, as in the kit's cap_mim_m3_1 model
+    capacitor = load_sizing(root / "sizing" / "sky130.toml")["capacitor"]
+    unit_pf = 2e-3 * (capacitor["unit_w_um"] + 0.15) * (capacitor["unit_l_um"] + 0.15)
+    assert unit_pf * capacitor["units"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_leakage_length_at_limit_passes(write_sizing):
+    path = write_sizing('[switch.precharge]\ntype = "pfet"\nw_um = 1.0\nl_um = 0.5',
+                        '[switch.precharge]\ntype = "pfet"\nw_um = 1.0\nl_um = 0.5')
+    assert load_sizing(path)["switch"]["precharge"]["l_um"] == 0.5
+
+
+def test_leakage_length_just_short_fails(write_sizing):
+    path = write_sizing('[switch.precharge]\ntype = "pfet"\nw_um = 1.0\nl_um = 0.5',
+                        '[switch.precharge]\ntype = "pfet"\nw_um = 1.0\nl_um = 0.49')
+    with pytest.raises(SizingError, match="switch.precharge: l_um = 0.49 is shorter"):
+        load_sizing(path)
+
+
+def test_short_length_allowed_off_held_nodes(write_sizing):
+    path = write_sizing('[switch.base_gnd]\ntype = "nfet"\nw_um = 2.0\nl_um = 0.15',
+                        '[switch.base_gnd]\ntype = "nfet"\nw_um = 2.0\nl_um = 0.15')
+    assert load_sizing(path)["switch"]["base_gnd"]["leakage"] is False
+
+
+def test_width_at_kit_minimum_passes(write_sizing):
+    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.42\nl_um = 0.15')
+    assert load_sizing(path)["switch"]["base_gnd"]["w_um"] == 0.42
+
+
+def test_width_below_kit_minimum_fails(write_sizing):
+    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.41\nl_um = 0.15')
+    with pytest.raises(SizingError, match="w_um = 0.41 is below"):
+        load_sizing(path)
+
+
+def test_length_below_kit_minimum_fails(write_sizing):
+    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 2.0\nl_um = 0.14')
+    with pytest.raises(SizingError, match="l_um = 0.14 is below"):
+        load_sizing(path)
+
+
+def test_capacitor_side_at_limit_passes(write_sizing):
+    path = write_sizing("unit_w_um = 22.2", "unit_w_um = 30.0")
+    assert load_sizing(path)["capacitor"]["unit_w_um"] == 30.0
+
+
+def test_capacitor_side_just_over_limit_fails(write_sizing):
+    path = write_sizing("unit_w_um = 22.2", "unit_w_um = 30.01")
+    with pytest.raises(SizingError, match="over the kit"):
+        load_sizing(path)
+
+
+def test_odd_pair_units_fail(write_sizing):
+    path = write_sizing("units = 4", "units = 3")
+    with pytest.raises(SizingError, match="must be even"):
+        load_sizing(path)
+
+
+def test_unknown_kit_fails(write_sizing):
+    path = write_sizing('kit = "sky130"', 'kit = "nokit"')
+    with pytest.raises(SizingError, match="unknown kit 'nokit'"):
+        load_sizing(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such sizing file"):
+        load_sizing(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails(write_sizing):
+    path = write_sizing(text="kit = \"sky130\"\n[capacitor\nunits = 4\n")
+    with pytest.raises(SizingError, match="not valid TOML"):
+        load_sizing(path)
+
+
+def test_missing_switch_table_fails(write_sizing, sizing_text):
+    start = sizing_text.index("[switch.bottom]")
+    end = sizing_text.index("[switch.vb_precharge]")
+    path = write_sizing(text=sizing_text[:start] + sizing_text[end:])
+    with pytest.raises(SizingError, match="missing switch tables bottom"):
+        load_sizing(path)
+
+
+def test_text_in_a_number_fails(write_sizing):
+    path = write_sizing("unit_l_um = 22.2", 'unit_l_um = "22.2"')
+    with pytest.raises(SizingError, match="must be a number"):
+        load_sizing(path)
+
+
+def test_unknown_switch_key_fails(write_sizing):
+    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 2.0\nl_um = 0.15\nfingers = 2')
+    with pytest.raises(SizingError, match="unknown keys"):
+        load_sizing(path)
+
+
+def test_bjt_rows_off_centroid_fail(write_sizing):
+    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AB", "AB"]')
+    with pytest.raises(SizingError, match="centroid of A"):
+        load_sizing(path)
+
+
+def test_bjt_rows_unequal_counts_fail(write_sizing):
+    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AAB"]')
+    with pytest.raises(SizingError, match="2 A units against 1 B units"):
+        load_sizing(path)
+
+
+def test_bjt_rows_unknown_letter_fail(write_sizing):
+    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AC", "CA"]')
+    with pytest.raises(SizingError, match="unknown letters"):
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("rows", [[list("AB"), list("BA")], [list("BA"), list("AB")]])
+def test_centroid_check_in_both_orders(rows):
+    check_common_centroid(rows, "test")
+    shifted = [rows[0], rows[0]]
+    with pytest.raises(SizingError):
+        check_common_centroid(shifted, "test")
+
+
+def test_centroid_of_missing_letter_fails():
+    with pytest.raises(SizingError, match="no 'B'"):
+        centroid([list("AA")], "B")
+
+
+@pytest.mark.parametrize("units", [2, 4, 6, 8])
+def test_pair_rows_are_common_centroid(units):
+    rows = pair_capacitor_rows(units)
+    assert sum(row.count("A") for row in rows) == units
+    assert centroid(rows, "A") == centroid(rows, "B")
+
+
+def test_kit_file_has_supply():
+    assert load_kit("sky130")["vdd"] == 1.2
