@@ -1,0 +1,59 @@
+# drawdown-sizer
+
+drawdown-sizer sizes, lays out and checks the front end of a capacitively biased BJT temperature sensor on two open PDKs, SKY130 at 1.2 V and IHP SG13G2 at 1.0 V. The front end is the one of "A Sub-1 V Capacitively Biased BJT-Based Temperature Sensor With an Inaccuracy of ±0.15 °C (3σ) From −55 °C to 125 °C" (Sections II and IV): CB pairs whose PNPs are switched at the base, an auxiliary branch that holds the cut-off level VB, T-switches on every sampling node, and an auto-zeroed inverter-based first integrator of a charge-balancing ΔΣ modulator.
+
+One sizing file per kit drives both views of each cell. The netlists are rendered from Jinja2 templates, and the layouts are drawn by Magic Tcl generators that read the same sizes, so a changed size changes both.
+
+## Set-up
+
+You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngspice, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on your `PATH`. On a fresh machine two commands do all the set-up:
+
+    make         # builds the SKY130 netlists and layouts and signs them off
+    make test    # runs the tests
+
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`. Every package that the project imports (Jinja2, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced.
+
+## Sign-off
+
+The project is signed off by the machine's `signoff` command, which runs DRC, LVS, extraction and the testbenches on the extracted cells against the locked specification in `signoff/`. The project needs that command and does not carry its own copy. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason. That file is the one list of unmet figures and of parts of the specification that are not built yet.
+
+## Cells
+
+| cell | contents |
+|---|---|
+| `cb_pair` | two CB branches (sides 1 and 2), each with a 4 pF sampling capacitor of MIM units placed common-centroid across the pair, two PNPs in one array with a dummy ring and a guard ring, base switches to VDD, ground and VB, a precharge T-switch from VDD and a transfer T-switch to its output |
+| `vb_branch` | the emitter-switched auxiliary branch, discharged for t1, that holds VB on its own 4 pF capacitor |
+
+### cb_pair ports
+
+| port | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V analog supply and ground (the PNP collectors are the substrate) |
+| `vb` | input | cut-off level from `vb_branch`, also the middle node of every T-switch while it is off |
+| `out1`, `out2` | output | the two sides' sampling nodes, through the transfer T-switches |
+| `prech1`, `prech1_b` | input | precharge of side 1 to VDD (asserted high, with its complement) |
+| `base_vdd1_b` | input | side 1 base to VDD (asserted low) |
+| `base_gnd1` | input | side 1 base to ground, the discharge window |
+| `base_vb1`, `base_vb1_b` | input | side 1 base to VB |
+| `prech2` ... `base_vb2_b` | input | the same for side 2 |
+| `xfer`, `xfer_b` | input | transfer of both sides to the outputs |
+| `bot_gnd` | input | joined bottom plates to ground, released during the transfer |
+
+The base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates floating, so only the differential charge is passed on.
+
+### vb_branch ports
+
+| port | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | as above |
+| `vb` | output | the held cut-off level |
+| `vb_prech_b` | input | precharge of the holding capacitor (asserted low) |
+| `vb_dis`, `vb_dis_b` | input | emitter switch, closed for the t1 window |
+
+## Layout
+
+The generators in `layout/sky130/` are run by `drawdown-sizer layout`, which writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. Devices come from the PDK's device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
+
+## Documents
+
+`doc/design_review.rst` lists the findings of the plan's design review and of later cases, with the fix and the test or run that covers each one.
