@@ -1,38 +1,21 @@
-# Shared procedures of the drawdown-sizer SKY130 layout generators (Magic, sky130A).
-#
-# Coordinates are in um and are snapped to the 5 nm grid; Magic works in internal
-# units of 5 nm ("units internal" after the magicrc's "scalegrid 1 2").
-# Devices come from the kit's device generators:
-#   MOSFETs and MIM units: magic::gencell_makecell sky130::<model> ... (then placed)
-#   PNPs: magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 (the kit's fixed device)
-# Everything else (taps, guard ring, wires, vias, labels) is painted here.
-#
-# Routing scheme of the switch block (see dd::switch_block):
-#   top:    PMOS gate channel (met2 tracks), n-tap strip (li) in the n-well
-#           PMOS row (gate contacts up, source/drain straps down)
-#   middle: source/drain channel (met2 tracks)
-#           NMOS row (source/drain straps up, gate contacts down)
-#   bottom: p-tap strip (li), NMOS gate channel (met2 tracks)
-# Every device has its own x slot, so met1 verticals never collide; via1 where a
-# vertical meets its net's track. Met3 verticals from the PNP array and the
-# capacitors land on source/drain tracks with via2.
+# Front end layout procedures
 
 namespace eval dd {
     variable top ""
     variable fets
     array set fets {}
-    # track pitch and width of the met2 channels
-    variable tp 0.7
-    variable tw 0.3
+    variable pnp {}
+    variable track_pitch 0.7
+    variable track_width 0.3
 }
 
 proc dd::fail {message} {
     error "layout: $message"
 }
 
-# um -> internal units (5 nm), and snapping in um
+# Convert um to internal units (5 nm) and snap um to the grid
 proc dd::i {v} { return [expr {int(round($v * 200.0))}] }
-proc dd::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc dd::grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc dd::u {v} { return [expr {$v / 200.0}] }
 
 proc dd::setbox {x1 y1 x2 y2} {
@@ -46,14 +29,13 @@ proc dd::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a rectangle centred on (x, y)
 proc dd::crect {layer x y w h} {
     dd::rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
-# Contacts as Magic contact areas (Magic writes the cut arrays).
-# dir: the direction in which the lower metal runs ("v" or "h"); the upper metal
-# gets its extra enclosure across it.
+# Draw contacts as Magic contact areas
+# The lower metal gets its one-sided enclosure along a vertical wire ("v") or a
+# horizontal one ("h"), and the upper metal across it.
 proc dd::via1 {x y {dir v}} {
     dd::crect via1 $x $y 0.26 0.26
     if {$dir eq "v"} {
@@ -65,7 +47,6 @@ proc dd::via1 {x y {dir v}} {
     }
 }
 
-# via2: met2 below runs horizontally, met3 above runs vertically (or the reverse)
 proc dd::via2 {x y {dir h}} {
     dd::crect via2 $x $y 0.28 0.28
     if {$dir eq "h"} {
@@ -88,36 +69,40 @@ proc dd::via4 {x y} {
     dd::crect m5 $x $y 1.42 1.42
 }
 
-proc dd::label {name layer x1 y1 x2 y2} {
+proc dd::text {name layer x1 y1 x2 y2} {
     dd::setbox $x1 $y1 $x2 $y2
     label $name c $layer
 }
 
-# ------------------------------------------------------------------
-# The cell being drawn
-# ------------------------------------------------------------------
-
-proc dd::start {cell} {
-    variable top
-    set top $cell
-    set out $::env(LAYOUT_OUT)
-    file delete -force [file join $out $cell.gds]
-    load $cell
-    units internal
-    snap internal
-    drc off
+proc dd::vertical {x ya yb {w 0.4}} {
+    dd::rect m3 [expr {$x - $w / 2.0}] $ya [expr {$x + $w / 2.0}] $yb
 }
 
-proc dd::finish {} {
+# Open the cell, draw it with body, write its GDS
+# Any error ends Magic with status 1 and leaves no GDS behind.
+proc dd::run {cell body} {
     variable top
-    load $top
-    select top cell
-    set bbox [box values]
-    puts stdout "CELL $top bbox_um [lmap v $bbox {dd::u $v}]"
-    gds write [file join $::env(LAYOUT_OUT) $top.gds]
+    set gds [file join $::env(LAYOUT_OUT) $cell.gds]
+    if {[catch {
+        file delete -force $gds
+        set top $cell
+        load $cell
+        units internal
+        drc off
+        uplevel #0 $body
+        load $cell
+        select top cell
+        puts stdout "CELL $cell bbox_um [lmap v [box values] {dd::u $v}]"
+        gds write $gds
+    } message options]} {
+        puts stderr "ERROR in $cell: $message"
+        puts stderr [dict get $options -errorinfo]
+        file delete -force $gds
+        exit 1
+    }
 }
 
-# Query the bounding box (um) of one layer of a cell's own paint inside a box (um)
+# Query the bounding box (um) of one layer of the edit cell's own paint in a box
 proc dd::paint_bbox {layer x1 y1 x2 y2} {
     dd::setbox $x1 $y1 $x2 $y2
     select clear
@@ -137,43 +122,8 @@ proc dd::cell_bbox {} {
     return [lmap v $b {dd::u $v}]
 }
 
-# ------------------------------------------------------------------
-# MOSFETs: one nf=1 device of the kit's generator, gate contact at the top or bottom
-# ------------------------------------------------------------------
-
-# Returns a dict: cell, bbox, sd (left and right diffusion-contact boxes), gate
-# (poly-contact box), all in the device cell's um coordinates.
-proc dd::fet {kind w l gate} {
-    variable fets
-    variable top
-    set key "$kind/$w/$l/$gate"
-    if {[info exists fets($key)]} { return $fets($key) }
-    set model [dict get $::kit $kind]
-    set topc [expr {$gate eq "top" ? 1 : 0}]
-    set botc [expr {1 - $topc}]
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 0 \
-                  topc $topc botc $botc full_metal 1]
-    units internal
-    snap internal
-    load $cell
-    set bb [dd::cell_bbox]
-    lassign $bb bx1 by1 bx2 by2
-    set dc [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]
-    set left [dd::paint_bbox $dc $bx1 $by1 0 $by2]
-    set right [dd::paint_bbox $dc 0 $by1 $bx2 $by2]
-    set pc [dd::paint_bbox polycont $bx1 $by1 $bx2 $by2]
-    set m1 [dd::paint_bbox metal1 $bx1 $by1 $bx2 $by2]
-    load $top
-    units internal
-    if {$left eq {} || $right eq {} || $pc eq {}} {
-        dd::fail "could not read the terminals of $cell ($kind w=$w l=$l)"
-    }
-    set info [dict create cell $cell kind $kind w $w l $l bbox $bb sd [list $left $right] gate $pc m1 $m1]
-    set fets($key) $info
-    return $info
-}
-
-# place a cell so that its origin lands on (x, y); returns the instance
+# Place a cell with its origin at (x, y)
+# getcell puts the lower-left corner of the cell's bounding box on the box.
 proc dd::place {cell bbox x y name} {
     lassign $bbox bx1 by1
     dd::setbox [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx1}] [expr {$y + $by1}]
@@ -184,12 +134,49 @@ proc dd::place {cell bbox x y name} {
 }
 
 # ------------------------------------------------------------------
-# Tracks: left-edge assignment of nets to met2 tracks of a channel
-# pins: list of {net x}; fixed: dict net -> track index (pre-assigned nets,
-# negative counts from the last track). Returns dict net -> {track x1 x2}
-# and the number of tracks as "count".
+# MOSFETs
 # ------------------------------------------------------------------
-proc dd::assign_tracks {pins {first {}} {last {}} {margin 0.3} {gap 0.5}} {
+
+# Make (once) an nf=1 device of the kit's generator and read its terminals
+# gate is "top" or "bottom", the side of the poly contact. The result holds the
+# cell, its bbox, the two diffusion-contact columns and the poly contact, in um.
+proc dd::fet {kind w l gate} {
+    variable fets
+    variable top
+    set key "$kind/$w/$l/$gate"
+    if {[info exists fets($key)]} { return $fets($key) }
+    set model [dict get $::kit $kind]
+    set topc [expr {$gate eq "top" ? 1 : 0}]
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 0 \
+                  topc $topc botc [expr {1 - $topc}] full_metal 1]
+    load $cell
+    units internal
+    set bb [dd::cell_bbox]
+    lassign $bb bx1 by1 bx2 by2
+    set contact [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]
+    set left [dd::paint_bbox $contact $bx1 $by1 0 $by2]
+    set right [dd::paint_bbox $contact 0 $by1 $bx2 $by2]
+    set poly [dd::paint_bbox polycont $bx1 $by1 $bx2 $by2]
+    load $top
+    units internal
+    if {$left eq {} || $right eq {} || $poly eq {}} {
+        dd::fail "could not read the terminals of $cell ($kind w=$w l=$l)"
+    }
+    set fets($key) [dict create cell $cell kind $kind bbox $bb sd [list $left $right] gate $poly]
+    return $fets($key)
+}
+
+# ------------------------------------------------------------------
+# Met2 channels
+# ------------------------------------------------------------------
+
+# Assign the nets of a channel to tracks
+# pins is a list of {net x}. Nets in first take the lowest tracks and nets in
+# last the highest, one track each. The others share tracks where their spans
+# leave gap free, and a net takes the same track as its partner on the other
+# side of the pair so that both sides stay mirror images.
+# Returns a dict of net -> {track x1 x2}, plus "count".
+proc dd::assign_tracks {pins {first {}} {last {}} {partners {}} {margin 0.3} {gap 0.5}} {
     set span [dict create]
     foreach pin $pins {
         lassign $pin net x
@@ -200,61 +187,88 @@ proc dd::assign_tracks {pins {first {}} {last {}} {margin 0.3} {gap 0.5}} {
             dict set span $net [list $x $x]
         }
     }
-    set order [lsort -real -index 1 [lmap n [dict keys $span] {list $n [lindex [dict get $span $n] 0]}]]
-    set tracks {}   ;# list of right ends per free track
-    set result [dict create]
-    set n 0
-    if {$first ne {}} {
-        foreach net $first {
-            if {![dict exists $span $net]} { continue }
-            lassign [dict get $span $net] a b
-            dict set result $net [list $n [expr {$a - $margin}] [expr {$b + $margin}]]
-            lappend tracks 1e9
-            incr n
+    dict for {net ab} $span {
+        lassign $ab a b
+        dict set span $net [list [expr {$a - $margin}] [expr {$b + $margin}]]
+    }
+    set mate [dict create]
+    dict for {a b} $partners {
+        if {[dict exists $span $a] && [dict exists $span $b]} {
+            dict set mate $a $b
+            dict set mate $b $a
         }
     }
+
+    set result [dict create]
+    set used {}
+    foreach net $first {
+        if {![dict exists $span $net]} { continue }
+        dict set result $net [list [llength $used] {*}[dict get $span $net]]
+        lappend used [list [dict get $span $net]]
+    }
+    set shared_from [llength $used]
+
+    set order [lsort -real -index 1 [lmap n [dict keys $span] {list $n [lindex [dict get $span $n] 0]}]]
     foreach item $order {
         set net [lindex $item 0]
-        if {[dict exists $result $net] || [lsearch -exact $last $net] >= 0} { continue }
-        lassign [dict get $span $net] a b
-        set a [expr {$a - $margin}]
-        set b [expr {$b + $margin}]
+        if {[dict exists $result $net] || $net in $first || $net in $last} { continue }
+        set group [list $net]
+        if {[dict exists $mate $net]} { lappend group [dict get $mate $net] }
         set placed -1
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
-            if {[lindex $tracks $t] + $gap <= $a} { set placed $t; break }
+        for {set t $shared_from} {$t < [llength $used]} {incr t} {
+            set free 1
+            foreach member $group {
+                lassign [dict get $span $member] a b
+                foreach taken [lindex $used $t] {
+                    lassign $taken c d
+                    if {$a < $d + $gap && $c < $b + $gap} { set free 0 }
+                }
+            }
+            if {$free} { set placed $t; break }
         }
         if {$placed < 0} {
-            lappend tracks $b
-            set placed [expr {[llength $tracks] - 1}]
-        } else {
-            lset tracks $placed $b
+            lappend used {}
+            set placed [expr {[llength $used] - 1}]
         }
-        dict set result $net [list $placed $a $b]
+        foreach member $group {
+            set taken [lindex $used $placed]
+            lappend taken [dict get $span $member]
+            lset used $placed $taken
+            dict set result $member [list $placed {*}[dict get $span $member]]
+        }
     }
+
     foreach net $last {
         if {![dict exists $span $net]} { continue }
-        lassign [dict get $span $net] a b
-        lappend tracks 1e9
-        dict set result $net [list [expr {[llength $tracks] - 1}] [expr {$a - $margin}] [expr {$b + $margin}]]
+        dict set result $net [list [llength $used] {*}[dict get $span $net]]
+        lappend used [list [dict get $span $net]]
     }
-    dict set result count [llength $tracks]
+    dict set result count [llength $used]
     return $result
 }
 
 # ------------------------------------------------------------------
 # Switch block
-# items: x-ordered list of
-#   {fet NAME nfet|pfet W L D G S}   a transistor (body: vss for nfet, vdd for pfet)
-#   {thru NET}                       a met1 wire joining the two gate channels
-#   {taps}                           the tap straps: n-tap to vdd, p-tap to vss
-# landings: list of {net x}: met3 verticals that come down onto the S/D channel
-# cx: centre x of the block; y0: bottom. Returns a dict with the geometry.
 # ------------------------------------------------------------------
-proc dd::switch_block {items landings cx y0 {vdd vdd} {vss vss}} {
-    variable tp
-    variable tw
-    set slotgap 0.5
-    # 1. x slots
+
+# Draw a row of PMOS over a row of NMOS with three met2 channels
+# From the top: PMOS gate channel, n-tap strip, PMOS row (poly contacts up),
+# source/drain channel, NMOS row (poly contacts down), p-tap strip and NMOS gate
+# channel. Each device has an x slot of its own, so met1 straps from the
+# terminals never cross, and a via1 joins each strap to its net's track.
+# items, in x order:
+#   {fet NAME nfet|pfet W L D G S}  a transistor, body on the tap of its row
+#   {thru NET}                      a met1 wire between the two gate channels
+#   {taps}                          straps from the n-tap to vdd and the p-tap to vss
+# landings are {net x} of met3 verticals that end on the source/drain channel.
+proc dd::switch_block {items landings cx y0 {partners {}} {vdd vdd} {vss vss}} {
+    variable track_pitch
+    variable track_width
+    set tp $track_pitch
+    set tw $track_width
+    set slot_gap 0.5
+
+    # Lay out the x slots
     set width 0.0
     set slots {}
     foreach item $items {
@@ -263,164 +277,129 @@ proc dd::switch_block {items landings cx y0 {vdd vdd} {vss vss}} {
                 lassign $item - name kind w l d g s
                 set info [dd::fet $kind $w $l [expr {$kind eq "pfet" ? "top" : "bottom"}]]
                 lassign [dict get $info bbox] bx1 by1 bx2 by2
-                set left [expr {$width - $bx1}]
-                lappend slots [list $item $info $left]
-                set width [expr {$width + ($bx2 - $bx1) + $slotgap}]
+                lappend slots [list $item $info [expr {$width - $bx1}]]
+                set width [expr {$width + ($bx2 - $bx1) + $slot_gap}]
             }
             thru - taps {
                 lappend slots [list $item {} [expr {$width + 0.15}]]
-                set width [expr {$width + 0.3 + $slotgap}]
+                set width [expr {$width + 0.3 + $slot_gap}]
             }
             default { dd::fail "unknown switch block item $item" }
         }
     }
-    set width [expr {$width - $slotgap}]
-    set x0 [dd::snap [expr {$cx - $width / 2.0}]]
-    # 2. pins of the channels (x only)
-    set sdpins {}
-    set ppins {}
-    set npins {}
+    set width [expr {$width - $slot_gap}]
+    set x0 [dd::grid [expr {$cx - $width / 2.0}]]
+
+    # Collect the pins of each channel
+    set sd_pins $landings
+    set p_pins {}
+    set n_pins {}
     set placed {}
     foreach slot $slots {
-        lassign $slot item info xo
-        set x [dd::snap [expr {$x0 + $xo}]]
+        lassign $slot item info offset
+        set x [dd::grid [expr {$x0 + $offset}]]
         switch -- [lindex $item 0] {
             fet {
                 lassign $item - name kind w l d g s
                 lassign [dict get $info sd] left right
-                set xl [expr {$x + ([lindex $left 0] + [lindex $left 2]) / 2.0}]
-                set xr [expr {$x + ([lindex $right 0] + [lindex $right 2]) / 2.0}]
-                set pc [dict get $info gate]
-                set xg [expr {$x + ([lindex $pc 0] + [lindex $pc 2]) / 2.0}]
-                lappend sdpins [list $d $xl] [list $s $xr]
-                if {$kind eq "pfet"} { lappend ppins [list $g $xg] } else { lappend npins [list $g $xg] }
-                lappend placed [list fet $item $info $x $xl $xr $xg]
+                lappend sd_pins [list $d [expr {$x + ([lindex $left 0] + [lindex $left 2]) / 2.0}]]
+                lappend sd_pins [list $s [expr {$x + ([lindex $right 0] + [lindex $right 2]) / 2.0}]]
+                set poly [dict get $info gate]
+                set gate_pin [list $g [expr {$x + ([lindex $poly 0] + [lindex $poly 2]) / 2.0}]]
+                if {$kind eq "pfet"} { lappend p_pins $gate_pin } else { lappend n_pins $gate_pin }
             }
             thru {
-                set net [lindex $item 1]
-                lappend ppins [list $net $x]
-                lappend npins [list $net $x]
-                lappend placed [list thru $item {} $x]
+                lappend p_pins [list [lindex $item 1] $x]
+                lappend n_pins [list [lindex $item 1] $x]
             }
             taps {
-                lappend sdpins [list $vdd $x] [list $vss $x]
-                lappend placed [list taps $item {} $x]
+                lappend sd_pins [list $vdd $x] [list $vss $x]
             }
         }
+        lappend placed [list $item $info $x]
     }
-    foreach landing $landings { lappend sdpins $landing }
-    # 3. tracks (vdd on the top S/D track, vss on the bottom one: the tap straps share a slot)
-    # vss is track 0 (bottom), vdd the last (top)
-    set sdt [dd::assign_tracks $sdpins [list $vss] [list $vdd]]
-    set pt [dd::assign_tracks $ppins]
-    set nt [dd::assign_tracks $npins]
-    # 4. rows in y
-    set nn [dict get $nt count]
-    set ng_y0 [expr {$y0 + 0.4}]                         ;# first NMOS gate track
-    set ptap_y [expr {$ng_y0 + max($nn - 1, 0) * $tp + 0.9}]
-    set nrow_y [expr {$ptap_y + 0.75}]                   ;# bottom of the NMOS bboxes
-    set ntop 0.0
-    foreach p $placed {
-        if {[lindex $p 0] ne "fet"} { continue }
-        set info [lindex $p 2]
-        if {[dict get $info kind] ne "nfet"} { continue }
-        lassign [dict get $info bbox] bx1 by1 bx2 by2
-        set ntop [expr {max($ntop, $by2 - $by1)}]
-    }
-    set sd_y0 [expr {$nrow_y + $ntop + 0.6}]             ;# first S/D track
-    set nsd [dict get $sdt count]
-    set prow_y [expr {$sd_y0 + max($nsd - 1, 0) * $tp + 0.6}]  ;# bottom of the PMOS bboxes
-    set ptop 0.0
-    foreach p $placed {
-        if {[lindex $p 0] ne "fet"} { continue }
-        set info [lindex $p 2]
-        if {[dict get $info kind] ne "pfet"} { continue }
-        lassign [dict get $info bbox] bx1 by1 bx2 by2
-        set ptop [expr {max($ptop, $by2 - $by1)}]
-    }
-    set ntap_y [expr {$prow_y + $ptop + 0.75}]
-    set pg_y0 [expr {$ntap_y + 0.9}]
-    set np [dict get $pt count]
-    set ytop [expr {$pg_y0 + max($np - 1, 0) * $tp + 0.4}]
-    foreach v {ng_y0 ptap_y nrow_y sd_y0 prow_y ntap_y pg_y0 ytop} { set $v [dd::snap [set $v]] }
 
-    set ty_sd [dict create]
-    dict for {net t} $sdt { if {$net ne "count"} { dict set ty_sd $net [dd::snap [expr {$sd_y0 + [lindex $t 0] * $tp}]] } }
-    set ty_p [dict create]
-    dict for {net t} $pt { if {$net ne "count"} { dict set ty_p $net [dd::snap [expr {$pg_y0 + [lindex $t 0] * $tp}]] } }
-    set ty_n [dict create]
-    dict for {net t} $nt { if {$net ne "count"} { dict set ty_n $net [dd::snap [expr {$ng_y0 + [lindex $t 0] * $tp}]] } }
+    # Assign tracks
+    # vss takes the lowest and vdd the highest S/D track, because both tap
+    # straps of a taps slot share its x.
+    set sd_tracks [dd::assign_tracks $sd_pins [list $vss] [list $vdd] $partners]
+    set p_tracks [dd::assign_tracks $p_pins {} {} $partners]
+    set n_tracks [dd::assign_tracks $n_pins {} {} $partners]
 
-    # 5. draw: tracks
-    set xmin $x0
-    set xmax [expr {$x0 + $width}]
-    foreach {tracks ty} [list $sdt $ty_sd $pt $ty_p $nt $ty_n] {
-        dict for {net t} $tracks {
-            if {$net eq "count"} { continue }
-            lassign $t - a b
-            set y [dict get $ty $net]
-            dd::rect m2 $a [expr {$y - $tw / 2}] $b [expr {$y + $tw / 2}]
-            set xmin [expr {min($xmin, $a)}]
-            set xmax [expr {max($xmax, $b)}]
+    # Stack the rows
+    set n_height 0.0
+    set p_height 0.0
+    foreach p $placed {
+        set info [lindex $p 1]
+        if {$info eq {}} { continue }
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        if {[dict get $info kind] eq "nfet"} {
+            set n_height [expr {max($n_height, $by2 - $by1)}]
+        } else {
+            set p_height [expr {max($p_height, $by2 - $by1)}]
         }
     }
-    # tap strips over the whole block
+    set ng_y0 [dd::grid [expr {$y0 + 0.4}]]
+    set ptap_y [dd::grid [expr {$ng_y0 + max([dict get $n_tracks count] - 1, 0) * $tp + 0.9}]]
+    set nrow_y [dd::grid [expr {$ptap_y + 0.75}]]
+    set sd_y0 [dd::grid [expr {$nrow_y + $n_height + 0.6}]]
+    set prow_y [dd::grid [expr {$sd_y0 + max([dict get $sd_tracks count] - 1, 0) * $tp + 0.6}]]
+    set ntap_y [dd::grid [expr {$prow_y + $p_height + 0.75}]]
+    set pg_y0 [dd::grid [expr {$ntap_y + 0.9}]]
+    set ytop [dd::grid [expr {$pg_y0 + max([dict get $p_tracks count] - 1, 0) * $tp + 0.4}]]
+
+    set ty [dict create sd {} pg {} ng {}]
+    foreach {channel tracks base} [list sd $sd_tracks $sd_y0 pg $p_tracks $pg_y0 ng $n_tracks $ng_y0] {
+        dict for {net t} $tracks {
+            if {$net eq "count"} { continue }
+            set y [dd::grid [expr {$base + [lindex $t 0] * $tp}]]
+            dict set ty $channel $net $y
+            dd::rect m2 [lindex $t 1] [expr {$y - $tw / 2}] [lindex $t 2] [expr {$y + $tw / 2}]
+        }
+    }
+
+    # Draw the tap strips and the n-well
     set tx1 [expr {$x0 - 0.1}]
     set tx2 [expr {$x0 + $width + 0.1}]
-    dd::rect psd $tx1 [expr {$ptap_y - 0.25}] $tx2 [expr {$ptap_y + 0.25}]
-    dd::rect li $tx1 [expr {$ptap_y - 0.165}] $tx2 [expr {$ptap_y + 0.165}]
-    dd::rect psc [expr {$tx1 + 0.1}] [expr {$ptap_y - 0.085}] [expr {$tx2 - 0.1}] [expr {$ptap_y + 0.085}]
-    dd::rect nsd $tx1 [expr {$ntap_y - 0.25}] $tx2 [expr {$ntap_y + 0.25}]
-    dd::rect li $tx1 [expr {$ntap_y - 0.165}] $tx2 [expr {$ntap_y + 0.165}]
-    dd::rect nsc [expr {$tx1 + 0.1}] [expr {$ntap_y - 0.085}] [expr {$tx2 - 0.1}] [expr {$ntap_y + 0.085}]
-    # one n-well over the PMOS row and the n-tap
+    foreach {diff contact y} [list psd psc $ptap_y nsd nsc $ntap_y] {
+        dd::rect $diff $tx1 [expr {$y - 0.25}] $tx2 [expr {$y + 0.25}]
+        dd::rect li $tx1 [expr {$y - 0.165}] $tx2 [expr {$y + 0.165}]
+        dd::rect $contact [expr {$tx1 + 0.1}] [expr {$y - 0.085}] [expr {$tx2 - 0.1}] [expr {$y + 0.085}]
+    }
     dd::rect nwell [expr {$tx1 - 0.4}] [expr {$prow_y - 0.1}] [expr {$tx2 + 0.4}] [expr {$ntap_y + 0.6}]
 
-    # devices and their straps
+    # Place the devices and strap them to their tracks
+    set sd_y [dict get $ty sd]
     foreach p $placed {
-        set kind [lindex $p 0]
-        set item [lindex $p 1]
-        set x [lindex $p 3]
-        switch -- $kind {
+        lassign $p item info x
+        switch -- [lindex $item 0] {
             fet {
-                lassign $item - name fk w l d g s
-                set info [lindex $p 2]
-                lassign [lrange $p 4 6] xl xr xg
+                lassign $item - name kind w l d g s
                 lassign [dict get $info bbox] bx1 by1 bx2 by2
-                if {$fk eq "nfet"} {
-                    set y [expr {$nrow_y - $by1}]
-                } else {
-                    set y [expr {$prow_y - $by1}]
-                }
+                set y [expr {($kind eq "nfet" ? $nrow_y : $prow_y) - $by1}]
                 dd::place [dict get $info cell] [dict get $info bbox] $x $y $name
-                # source/drain straps to the S/D channel
-                foreach col [dict get $info sd] net [list $d $s] {
-                    lassign $col c1 cy1 c2 cy2
-                    set xc [expr {$x + ($c1 + $c2) / 2.0}]
-                    set yc [expr {$y + ($cy1 + $cy2) / 2.0}]
-                    set yt [dict get $ty_sd $net]
-                    dd::rect m1 [expr {$x + $c1 - 0.03}] $yc [expr {$x + $c2 + 0.03}] $yt
-                    dd::via1 $xc $yt v
+                foreach column [dict get $info sd] net [list $d $s] {
+                    lassign $column c1 cy1 c2 cy2
+                    set yt [dict get $sd_y $net]
+                    dd::rect m1 [expr {$x + $c1 - 0.03}] [expr {$y + ($cy1 + $cy2) / 2.0}] [expr {$x + $c2 + 0.03}] $yt
+                    dd::via1 [expr {$x + ($c1 + $c2) / 2.0}] $yt v
                 }
-                # gate strap to its gate channel
                 lassign [dict get $info gate] g1 gy1 g2 gy2
-                set xc [expr {$x + ($g1 + $g2) / 2.0}]
-                set yc [expr {$y + ($gy1 + $gy2) / 2.0}]
-                set yt [dict get [expr {$fk eq "nfet" ? $ty_n : $ty_p}] $g]
-                dd::rect m1 [expr {$x + $g1 - 0.03}] $yc [expr {$x + $g2 + 0.03}] $yt
-                dd::via1 $xc $yt v
+                set yt [dict get $ty [expr {$kind eq "nfet" ? "ng" : "pg"}] $g]
+                dd::rect m1 [expr {$x + $g1 - 0.03}] [expr {$y + ($gy1 + $gy2) / 2.0}] [expr {$x + $g2 + 0.03}] $yt
+                dd::via1 [expr {$x + ($g1 + $g2) / 2.0}] $yt v
             }
             thru {
                 set net [lindex $item 1]
-                set ya [dict get $ty_n $net]
-                set yb [dict get $ty_p $net]
+                set ya [dict get $ty ng $net]
+                set yb [dict get $ty pg $net]
                 dd::rect m1 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
                 dd::via1 $x $ya v
                 dd::via1 $x $yb v
             }
             taps {
-                set yv [dict get $ty_sd $vdd]
-                set ys [dict get $ty_sd $vss]
+                set yv [dict get $sd_y $vdd]
+                set ys [dict get $sd_y $vss]
                 dd::rect m1 [expr {$x - 0.15}] $yv [expr {$x + 0.15}] [expr {$ntap_y + 0.2}]
                 dd::crect mcon $x $ntap_y 0.17 0.17
                 dd::via1 $x $yv v
@@ -430,122 +409,177 @@ proc dd::switch_block {items landings cx y0 {vdd vdd} {vss vss}} {
             }
         }
     }
-    # landings of met3 verticals
+
+    # Land the met3 verticals
     foreach landing $landings {
         lassign $landing net x
-        dd::via2 $x [dict get $ty_sd $net] h
+        dd::via2 $x [dict get $sd_y $net] h
     }
-    return [dict create x0 $x0 x1 [expr {$x0 + $width}] xmin $xmin xmax $xmax y0 $y0 ytop $ytop \
-                sd $sdt ty_sd $ty_sd pg $pt ty_p $ty_p ng $nt ty_n $ty_n \
-                nwell_top [expr {$ntap_y + 0.6}]]
+    return [dict create x0 $x0 x1 [expr {$x0 + $width}] y0 $y0 ytop $ytop \
+                tracks [dict create sd $sd_tracks pg $p_tracks ng $n_tracks] y $ty]
 }
 
-# label a net on its channel track, at the left end of the track
-proc dd::label_track {block channel net {name ""}} {
-    variable tw
-    if {$name eq ""} { set name $net }
-    set tracks [dict get $block $channel]
-    set ty [dict get $block [dict get {sd ty_sd pg ty_p ng ty_n} $channel]]
+# Label a net at the left end of its track in a channel (sd, pg or ng)
+proc dd::label_track {block channel net} {
+    variable track_width
+    set tracks [dict get $block tracks $channel]
     if {![dict exists $tracks $net]} { dd::fail "no track for $net in the $channel channel" }
-    lassign [dict get $tracks $net] - a b
-    set y [dict get $ty $net]
-    dd::label $name metal2 $a [expr {$y - $tw / 2}] [expr {$a + 0.3}] [expr {$y + $tw / 2}]
+    set a [lindex [dict get $tracks $net] 1]
+    set y [dict get $block y $channel $net]
+    dd::text $net m2 $a [expr {$y - $track_width / 2}] [expr {$a + 0.3}] [expr {$y + $track_width / 2}]
 }
 
 # ------------------------------------------------------------------
-# PNP array: rows (top row first) of letters; nets: letter -> {emitter base}
-# Cells are abutted at the kit's step, so their collector rings merge.
-# verticals: dict net -> x of the met3 vertical that joins the net's row lines.
-# Returns geometry: bbox, rows' line y per net, top line y per net.
+# PNP array
 # ------------------------------------------------------------------
-proc dd::pnp_array {rows nets x0 y0 verticals {prefix Q}} {
+
+# Read the emitter (met1) and the left side of the base's n+ ring of the kit's PNP cell
+proc dd::pnp_geometry {cell} {
+    variable top
+    load $cell
+    units internal
+    lassign [dd::cell_bbox] x1 y1 x2 y2
+    set emitter [dd::paint_bbox metal1 $x1 $y1 $x2 $y2]
+    set ring [dd::paint_bbox nsubdiff $x1 $y1 $x2 $y2]
+    set left {}
+    if {$emitter ne {} && $ring ne {}} {
+        lassign $emitter ex1 ey1 ex2 ey2
+        set ym [expr {($ey1 + $ey2) / 2.0}]
+        set left [dd::paint_bbox nsubdiff [lindex $ring 0] [expr {$ym - 1.0}] $ex1 [expr {$ym + 1.0}]]
+    }
+    load $top
+    units internal
+    if {$emitter eq {} || $left eq {} || [lindex $left 2] - [lindex $left 0] < 0.33} {
+        dd::fail "could not find the emitter and base of $cell"
+    }
+    set base [list [lindex $left 0] [expr {$ey1 - 0.3}] [lindex $left 2] [expr {$ey2 + 0.3}]]
+    return [dict create size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] emitter $emitter base $base]
+}
+
+# Draw the PNP array
+# rows are strings of letters, top row first, and nets maps a letter to its
+# {emitter base}. The cells abut at the kit's step, so their collector rings
+# merge, and the array is centred on cx. Every net of a row has a met2 line across the emitters, with via1 to
+# the emitters and base straps on it and via2 to the net's met3 vertical at the
+# x given in verticals. Returns the array's bbox and each net's highest line.
+proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
+    variable pnp
     set model [dict get $::kit bjt]
     set defaults [sky130::${model}_defaults]
-    set step [dict get $defaults xstep]
+    set xstep [dict get $defaults xstep]
     set ystep [dict get $defaults ystep]
-    set nr [llength $rows]
-    set nc [string length [lindex $rows 0]]
-    # all nets that need lines, in a fixed order; at most 5 lines per row
+    set row_count [llength $rows]
+    set column_count [string length [lindex $rows 0]]
+
+    # Read the kit cell from a probe instance, then centre the array on cx
+    if {$pnp eq {}} {
+        dd::setbox 0 0 0 0
+        magic::gencell sky130::$model dd_probe nx 1 ny 1
+        units internal
+        if {[instance list celldef dd_probe] eq ""} { dd::fail "the kit generator placed no PNP" }
+        set pnp [dd::pnp_geometry [instance list celldef dd_probe]]
+        select cell dd_probe
+        delete
+        select clear
+    }
+    lassign [dict get $pnp size] width height
+    set x0 [dd::grid [expr {$cx - (($column_count - 1) * $xstep + $width) / 2.0}]]
+
+    # Give every net a line height, the same in every row
     set order {}
     foreach letter [lsort [dict keys $nets]] {
         foreach net [dict get $nets $letter] {
-            if {[lsearch -exact $order $net] < 0} { lappend order $net }
+            if {$net ni $order} { lappend order $net }
         }
     }
-    set pitch 0.6
-    set mid 3.35
-    set lines [dict create]
-    set k 0
-    foreach net $order {
-        dict set lines $net [expr {$mid + ($k - ([llength $order] - 1) / 2.0) * $pitch}]
-        incr k
-    }
+
     set count [dict create]
-    set celltop [dict create]
-    for {set r 0} {$r < $nr} {incr r} {
+    set highest [dict create]
+    set lines {}
+    for {set r 0} {$r < $row_count} {incr r} {
         set row [lindex $rows $r]
-        set y [dd::snap [expr {$y0 + ($nr - 1 - $r) * $ystep}]]
-        set rownets [dict create]
-        for {set c 0} {$c < $nc} {incr c} {
+        set y [dd::grid [expr {$y0 + ($row_count - 1 - $r) * $ystep}]]
+        set spans [dict create]
+        for {set c 0} {$c < $column_count} {incr c} {
             set letter [string index $row $c]
-            set x [dd::snap [expr {$x0 + $c * $step}]]
             if {![dict exists $nets $letter]} { dd::fail "no nets for PNP letter $letter" }
-            lassign [dict get $nets $letter] en bn
+            lassign [dict get $nets $letter] emitter_net base_net
+            set x [dd::grid [expr {$x0 + $c * $xstep}]]
             dict incr count $letter
             set name "${prefix}_${letter}[dict get $count $letter]"
+
+            # Place the kit's device
             dd::setbox $x $y $x $y
             magic::gencell sky130::$model $name nx 1 ny 1
             units internal
-            snap internal
-            # base contact strip on the left side of the base ring (li -> met1)
-            dd::rect mcon [expr {$x + 1.04}] [expr {$y + 1.5}] [expr {$x + 1.21}] [expr {$y + 5.2}]
-            dd::rect m1 [expr {$x + 0.98}] [expr {$y + 1.4}] [expr {$x + 1.27}] [expr {$y + 5.3}]
-            # vias from the row lines
-            set ye [expr {$y + [dict get $lines $en]}]
-            set yb [expr {$y + [dict get $lines $bn]}]
-            dd::via1 [expr {$x + 3.35}] $ye v
-            dd::via1 [expr {$x + 1.125}] $yb v
-            foreach {net xv} [list $en [expr {$x + 3.35}] $bn [expr {$x + 1.125}]] {
+            if {[instance list celldef $name] eq ""} { dd::fail "the kit generator placed no PNP $name" }
+            if {$lines eq {}} { set lines [dd::pnp_lines $order $pnp] }
+            lassign [dict get $pnp emitter] ex1 ey1 ex2 ey2
+            lassign [dict get $pnp base] bx1 by1 bx2 by2
+            set xe [expr {$x + ($ex1 + $ex2) / 2.0}]
+            set xb [expr {$x + ($bx1 + $bx2) / 2.0}]
+
+            # Strap the base ring up to met1
+            dd::rect mcon [expr {$xb - 0.085}] [expr {$y + $by1 + 0.1}] [expr {$xb + 0.085}] [expr {$y + $by2 - 0.1}]
+            dd::rect m1 [expr {$xb - 0.145}] [expr {$y + $by1}] [expr {$xb + 0.145}] [expr {$y + $by2}]
+
+            # Drop vias from the row lines
+            foreach net [list $emitter_net $base_net] xv [list $xe $xb] {
                 set ly [expr {$y + [dict get $lines $net]}]
-                if {[dict exists $rownets $net]} {
-                    lassign [dict get $rownets $net] a b
-                    dict set rownets $net [list [expr {min($a, $xv)}] [expr {max($b, $xv)}] $ly]
+                dd::via1 $xv $ly v
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] a b
+                    dict set spans $net [list [expr {min($a, $xv)}] [expr {max($b, $xv)}] $ly]
                 } else {
-                    dict set rownets $net [list $xv $xv $ly]
+                    dict set spans $net [list $xv $xv $ly]
                 }
             }
         }
-        # row lines and their vias to the verticals
-        dict for {net span} $rownets {
+
+        # Draw the row lines and join them to the verticals
+        dict for {net span} $spans {
             lassign $span a b ly
             if {![dict exists $verticals $net]} { dd::fail "no vertical for PNP net $net" }
             set xv [dict get $verticals $net]
-            set a [expr {min($a, $xv) - 0.3}]
-            set b [expr {max($b, $xv) + 0.3}]
-            dd::rect m2 $a [expr {$ly - 0.15}] $b [expr {$ly + 0.15}]
+            dd::rect m2 [expr {min($a, $xv) - 0.3}] [expr {$ly - 0.15}] [expr {max($b, $xv) + 0.3}] [expr {$ly + 0.15}]
             dd::via2 $xv $ly h
-            if {![dict exists $celltop $net] || [dict get $celltop $net] < $ly} { dict set celltop $net $ly }
+            if {![dict exists $highest $net] || [dict get $highest $net] < $ly} { dict set highest $net $ly }
         }
     }
-    set x1 [expr {$x0 + ($nc - 1) * $step + 6.7}]
-    set y1 [expr {$y0 + ($nr - 1) * $ystep + 6.7}]
-    return [dict create bbox [list $x0 $y0 $x1 $y1] top $celltop]
+    set x1 [expr {$x0 + ($column_count - 1) * $xstep + $width}]
+    set y1 [expr {$y0 + ($row_count - 1) * $ystep + $height}]
+    return [dict create bbox [list $x0 $y0 $x1 $y1] top $highest]
 }
 
-# Guard ring: p+ substrate tap ring (psd, licon, li, mcon, met1) with inner edge
-# `gap` outside the box. Returns the ring's outer box and its centre-line box.
-proc dd::guard_ring {x1 y1 x2 y2 {gap 0.5} {w 0.6}} {
+# Spread the row lines over the emitter's met1
+proc dd::pnp_lines {order pnp} {
+    set pitch 0.6
+    lassign [dict get $pnp emitter] - ey1 - ey2
+    if {([llength $order] - 1) * $pitch + 0.6 > $ey2 - $ey1} {
+        dd::fail "[llength $order] PNP nets do not fit over the emitter"
+    }
+    set mid [expr {($ey1 + $ey2) / 2.0}]
+    set lines [dict create]
+    set k 0
+    foreach net $order {
+        dict set lines $net [dd::grid [expr {$mid + ($k - ([llength $order] - 1) / 2.0) * $pitch}]]
+        incr k
+    }
+    return $lines
+}
+
+# Draw a p+ substrate tap ring (psd, licon, li, mcon, met1) gap outside a box
+# Contacts stop short of the corners. Returns the outer box and the centre line.
+proc dd::guard_ring {x1 y1 x2 y2 {gap 0.8} {w 0.6}} {
     set ax1 [expr {$x1 - $gap - $w}]
     set ay1 [expr {$y1 - $gap - $w}]
     set ax2 [expr {$x2 + $gap + $w}]
     set ay2 [expr {$y2 + $gap + $w}]
-    set c [expr {$w / 2.0}]
-    # centre line
-    set cx1 [expr {$ax1 + $c}]
-    set cy1 [expr {$ay1 + $c}]
-    set cx2 [expr {$ax2 - $c}]
-    set cy2 [expr {$ay2 - $c}]
-    foreach {layer h} {psd 0.6 li 0.33 m1 0.33} {
+    set cx1 [expr {$ax1 + $w / 2.0}]
+    set cy1 [expr {$ay1 + $w / 2.0}]
+    set cx2 [expr {$ax2 - $w / 2.0}]
+    set cy2 [expr {$ay2 - $w / 2.0}]
+    foreach {layer h} [list psd $w li 0.33 m1 0.33] {
         set hh [expr {$h / 2.0}]
         dd::rect $layer [expr {$cx1 - $hh}] [expr {$cy1 - $hh}] [expr {$cx2 + $hh}] [expr {$cy1 + $hh}]
         dd::rect $layer [expr {$cx1 - $hh}] [expr {$cy2 - $hh}] [expr {$cx2 + $hh}] [expr {$cy2 + $hh}]
@@ -562,20 +596,33 @@ proc dd::guard_ring {x1 y1 x2 y2 {gap 0.5} {w 0.6}} {
     return [dict create outer [list $ax1 $ay1 $ax2 $ay2] centre [list $cx1 $cy1 $cx2 $cy2]]
 }
 
+# Join the ring's lower met1 side at x to a met3 vertical just below it
+proc dd::ring_joint {ring x {drop 0.8}} {
+    set y [lindex [dict get $ring centre] 1]
+    dd::via1 $x $y h
+    set yv [expr {$y - $drop}]
+    dd::rect m2 [expr {$x - 0.15}] $yv [expr {$x + 0.15}] $y
+    dd::via2 $x $yv v
+    return $yv
+}
+
 # ------------------------------------------------------------------
-# MIM capacitor array: rows (top row first) of letters; tops: letter -> net.
-# All bottom plates are joined in met3. Each top plate goes up with via4 to a
-# met5 strip that runs down to its net's met4 bus under the array (buses in the
-# order given by `busorder`, the first nearest to the array).
-# Returns geometry: met3 box of the array, bus y per net, x range.
+# MIM capacitor array
 # ------------------------------------------------------------------
-proc dd::cap_array {rows tops w l cx ybottom busorder {prefix C}} {
+
+# Draw the unit capacitors of rows (top row first; shorter rows are centred)
+# tops maps a letter to its top-plate net. The bottom plates are joined in met3
+# under the whole array. Each unit's top plate has a via4 to a met5 strip that
+# runs down to its net's met4 bus below the array. The buses follow bus_order,
+# the first nearest to the array, and strips of the first net sit left of the
+# column centre in the left half (mirrored in the right half).
+# Returns the joined met3 box, the bus y of each net and the array's x range.
+proc dd::cap_array {rows tops w l cx ybottom bus_order {prefix C}} {
     variable top
     set model [dict get $::kit capacitor]
     set cell [magic::gencell_makecell sky130::$model w $w l $l nx 1 ny 1]
-    units internal
-    snap internal
     load $cell
+    units internal
     set bb [dd::cell_bbox]
     lassign $bb bx1 by1 bx2 by2
     set capm [dd::paint_bbox mimcap $bx1 $by1 $bx2 $by2]
@@ -584,112 +631,79 @@ proc dd::cap_array {rows tops w l cx ybottom busorder {prefix C}} {
     units internal
     if {$capm eq {} || $m3 eq {}} { dd::fail "could not read the MIM unit $cell" }
     lassign $capm mx1 my1 mx2 my2
+
+    # Pitch the units as the kit's own arrays are
     set gap 1.2
-    set px [dd::snap [expr {($bx2 - $bx1) + $gap}]]
-    set py [dd::snap [expr {($by2 - $by1) + $gap}]]
-    set nr [llength $rows]
-    set nc 0
-    foreach row $rows { set nc [expr {max($nc, [string length $row])}] }
-    set arrw [expr {($nc - 1) * $px + ($bx2 - $bx1)}]
-    # origin of unit (r, c): lower-left of bbox at (xa + c*px, ya + (nr-1-r)*py)
-    set busw 1.6
-    set busgap 1.0
-    set nb [llength $busorder]
-    set arr_y0 [expr {$ybottom + $nb * ($busw + $busgap) + 1.6}]
-    set xa [dd::snap [expr {$cx - $arrw / 2.0}]]
-    set ya [dd::snap $arr_y0]
+    set px [dd::grid [expr {($bx2 - $bx1) + $gap}]]
+    set py [dd::grid [expr {($by2 - $by1) + $gap}]]
+    set row_count [llength $rows]
+    set column_count 0
+    foreach row $rows { set column_count [expr {max($column_count, [string length $row])}] }
+    set array_width [expr {($column_count - 1) * $px + ($bx2 - $bx1)}]
+    set bus_width 1.6
+    set bus_gap 1.0
+    set strip_offset 4.0
+    set xa [dd::grid [expr {$cx - $array_width / 2.0}]]
+    set ya [dd::grid [expr {$ybottom + [llength $bus_order] * ($bus_width + $bus_gap) + 1.6}]]
     set bus [dict create]
     set k 0
-    foreach net $busorder {
-        dict set bus $net [dd::snap [expr {$ya - 1.6 - $busw / 2.0 - $k * ($busw + $busgap)}]]
+    foreach net $bus_order {
+        dict set bus $net [dd::grid [expr {$ya - 1.6 - $bus_width / 2.0 - $k * ($bus_width + $bus_gap)}]]
         incr k
     }
+    set single [expr {[llength [lsort -unique [dict values $tops]]] == 1}]
+
+    # Place the units and their via4s
     set count [dict create]
-    set strips [dict create]  ;# key "net/x" -> top y
-    for {set r 0} {$r < $nr} {incr r} {
+    set strips [dict create]
+    for {set r 0} {$r < $row_count} {incr r} {
         set row [lindex $rows $r]
-        set nrow [string length $row]
-        # centre short rows
-        set off [expr {($nc - $nrow) * $px / 2.0}]
-        for {set c 0} {$c < $nrow} {incr c} {
+        set length [string length $row]
+        set shift [expr {($column_count - $length) * $px / 2.0}]
+        for {set c 0} {$c < $length} {incr c} {
             set letter [string index $row $c]
+            if {![dict exists $tops $letter]} { dd::fail "no net for capacitor letter $letter" }
             set net [dict get $tops $letter]
             dict incr count $letter
-            set name "${prefix}_${letter}[dict get $count $letter]"
-            set llx [dd::snap [expr {$xa + $off + $c * $px}]]
-            set lly [dd::snap [expr {$ya + ($nr - 1 - $r) * $py}]]
-            set ox [expr {$llx - $bx1}]
-            set oy [expr {$lly - $by1}]
-            dd::place $cell $bb $ox $oy $name
-            # strip position: left or right of the column centre, mirrored in the right half
-            set ccx [expr {$ox + ($mx1 + $mx2) / 2.0}]
-            set ccy [expr {$oy + ($my1 + $my2) / 2.0}]
-            set side [expr {[lsearch -exact $busorder $net] == 0 ? -1 : 1}]
-            if {[llength [lsort -unique [dict values $tops]]] == 1} { set side 0 }
-            if {$c + 0.5 > $nrow / 2.0} { set side [expr {-$side}] }
-            set sx [dd::snap [expr {$ccx + $side * 4.0}]]
-            set key "$net/$sx"
-            if {![dict exists $strips $key] || [dict get $strips $key] < $ccy} { dict set strips $key $ccy }
-            dd::via4 $sx $ccy
+            set ox [expr {[dd::grid [expr {$xa + $shift + $c * $px}]] - $bx1}]
+            set oy [expr {[dd::grid [expr {$ya + ($row_count - 1 - $r) * $py}]] - $by1}]
+            dd::place $cell $bb $ox $oy "${prefix}_${letter}[dict get $count $letter]"
+            set ux [expr {$ox + ($mx1 + $mx2) / 2.0}]
+            set uy [expr {$oy + ($my1 + $my2) / 2.0}]
+            set side [expr {$single ? 0 : ([lsearch -exact $bus_order $net] == 0 ? -1 : 1)}]
+            if {$c + 0.5 > $length / 2.0} { set side [expr {-$side}] }
+            set sx [dd::grid [expr {$ux + $side * $strip_offset}]]
+            if {![dict exists $strips $net/$sx] || [dict get $strips $net/$sx] < $uy} { dict set strips $net/$sx $uy }
+            dd::via4 $sx $uy
         }
     }
-    # joined bottom plates
-    set ax1 [expr {$xa + ([lindex $m3 0] - $bx1)}]
-    set ax2 [expr {$xa + $arrw - ($bx2 - [lindex $m3 2])}]
-    set ay1 [expr {$ya + ([lindex $m3 1] - $by1)}]
-    set ay2 [expr {$ya + ($nr - 1) * $py + ([lindex $m3 3] - $by1)}]
+
+    # Join the bottom plates
+    set ax1 [expr {$xa + [lindex $m3 0] - $bx1}]
+    set ax2 [expr {$xa + $array_width - ($bx2 - [lindex $m3 2])}]
+    set ay1 [expr {$ya + [lindex $m3 1] - $by1}]
+    set ay2 [expr {$ya + ($row_count - 1) * $py + [lindex $m3 3] - $by1}]
     dd::rect m3 $ax1 $ay1 $ax2 $ay2
-    # strips and buses
-    set bx [dict create]
+
+    # Run the strips down to the buses
+    set reach [dict create]
     dict for {key ytop} $strips {
         lassign [split $key /] net sx
         set yb [dict get $bus $net]
-        dd::rect m5 [expr {$sx - 1.0}] [expr {$yb - 0.71}] [expr {$sx + 1.0}] [expr {$ytop + 0.71}]
+        dd::rect m5 [expr {$sx - 0.8}] [expr {$yb - 0.71}] [expr {$sx + 0.8}] [expr {$ytop + 0.71}]
         dd::via4 $sx $yb
-        if {[dict exists $bx $net]} {
-            lassign [dict get $bx $net] a b
-            dict set bx $net [list [expr {min($a, $sx)}] [expr {max($b, $sx)}]]
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] a b
+            dict set reach $net [list [expr {min($a, $sx)}] [expr {max($b, $sx)}]]
         } else {
-            dict set bx $net [list $sx $sx]
+            dict set reach $net [list $sx $sx]
         }
     }
-    foreach net $busorder {
-        lassign [dict get $bx $net] a b
-        set a [expr {min($a, $cx - 4.0) - 0.9}]
-        set b [expr {max($b, $cx + 4.0) + 0.9}]
+    foreach net $bus_order {
+        lassign [dict get $reach $net] a b
         set y [dict get $bus $net]
-        dd::rect m4 $a [expr {$y - $busw / 2.0}] $b [expr {$y + $busw / 2.0}]
+        dd::rect m4 [expr {min($a, $cx - $strip_offset) - 0.9}] [expr {$y - $bus_width / 2.0}] \
+            [expr {max($b, $cx + $strip_offset) + 0.9}] [expr {$y + $bus_width / 2.0}]
     }
-    return [dict create m3 [list $ax1 $ay1 $ax2 $ay2] bus $bus top [expr {$ay2}] \
-                x1 [expr {min($ax1, $xa)}] x2 [expr {max($ax2, $xa + $arrw)}]]
-}
-
-# ------------------------------------------------------------------
-# Vertical met3 wires and the joints of the guard ring
-# ------------------------------------------------------------------
-proc dd::vertical {x ya yb {w 0.4}} {
-    dd::rect m3 [expr {$x - $w / 2.0}] $ya [expr {$x + $w / 2.0}] $yb
-}
-
-# from the ring's horizontal met1 at (x, y) to a met3 vertical at x, `drop` below
-proc dd::ring_joint {x y {drop 0.8}} {
-    dd::via1 $x $y h
-    set yv [expr {$y - $drop}]
-    dd::rect m2 [expr {$x - 0.15}] $yv [expr {$x + 0.15}] $y
-    dd::via2 $x $yv v
-    return $yv
-}
-
-# run a generator body: any error ends Magic with a non-zero status and no GDS
-proc dd::run {cell body} {
-    if {[catch {
-        dd::start $cell
-        uplevel #0 $body
-        dd::finish
-    } message options]} {
-        puts stderr "ERROR in $cell: $message"
-        puts stderr [dict get $options -errorinfo]
-        file delete -force [file join $::env(LAYOUT_OUT) $cell.gds]
-        exit 1
-    }
+    return [dict create m3 [list $ax1 $ay1 $ax2 $ay2] bus $bus x1 [expr {min($ax1, $xa)}] x2 [expr {max($ax2, $xa + $array_width)}]]
 }
