@@ -458,11 +458,13 @@ proc dd::pnp_geometry {cell} {
 
 # Draw the PNP array
 # rows are strings of letters, top row first, and nets maps a letter to its
-# {emitter base}. The cells abut at the kit's step, so their collector rings
+# {emitter base}, with "right" after them to strap the base on the right side
+# of its ring. The cells abut at the kit's step, so their collector rings
 # merge, and the array is centred on cx. Every net of a row has a met2 line across the emitters, with via1 to
 # the emitters and base straps on it and via2 to the net's met3 vertical at the
-# x given in verticals. Returns the array's bbox and each net's highest line.
-proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
+# x given in verticals. The lines follow order from the bottom up, with nets
+# left out of it after them. Returns the array's bbox and each net's highest line.
+proc dd::pnp_array {rows nets cx y0 verticals {prefix Q} {order {}}} {
     variable pnp
     set model [dict get $::kit bjt]
     set defaults [sky130::${model}_defaults]
@@ -486,9 +488,8 @@ proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
     set x0 [dd::grid [expr {$cx - (($column_count - 1) * $xstep + $width) / 2.0}]]
 
     # Give every net a line height, the same in every row
-    set order {}
     foreach letter [lsort [dict keys $nets]] {
-        foreach net [dict get $nets $letter] {
+        foreach net [lrange [dict get $nets $letter] 0 1] {
             if {$net ni $order} { lappend order $net }
         }
     }
@@ -503,7 +504,7 @@ proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
         for {set c 0} {$c < $column_count} {incr c} {
             set letter [string index $row $c]
             if {![dict exists $nets $letter]} { dd::fail "no nets for PNP letter $letter" }
-            lassign [dict get $nets $letter] emitter_net base_net
+            lassign [dict get $nets $letter] emitter_net base_net strap
             set x [dd::grid [expr {$x0 + $c * $xstep}]]
             dict incr count $letter
             set name "${prefix}_${letter}[dict get $count $letter]"
@@ -516,6 +517,9 @@ proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
             if {$lines eq {}} { set lines [dd::pnp_lines $order $pnp] }
             lassign [dict get $pnp emitter] ex1 ey1 ex2 ey2
             lassign [dict get $pnp base] bx1 by1 bx2 by2
+            if {$strap eq "right"} {
+                lassign [list [expr {$width - $bx2}] [expr {$width - $bx1}]] bx1 bx2
+            }
             set xe [expr {$x + ($ex1 + $ex2) / 2.0}]
             set xb [expr {$x + ($bx1 + $bx2) / 2.0}]
 
@@ -610,6 +614,27 @@ proc dd::ring_joint {ring x {drop 0.8}} {
 # MIM capacitor array
 # ------------------------------------------------------------------
 
+# Make (once) a MIM unit of the kit's generator and read its bounding box and
+# the extent of each layer in layers, all in um
+proc dd::mim_unit {w l layers} {
+    variable top
+    set model [dict get $::kit capacitor]
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nx 1 ny 1]
+    load $cell
+    units internal
+    set bbox [dd::cell_bbox]
+    set unit [dict create cell $cell bbox $bbox]
+    foreach layer $layers {
+        dict set unit $layer [dd::paint_bbox $layer {*}$bbox]
+    }
+    load $top
+    units internal
+    foreach layer $layers {
+        if {[dict get $unit $layer] eq {}} { dd::fail "could not read $layer of the MIM unit $cell" }
+    }
+    return $unit
+}
+
 # Draw the unit capacitors of rows (top row first; shorter rows are centred)
 # tops maps a letter to its top-plate net. The bottom plates are joined in met3
 # under the whole array. Each unit's top plate has a via4 to a met5 strip that
@@ -618,18 +643,11 @@ proc dd::ring_joint {ring x {drop 0.8}} {
 # column centre in the left half (mirrored in the right half).
 # Returns the joined met3 box, the bus y of each net and the array's x range.
 proc dd::cap_array {rows tops w l cx ybottom bus_order {prefix C}} {
-    variable top
-    set model [dict get $::kit capacitor]
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nx 1 ny 1]
-    load $cell
-    units internal
-    set bb [dd::cell_bbox]
-    lassign $bb bx1 by1 bx2 by2
-    set capm [dd::paint_bbox mimcap $bx1 $by1 $bx2 $by2]
-    set m3 [dd::paint_bbox metal3 $bx1 $by1 $bx2 $by2]
-    load $top
-    units internal
-    if {$capm eq {} || $m3 eq {}} { dd::fail "could not read the MIM unit $cell" }
+    set unit [dd::mim_unit $w $l {mimcap metal3}]
+    set cell [dict get $unit cell]
+    lassign [dict get $unit bbox] bx1 by1 bx2 by2
+    set capm [dict get $unit mimcap]
+    set m3 [dict get $unit metal3]
     lassign $capm mx1 my1 mx2 my2
 
     # Pitch the units as the kit's own arrays are
@@ -667,7 +685,7 @@ proc dd::cap_array {rows tops w l cx ybottom bus_order {prefix C}} {
             dict incr count $letter
             set ox [expr {[dd::grid [expr {$xa + $shift + $c * $px}]] - $bx1}]
             set oy [expr {[dd::grid [expr {$ya + ($row_count - 1 - $r) * $py}]] - $by1}]
-            dd::place $cell $bb $ox $oy "${prefix}_${letter}[dict get $count $letter]"
+            dd::place $cell [dict get $unit bbox] $ox $oy "${prefix}_${letter}[dict get $count $letter]"
             set ux [expr {$ox + ($mx1 + $mx2) / 2.0}]
             set uy [expr {$oy + ($my1 + $my2) / 2.0}]
             set side [expr {$single ? 0 : ([lsearch -exact $bus_order $net] == 0 ? -1 : 1)}]
@@ -706,4 +724,309 @@ proc dd::cap_array {rows tops w l cx ybottom bus_order {prefix C}} {
             [expr {max($b, $cx + $strip_offset) + 0.9}] [expr {$y + $bus_width / 2.0}]
     }
     return [dict create m3 [list $ax1 $ay1 $ax2 $ay2] bus $bus x1 [expr {min($ax1, $xa)}] x2 [expr {max($ax2, $xa + $array_width)}]]
+}
+
+# ------------------------------------------------------------------
+# MIM capacitor pair
+# ------------------------------------------------------------------
+
+# Draw a met4 shield strip on the bottom plate, with via3s down to it
+proc dd::shield {x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set length [expr {max($x2 - $x1, $y2 - $y1)}]
+    if {$length < 0.8} { return }
+    dd::rect m4 $x1 $y1 $x2 $y2
+    set inset [expr {$length < 2.0 ? $length / 2.0 : 1.0}]
+    set count [expr {$length < 2.0 ? 1 : int(ceil(($length - 2 * $inset) / 6.0)) + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set f [expr {$count == 1 ? 0.0 : double($k) / ($count - 1)}]
+        set along [expr {$inset + $f * ($length - 2 * $inset)}]
+        if {$x2 - $x1 >= $y2 - $y1} {
+            dd::via3 [dd::grid [expr {$x1 + $along}]] [dd::grid [expr {($y1 + $y2) / 2.0}]]
+        } else {
+            dd::via3 [dd::grid [expr {($x1 + $x2) / 2.0}]] [dd::grid [expr {$y1 + $along}]]
+        }
+    }
+}
+
+# Draw a shield line from a to b at c, leaving out the cuts ({from to} along it)
+proc dd::shield_line {dir a b c w cuts} {
+    set pieces [list [list $a $b]]
+    foreach cut $cuts {
+        lassign $cut p q
+        set next {}
+        foreach piece $pieces {
+            lassign $piece s e
+            if {$q <= $s || $p >= $e} { lappend next $piece; continue }
+            if {$p > $s} { lappend next [list $s $p] }
+            if {$q < $e} { lappend next [list $q $e] }
+        }
+        set pieces $next
+    }
+    foreach piece $pieces {
+        lassign $piece s e
+        if {$dir eq "h"} {
+            dd::shield $s [expr {$c - $w / 2.0}] $e [expr {$c + $w / 2.0}]
+        } else {
+            dd::shield [expr {$c - $w / 2.0}] $s [expr {$c + $w / 2.0}] $e
+        }
+    }
+}
+
+# Draw the two sampling capacitors of a pair in two complementary rows
+# Every top plate is wired in met4 over the joined bottom plate (met3), and no
+# wire of one side passes a unit or a wire of the other. The side of the
+# upper-left unit ("low") has its bus under the array and its trunk on the
+# left; the other side ("high") has its bus over the array and its trunk on
+# the right. A unit that cannot reach its own bus joins a unit of its side
+# across a gap junction, and the end units reach the far corridor instead.
+# Bottom plate shields (met4 with via3s) fill the gaps and flank every wire.
+# Both trunks end in feeds under the array that drop through via3 to met3 at
+# the x given in feeds. Returns the bottom plate box and the feed y.
+proc dd::pair_cap_array {rows tops w l cx ybottom feeds {prefix C}} {
+    if {[llength $rows] != 2} { dd::fail "a capacitor pair needs two rows, not [llength $rows]" }
+    lassign $rows upper lower
+    set n [string length $upper]
+    if {[string length $lower] != $n} { dd::fail "capacitor rows $rows differ in length" }
+    set low [string index $upper 0]
+    set high ""
+    for {set c 0} {$c < $n} {incr c} {
+        set a [string index $upper $c]
+        set b [string index $lower $c]
+        if {$a eq $b} { dd::fail "capacitor column $c holds one side only" }
+        foreach letter [list $a $b] {
+            if {$letter eq $low} { continue }
+            if {$high ne "" && $letter ne $high} { dd::fail "capacitor rows $rows hold more than two sides" }
+            set high $letter
+        }
+    }
+    foreach letter [list $low $high] {
+        if {![dict exists $tops $letter]} { dd::fail "no net for capacitor letter $letter" }
+    }
+    set net [dict create low [dict get $tops $low] high [dict get $tops $high]]
+    set feed [dict create low [dict get $feeds [dict get $net low]] high [dict get $feeds [dict get $net high]]]
+    if {[dict get $feed low] >= [dict get $feed high]} {
+        dd::fail "the feed of [dict get $net low] must lie left of that of [dict get $net high]"
+    }
+
+    # Read the unit: the top plate's met4 lies over its contact, and a
+    # bottom plate strip in met4 runs down the unit's right side.
+    set unit [dd::mim_unit $w $l {mimcapcontact}]
+    set cell [dict get $unit cell]
+    lassign [dict get $unit bbox] bx1 by1 bx2 by2
+    lassign [dict get $unit mimcapcontact] mx1 my1 mx2 my2
+    set mx1 [expr {$mx1 - 0.005}]
+    set my1 [expr {$my1 - 0.005}]
+    set mx2 [expr {$mx2 + 0.005}]
+    set my2 [expr {$my2 + 0.005}]
+
+    # Spacings, offsets from the array edge and heights
+    set gap_x 2.4
+    set gap_y 4.0
+    set clear 1.0
+    set shield 0.6
+    set space 0.8
+    set wire 0.5
+    set h [expr {$wire / 2.0}]
+    set cw [expr {$bx2 - $bx1}]
+    set ch [expr {$by2 - $by1}]
+    set px [dd::grid [expr {$cw + $gap_x}]]
+    set py [dd::grid [expr {$ch + $gap_y}]]
+    set array_width [expr {($n - 1) * $px + $cw}]
+    set edge_offset [expr {$clear + $shield / 2.0}]
+    set wire_offset [expr {$clear + $shield + $space + $h}]
+    set outer_offset [expr {$wire_offset + $h + $space + $shield / 2.0}]
+    set feed_offset [expr {$outer_offset + $shield / 2.0 + $space + $h}]
+    set yv [dd::grid [expr {$ybottom + 0.25}]]
+    set plane_y1 [dd::grid [expr {$yv + 0.7}]]
+    set yf [dd::grid [expr {$plane_y1 + 0.8 + $h}]]
+    set ya [dd::grid [expr {$yf + $feed_offset}]]
+    set yt [expr {$ya + $py + $ch}]
+    set xa [dd::grid [expr {$cx - $array_width / 2.0}]]
+    set xb [expr {$xa + $array_width}]
+    set trunk [dict create low [expr {$xa - $wire_offset}] high [expr {$xb + $wire_offset}]]
+    set corridor [dict create top [expr {$yt + $wire_offset}] bottom [expr {$ya - $wire_offset}]]
+
+    # Place the units
+    set count [dict create]
+    set cells [dict create]
+    for {set r 0} {$r < 2} {incr r} {
+        set row [lindex $rows $r]
+        for {set c 0} {$c < $n} {incr c} {
+            set letter [string index $row $c]
+            dict incr count $letter
+            set x1 [expr {$xa + $c * $px}]
+            set y1 [expr {$ya + (1 - $r) * $py}]
+            dd::place $cell [dict get $unit bbox] [expr {$x1 - $bx1}] [expr {$y1 - $by1}] "${prefix}_${letter}[dict get $count $letter]"
+            set x2 [expr {$x1 + $cw}]
+            set y2 [expr {$y1 + $ch}]
+            set xm [expr {($x1 + $x2) / 2.0}]
+            set px1 [expr {$x1 - $bx1 + $mx1}]
+            set px2 [expr {$x1 - $bx1 + $mx2}]
+            if {$px2 - $px1 < 2 * $wire} { dd::fail "the top plate of $cell is too narrow to wire" }
+            set xm [expr {max($px1 + $wire, min($px2 - $wire, $xm))}]
+            dict set cells $r,$c [list $x1 $y1 $x2 $y2 $px1 [expr {$y1 - $by1 + $my1}] $px2 [expr {$y1 - $by1 + $my2}] $xm]
+        }
+    }
+
+    # Sort the units into stubs, junction paths and bridges
+    # A run of low units in the upper row takes the junction left of it and a
+    # run of high units in the lower row the junction right of it. Column 0 of
+    # the upper row and the last column of the lower row reach the corridor
+    # on the far side of the array and run along it to their trunk.
+    set stubs [dict create top {} bottom {}]
+    set junctions {}
+    set bridges {}
+    for {set c 0} {$c < $n} {incr c} {
+        set xm [lindex [dict get $cells 0,$c] 8]
+        set here [string index $upper $c]
+        if {$here eq $high} {
+            dict lappend stubs top [list $xm high]
+        } elseif {$c == 0} {
+            dict lappend stubs top [list $xm low]
+        } elseif {[string index $upper [expr {$c - 1}]] eq $here} {
+            lappend bridges [list 0 $c]
+        } else {
+            lappend junctions $c
+        }
+        set xm [lindex [dict get $cells 1,$c] 8]
+        set here [string index $lower $c]
+        if {$here eq $low} {
+            dict lappend stubs bottom [list $xm low]
+        } elseif {$c == $n - 1} {
+            dict lappend stubs bottom [list $xm high]
+        } elseif {[string index $lower [expr {$c + 1}]] eq $here} {
+            lappend bridges [list 1 [expr {$c + 1}]]
+        } else {
+            lappend junctions [expr {$c + 1}]
+        }
+    }
+
+    # Join the bottom plates under the array and its wiring
+    set end_clear 0.2
+    set margin [expr {$outer_offset + $shield / 2.0 + 0.5}]
+    set plane [list [expr {$xa - $margin}] $plane_y1 [expr {$xb + $margin}] [expr {$yt + $margin}]]
+    dd::rect m3 {*}$plane
+
+    # Shield the gaps between the units
+    # The row gap holds two shields, with a junction path between them where
+    # one crosses, and the column gaps' shields run from these to the edge.
+    set e [expr {$edge_offset + $shield / 2.0}]
+    set row_gap [expr {$ya + $ch}]
+    set lower_shield [expr {$row_gap + $shield / 2.0 + 0.5}]
+    set upper_shield [expr {$row_gap + $gap_y - $shield / 2.0 - 0.5}]
+    set lower_cuts {}
+    set upper_cuts {}
+    foreach j $junctions {
+        set lx2 [lindex [dict get $cells 1,[expr {$j - 1}]] 6]
+        set ux1 [lindex [dict get $cells 0,$j] 4]
+        lappend lower_cuts [list [expr {$lx2 - $wire - 0.5}] [expr {$lx2 + 0.5}]]
+        lappend upper_cuts [list [expr {$ux1 - 0.5}] [expr {$ux1 + $wire + 0.5}]]
+    }
+    dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $lower_shield $shield $lower_cuts
+    dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $upper_shield $shield $upper_cuts
+    for {set j 1} {$j < $n} {incr j} {
+        set x [expr {$xa + $j * $px - $gap_x / 2.0}]
+        set b [expr {[list 0 $j] in $bridges ? $yt - $end_clear : $yt + $edge_offset}]
+        dd::shield_line v $upper_shield $b $x $shield {}
+        set a [expr {[list 1 $j] in $bridges ? $ya + $end_clear : $ya - $edge_offset}]
+        dd::shield_line v $a $lower_shield $x $shield {}
+    }
+
+    # Shield the array's edge, leaving a way through for each stub
+    set cut [expr {$h + $space}]
+    foreach {side at} [list top [expr {$yt + $edge_offset}] bottom [expr {$ya - $edge_offset}]] {
+        set cuts [lmap stub [dict get $stubs $side] {
+            set p [lindex $stub 0]
+            list [expr {$p - $cut}] [expr {$p + $cut}]
+        }]
+        dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $at $shield $cuts
+    }
+    foreach x [list [expr {$xa - $edge_offset}] [expr {$xb + $edge_offset}]] {
+        dd::shield_line v [expr {$ya - $e}] [expr {$yt + $e}] $x $shield {}
+    }
+
+    # Shield the outside of the trunks and corridors and the top of the feeds
+    set o [expr {$outer_offset + $shield / 2.0}]
+    dd::shield_line h [expr {$xa - $o}] [expr {$xb + $o}] [expr {$yt + $outer_offset}] $shield {}
+    foreach x [list [expr {$xa - $outer_offset}] [expr {$xb + $outer_offset}]] {
+        dd::shield_line v [expr {$yf - $h}] [expr {$yt + $o}] $x $shield {}
+    }
+    dd::shield_line h [expr {[dict get $trunk low] + $h + $space}] [expr {[dict get $trunk high] - $h - $space}] \
+        [expr {$ya - $outer_offset}] $shield {}
+    set middle [dd::grid [expr {([dict get $feed low] + [dict get $feed high]) / 2.0}]]
+    set room [expr {[dict get $feed high] - [dict get $feed low] - $wire - 1.0}]
+    if {$room >= 0.4} {
+        set half [expr {min($shield, $room) / 2.0}]
+        dd::shield [expr {$middle - $half}] [expr {$yf - $h}] [expr {$middle + $half}] [expr {$ya - $outer_offset}]
+    }
+
+    # Draw the stubs and corridors
+    # Each corridor carries, for each side, one span from its stubs to its trunk.
+    foreach side {top bottom} r {0 1} {
+        set y [dict get $corridor $side]
+        set spans [dict create]
+        foreach stub [dict get $stubs $side] {
+            lassign $stub xm which
+            dict lappend spans $which $xm
+        }
+        for {set c 0} {$c < $n} {incr c} {
+            lassign [dict get $cells $r,$c] - - - - - py1 - py2 xm
+            foreach stub [dict get $stubs $side] {
+                if {[lindex $stub 0] != $xm} { continue }
+                if {$side eq "top"} {
+                    dd::rect m4 [expr {$xm - $h}] [expr {$py2 - 0.3}] [expr {$xm + $h}] [expr {$y + $h}]
+                } else {
+                    dd::rect m4 [expr {$xm - $h}] [expr {$y - $h}] [expr {$xm + $h}] [expr {$py1 + 0.3}]
+                }
+            }
+        }
+        dict for {which points} $spans {
+            lappend points [dict get $trunk $which]
+            dd::rect m4 [expr {[tcl::mathfunc::min {*}$points] - $h}] [expr {$y - $h}] \
+                [expr {[tcl::mathfunc::max {*}$points] + $h}] [expr {$y + $h}]
+        }
+    }
+
+    # Cross each junction with a path between the two row gap shields
+    foreach j $junctions {
+        lassign [dict get $cells 1,[expr {$j - 1}]] - - - - - - lx2 ly2
+        lassign [dict get $cells 0,$j] - - - - ux1 uy1
+        set ym [expr {$row_gap + $gap_y / 2.0}]
+        dd::rect m4 [expr {$lx2 - $wire}] [expr {$ly2 - 0.3}] $lx2 [expr {$ym + $h}]
+        dd::rect m4 [expr {$lx2 - $wire}] [expr {$ym - $h}] [expr {$ux1 + $wire}] [expr {$ym + $h}]
+        dd::rect m4 $ux1 [expr {$ym - $h}] [expr {$ux1 + $wire}] [expr {$uy1 + 0.3}]
+    }
+
+    # Bridge neighbours of one side over the array's edge, clear of the strip
+    foreach bridge $bridges {
+        lassign $bridge r c
+        lassign [dict get $cells $r,[expr {$c - 1}]] - y1 - y2 - py1 lx2 py2
+        lassign [dict get $cells $r,$c] - - - - ux1
+        if {$r == 0} {
+            set a [expr {$py2 - 0.3}]
+            set b [expr {$y2 + 0.25}]
+            set d [expr {$y2 + 0.65}]
+        } else {
+            set a [expr {$py1 + 0.3}]
+            set b [expr {$y1 - 0.25}]
+            set d [expr {$y1 - 0.65}]
+        }
+        dd::rect m4 [expr {$lx2 - $wire}] $a $lx2 $d
+        dd::rect m4 $ux1 $a [expr {$ux1 + $wire}] $d
+        dd::rect m4 [expr {$lx2 - $wire}] $b [expr {$ux1 + $wire}] $d
+    }
+
+    # Draw the trunks and feeds
+    set top_y [dict get $corridor top]
+    foreach which {low high} {
+        set x [dict get $trunk $which]
+        set xf [dict get $feed $which]
+        dd::rect m4 [expr {$x - $h}] [expr {$yf - $h}] [expr {$x + $h}] [expr {$top_y + $h}]
+        dd::rect m4 [expr {min($x, $xf) - $h}] [expr {$yf - $h}] [expr {max($x, $xf) + $h}] [expr {$yf + $h}]
+        dd::rect m4 [expr {$xf - $h}] $yv [expr {$xf + $h}] $yf
+        dd::via3 $xf $yv
+    }
+    return [dict create m3 $plane feed_y $yv]
 }

@@ -1,12 +1,4 @@
 # VB branch layout
-if {[catch {
-    file delete -force [file join $env(LAYOUT_OUT) vb_branch.gds]
-    source [file join $env(LAYOUT_SRC) common.tcl]
-    source [file join $env(LAYOUT_OUT) sizing.tcl]
-} message]} {
-    puts stderr "ERROR in vb_branch: $message"
-    exit 1
-}
 
 dd::run vb_branch {
     set cx 0.0
@@ -60,4 +52,3 @@ dd::run vb_branch {
     foreach net {vb_prech_b vb_dis_b} { dd::label_track $sb pg $net }
     dd::label_track $sb ng vb_dis
 }
-quit -noprompt

@@ -61,15 +61,16 @@ def build_layouts(sizing, source, root, out, cells=CELLS, pdk_root=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.tcl").write_text(sizing_tcl(sizing, source))
     command = magic_command(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    sources = root / "layout" / "sky130"
     built = []
     for cell in cells:
-        generator = root / "layout" / "sky130" / f"{cell}.tcl"
+        generator = sources / f"{cell}.tcl"
         if not generator.is_file():
             raise LayoutError(f"no layout generator {generator}")
         log = out / f"{cell}.magic.log"
-        environment = {**os.environ, "LAYOUT_OUT": str(out), "LAYOUT_SRC": str(root / "layout" / "sky130")}
+        environment = {**os.environ, "LAYOUT_OUT": str(out), "LAYOUT_SRC": str(sources), "LAYOUT_CELL": cell}
         with open(log, "w") as handle:
-            result = subprocess.run(command + [str(generator)], cwd=out, env=environment,
+            result = subprocess.run(command + [str(sources / "build.tcl")], cwd=out, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
         gds = out / f"{cell}.gds"
         if result.returncode != 0 or not gds.is_file():
