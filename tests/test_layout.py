@@ -28,3 +28,34 @@ def test_missing_kit_setup_fails(root, tmp_path):
     sizing = load_sizing(root / "sizing" / "sky130.toml")
     with pytest.raises(LayoutError, match="no Magic set-up"):
         build_layouts(sizing, "test", root, tmp_path / "out", pdk_root=tmp_path)
+
+
+def gds_records(path):
+    """GDS records without the time stamps of the library and its cells."""
+    data = path.read_bytes()
+    records, offset = [], 0
+    while offset < len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        kind = data[offset + 2:offset + 4]
+        records.append(kind if kind in (b"\x01\x02", b"\x05\x02") else data[offset:offset + length])
+        offset += length
+    return records
+
+
+def test_changed_size_changes_the_layout(root, tmp_path, write_sizing):
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    wider = load_sizing(write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 4.0\nl_um = 0.15'))
+    first = build_layouts(sizing, "default", root, tmp_path / "default", cells=["vb_branch", "cb_pair"])
+    second = build_layouts(wider, "wider", root, tmp_path / "wider", cells=["vb_branch", "cb_pair"])
+    assert gds_records(first[0]) == gds_records(second[0])
+    assert gds_records(first[1]) != gds_records(second[1])
+
+
+def test_generator_error_leaves_no_layout(root, tmp_path):
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    sizing["bjt"]["array"] = [list("DDD"), list("DXD"), list("DDD")]
+    with pytest.raises(LayoutError, match="cb_pair: Magic exited with 1"):
+        build_layouts(sizing, "broken", root, tmp_path / "out", cells=["cb_pair"])
+    assert not (tmp_path / "out" / "cb_pair.gds").exists()
