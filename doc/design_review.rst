@@ -76,7 +76,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 at −40 °C with the floating transfer: the joined bottom plates jump by about 0.17 V in Φ2, and their capacitance to substrate draws its charge through both integrator halves, as does the emitter junction on each top plate. Nothing removes that common-mode charge without a common-mode loop.
      - The first integrator must have a common-mode loop on C_INT, also with the floating transfer, and its output common mode must stay within the amplifier's range over 1024 samples at −40 °C and 125 °C in both bitstream states. The rule stands in the pending rows of the integrator netlist and testbench.
-     - ``study/cb_common_mode.sp`` (ideal switches and amplifiers, C_S = 4 pF, C_INT = 12 pF, 16 samples) gave 0.290 mV of common-mode step on each output per sample with 40 fF (1 % of C_S) on ``bot``, as the hand calculation Cp·ΔV/(2·C_INT) gives, and 0.292 mV with 20 fF on each top plate instead. That is about 19 mV after 64 samples and 0.30 V after 1024 for one pair, a sixth of the 1.8 mV per sample first estimated, but still enough to saturate the integrator within a conversion half. The extracted ``cb_pair`` (signoff's pex run) has 109.9 fF from ``bot`` to ``vss``, 2.7 % of C_S, so the real drift is larger than in the 1 % case. The integrator testbench over 1024 samples is not built yet.
+     - ``study/cb_common_mode.sp`` (ideal switches and amplifiers, C_S = 4 pF, C_INT = 12 pF, 16 samples) gave 0.290 mV of common-mode step on each output per sample with 40 fF (1 % of C_S) on ``bot``, as the hand calculation Cp·ΔV/(2·C_INT) gives, and 0.292 mV with 20 fF on each top plate instead. That is about 19 mV after 64 samples and 0.30 V after 1024 for one pair, a sixth of the 1.8 mV per sample first estimated, but still enough to saturate the integrator within a conversion half. The extracted ``cb_pair`` (``signoff extract``) has 113.5 fF from ``bot`` to ``vss``, 2.8 % of C_S, so the real drift is larger than in the 1 % case. The integrator testbench over 1024 samples is not built yet.
    * - DR14
      - high
      - SKY130 at 125 °C: a fixed C_S2/C_S1 of about 1.0045 lowers the ΔVBE error in one chop state, but chopping swaps t1 and t2 inside the pair, so in the other state the larger capacitor has t1 and the error grows. A discharge testbench that runs one chop state can pass while the chopped average gains nothing.
@@ -90,5 +90,5 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
    * - DR16
      - high
      - The first layout of ``cb_pair`` took each top-row unit's top plate down to its bus in met5 over a unit of the other side, which put 39.1 fF between e1 and e2. When side 1 discharges while side 2 is still discharging, that capacitance kicks e2.
-     - The capacitor array was redrawn with the top plates wired in met4 between the units, e1 and e2 fed from opposite sides, and ``bot`` shields in every gap and between the e1 and e2 verticals. The two sides are drawn as rotated copies. The extracted e1-e2 capacitance is now 0.46 fF, most of it where the PNP quad's e1 and e2 lines cross, and every shared control net couples equally to both sides.
-     - ``study/run_sample.sh`` on the schematic and on signoff's extracted netlist (one sample at tt, 125 °C, t1 centred in t2) gave ΔVBE of 122.904 mV and 126.712 mV with the first layout, and 122.904 mV and 123.256 mV with the present one. Of the remaining +0.35 mV (+0.29 %), about 0.14 mV goes with the 249 fF of wiring from each sampling node to ``bot`` (equal on both sides, so it moves the currents rather than their ratio), 0.10 mV with the base-to-emitter cross terms and 0.04 mV with e1-e2. The discharge testbench will judge it against m·VT·ln 32 at the measured I1.
+     - The capacitor array was redrawn with the top plates wired in met4 between the units, e1 and e2 fed from opposite sides, and ``bot`` shields in every gap and between the e1 and e2 verticals. The two sides are drawn as rotated copies. The PNPs moved from a cross-quad to one active row (ABBA with a dummy ring), so that side 1 leaves the row upwards and side 2 downwards and no wire of one side crosses the other. The extracted e1-e2 capacitance is now 0.065 fF, the base-to-other-emitter terms 0.072 fF and 0.042 fF, and every shared control net couples equally to both sides.
+     - ``study/run_sample.sh`` on the schematic and on the netlist of ``signoff extract`` (one sample at tt, 125 °C, t1 centred in t2) gave ΔVBE of 122.904 mV and 126.712 mV with the first layout, 123.256 mV after the capacitor array was redrawn and 123.151 mV with the present one. Most of the remaining +0.25 mV (+0.20 %) goes with the 243 fF of wiring from each sampling node to ``bot``, which is equal on both sides and so moves both currents rather than their ratio. The discharge testbench will judge it against m·VT·ln 32 at the measured I1.

@@ -31,7 +31,7 @@ def test_pair_ports_and_devices(sizing):
     pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
     assert [p[1:4] for p in pnps].count(["vss", "b1", "e1"]) == 2
     assert [p[1:4] for p in pnps].count(["vss", "b2", "e2"]) == 2
-    assert [p[1:4] for p in pnps].count(["vss", "vdd", "vdd"]) == 12
+    assert [p[1:4] for p in pnps].count(["vss", "vdd", "vdd"]) == 14
 
 
 def test_every_switch_on_a_sampled_node_is_a_t_switch(sizing):

@@ -12,7 +12,7 @@ def test_committed_sizing_loads(root):
     assert sizing["kit"]["vdd"] == 1.2
     assert sizing["capacitor"]["rows"] == [list("ABBA"), list("BAAB")]
     assert sizing["bjt"]["per_side"] == 2
-    assert sum(row.count("D") for row in sizing["bjt"]["array"]) == 12
+    assert sum(row.count("D") for row in sizing["bjt"]["array"]) == 14
 
 
 def test_first_line_says_starting_point(sizing_text):
@@ -118,19 +118,25 @@ def test_unknown_switch_key_fails(write_sizing):
 
 
 def test_bjt_rows_off_centroid_fail(write_sizing):
-    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AB", "AB"]')
+    path = write_sizing('rows = ["ABBA"]', 'rows = ["AABB"]')
     with pytest.raises(SizingError, match="centroid of A"):
         load_sizing(path)
 
 
 def test_bjt_rows_unequal_counts_fail(write_sizing):
-    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AAB"]')
+    path = write_sizing('rows = ["ABBA"]', 'rows = ["AAB"]')
     with pytest.raises(SizingError, match="2 A units against 1 B units"):
         load_sizing(path)
 
 
+def test_bjt_two_active_rows_fail(write_sizing):
+    path = write_sizing('rows = ["ABBA"]', 'rows = ["AB", "BA"]')
+    with pytest.raises(SizingError, match="exactly one active row, not 2"):
+        load_sizing(path)
+
+
 def test_bjt_rows_unknown_letter_fail(write_sizing):
-    path = write_sizing('rows = ["AB", "BA"]', 'rows = ["AC", "CA"]')
+    path = write_sizing('rows = ["ABBA"]', 'rows = ["ACCA"]')
     with pytest.raises(SizingError, match="unknown letters"):
         load_sizing(path)
 

@@ -39,14 +39,6 @@ proc side_items {k} {
 dd::run cb_pair {
     set cx 0.0
 
-    # Give the met3 verticals over the PNP array mirrored x positions
-    # The supplies have one on each side, so that e1 and e2 see the same.
-    set vertical_pitch 1.2
-    set vx [dict create]
-    foreach {net k} {vdd -4 vss -3 b1 -2 e1 -1 bot 0 e2 1 b2 2 vss_right 3 vdd_right 4} {
-        dict set vx $net [expr {$cx + $k * $vertical_pitch}]
-    }
-
     # Draw the switches: side 1, the bottom-plate switch, side 2 mirrored
     set bottom [dict get $switch bottom]
     set items [concat [list {taps}] [side_items 1] \
@@ -57,40 +49,77 @@ dd::run cb_pair {
     foreach net {b% e% pm% tm% out% prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd%} {
         dict set partners [string map {% 1} $net] [string map {% 2} $net]
     }
-    set landings [lmap net {vdd vss b1 e1 bot e2 b2 vss_right vdd_right} {
-        list [lindex [split $net _] 0] [dict get $vx $net]
-    }]
+
+    # Land the side nets on their switch tracks
+    # Each base lands beside bot, where it did when the array sat over the
+    # switches, because a landing that shortens a track can change how the
+    # tracks are shared. Each emitter lands between its two innermost pins,
+    # which leaves its track as the pins set it and keeps the emitter risers
+    # apart. Landings and verticals then run in the same order from the middle
+    # out (base, emitter, supplies), so the jogs nest without crossing. A vss
+    # riser between each base and bot screens the base from the bottom plate.
+    set pins [dict get [dd::switch_slots $items $cx] sd]
+    set landing [dict create b1 [expr {$cx - 2.4}] bot $cx b2 [expr {$cx + 2.4}]]
+    foreach net {e1 e2} sign {1 -1} {
+        set xs [lsort -real [lmap pin $pins { if {[lindex $pin 0] ne $net} continue; expr {$sign * [lindex $pin 1]} }]]
+        if {[llength $xs] < 2} { dd::fail "$net has fewer than two pins in the switch block" }
+        dict set landing $net [dd::grid [expr {$sign * ([lindex $xs end] + [lindex $xs end-1]) / 2.0}]]
+    }
+    if {[dict get $landing e1] >= [dict get $landing b1] || [dict get $landing e2] <= [dict get $landing b2]} {
+        dd::fail "an emitter lands inside its base"
+    }
+    set landings [lmap net {b1 e1 bot e2 b2} { list $net [dict get $landing $net] }]
     set sb [dd::switch_block $items $landings $cx 0.0 $partners]
 
+    # Leave a channel for the jogs under the PNP array, the outermost nets lowest
+    set jog [dict create]
+    foreach net {vss vdd e b} level {0.6 1.4 2.2 3.0} {
+        dict set jog $net [expr {[dict get $sb ytop] + $level}]
+    }
+
     # Draw the PNP array with its dummies and guard ring
+    # Side 1 leaves the active row upwards and side 2 downwards.
     set ring_width 0.6
     set ring_gap 0.8
-    set py0 [dd::grid [expr {[dict get $sb ytop] + 1.5 + $ring_width + $ring_gap}]]
-    set pa [dd::pnp_array $bjt_array [dict create A {e1 b1} B {e2 b2 right} D {vdd vdd}] $cx $py0 $vx Q {e1 b1 vdd b2 e2}]
+    set py0 [dd::grid [expr {[dict get $jog e] + 0.8 + $ring_width + $ring_gap}]]
+    set pa [dd::pnp_pair $bjt_array {A e1 b1} {B e2 b2} $cx $py0 Q]
     set ring [dd::guard_ring {*}[dict get $pa bbox] $ring_gap $ring_width]
-    set joint [dd::ring_joint $ring [dict get $vx vss]]
-    dd::ring_joint $ring [dict get $vx vss_right]
 
     # Draw the sampling capacitors, fed from the e1 and e2 verticals
-    set feeds [dict create e1 [dict get $vx e1] e2 [dict get $vx e2]]
+    set feeds [dict create e1 [lindex [dict get $pa e1] 0] e2 [lindex [dict get $pa e2] 0]]
     set ca [dd::pair_cap_array [dict get $capacitor rows] [dict create A e1 B e2] [dict get $capacitor unit_w_um] \
                 [dict get $capacitor unit_l_um] $cx [expr {[lindex [dict get $ring outer] 3] + 1.0}] $feeds CS]
 
-    # Run the met3 verticals
+    # Run the side nets up to the PNP lines and the emitters on to the capacitors
     set ty [dict get $sb y sd]
-    set highest [dict get $pa top]
-    foreach net {b1 b2 vdd} {
-        dd::vertical [dict get $vx $net] [dict get $ty $net] [expr {[dict get $highest $net] + 0.2}]
+    foreach net {b1 e1 e2 b2} {
+        lassign [dict get $pa $net] xv yv
+        set top [expr {$net in {e1 e2} ? [dict get $ca feed_y] : $yv + 0.2}]
+        dd::riser [dict get $landing $net] [dict get $ty $net] $xv [dict get $jog [string index $net 0]] $top
     }
-    dd::vertical [dict get $vx vdd_right] [dict get $ty vdd] [expr {[dict get $highest vdd] + 0.2}]
-    dd::via2 [dict get $vx vdd_right] [dict get $highest vdd] h
-    foreach net {vss vss_right} {
-        dd::vertical [dict get $vx $net] [dict get $ty vss] [expr {$joint + 0.2}]
+
+    # Feed the dummies, join the guard ring at both ends and screen the bases from bot
+    # A supply lands as near its vertical as its track allows. Where the array
+    # is wider than the switches, vss lands at the track's end and vdd 1.2 um
+    # inside it, keeping the two jogs nested.
+    lassign [dict get $ring centre] rx1 - rx2
+    set ends [dict create vdd [dict get $pa feeds] vss [list [list $rx1 {}] [list $rx2 {}]]]
+    foreach net {vdd vss} inset {1.5 0.3} {
+        lassign [lrange [dict get $sb tracks sd $net] 1 2] x1 x2
+        foreach end [dict get $ends $net] {
+            lassign $end xv yv
+            if {$net eq "vss"} { set yv [dd::ring_joint $ring $xv] }
+            set xl [expr {max($x1 + $inset, min($x2 - $inset, $xv))}]
+            dd::via2 $xl [dict get $ty $net] h
+            dd::riser $xl [dict get $ty $net] $xv [dict get $jog $net] [expr {$yv + 0.2}]
+        }
     }
-    foreach net {e1 e2} {
-        dd::vertical [dict get $vx $net] [dict get $ty $net] [dict get $ca feed_y]
+    dd::vertical [dict get $landing bot] [dict get $ty bot] [expr {[lindex [dict get $ca m3] 1] + 0.5}] 0.6
+    foreach k {-1 1} {
+        set xs [expr {$cx + $k * 1.2}]
+        dd::via2 $xs [dict get $ty vss] h
+        dd::vertical $xs [dict get $ty vss] [expr {[dict get $jog b] + 0.2}]
     }
-    dd::vertical [dict get $vx bot] [dict get $ty bot] [expr {[lindex [dict get $ca m3] 1] + 0.5}] 0.6
 
     # Label the ports
     foreach net {vdd vss vb out1 out2} { dd::label_track $sb sd $net }

@@ -78,6 +78,23 @@ proc dd::vertical {x ya yb {w 0.4}} {
     dd::rect m3 [expr {$x - $w / 2.0}] $ya [expr {$x + $w / 2.0}] $yb
 }
 
+# Run a met3 wire up from (xa, ya) to yb at xb, jogging across at level
+# A jog in met4 passes over met3 verticals in its way.
+proc dd::riser {xa ya xb level yb {layer m3} {w 0.4}} {
+    set h [expr {$w / 2.0}]
+    if {abs($xa - $xb) < 0.001} {
+        dd::vertical $xa $ya $yb $w
+        return
+    }
+    dd::vertical $xa $ya [expr {$level + $h}] $w
+    dd::rect $layer [expr {min($xa, $xb) - $h}] [expr {$level - $h}] [expr {max($xa, $xb) + $h}] [expr {$level + $h}]
+    dd::vertical $xb [expr {$level - $h}] $yb $w
+    if {$layer eq "m4"} {
+        dd::via3 $xa $level
+        dd::via3 $xb $level
+    }
+}
+
 # Open the cell, draw it with body, write its GDS
 # Any error ends Magic with status 1 and leaves no GDS behind.
 proc dd::run {cell body} {
@@ -251,24 +268,11 @@ proc dd::assign_tracks {pins {first {}} {last {}} {partners {}} {margin 0.3} {ga
 # Switch block
 # ------------------------------------------------------------------
 
-# Draw a row of PMOS over a row of NMOS with three met2 channels
-# From the top: PMOS gate channel, n-tap strip, PMOS row (poly contacts up),
-# source/drain channel, NMOS row (poly contacts down), p-tap strip and NMOS gate
-# channel. Each device has an x slot of its own, so met1 straps from the
-# terminals never cross, and a via1 joins each strap to its net's track.
-# items, in x order:
-#   {fet NAME nfet|pfet W L D G S}  a transistor, body on the tap of its row
-#   {thru NET}                      a met1 wire between the two gate channels
-#   {taps}                          straps from the n-tap to vdd and the p-tap to vss
-# landings are {net x} of met3 verticals that end on the source/drain channel.
-proc dd::switch_block {items landings cx y0 {partners {}} {vdd vdd} {vss vss}} {
-    variable track_pitch
-    variable track_width
-    set tp $track_pitch
-    set tw $track_width
+# Lay out the x slots of a switch block centred on cx
+# Returns x0, width, the placed items ({item info x}) and the pins ({net x}) of
+# the source/drain channel (sd) and the two gate channels (pg, ng).
+proc dd::switch_slots {items cx {vdd vdd} {vss vss}} {
     set slot_gap 0.5
-
-    # Lay out the x slots
     set width 0.0
     set slots {}
     foreach item $items {
@@ -290,8 +294,7 @@ proc dd::switch_block {items landings cx y0 {partners {}} {vdd vdd} {vss vss}} {
     set width [expr {$width - $slot_gap}]
     set x0 [dd::grid [expr {$cx - $width / 2.0}]]
 
-    # Collect the pins of each channel
-    set sd_pins $landings
+    set sd_pins {}
     set p_pins {}
     set n_pins {}
     set placed {}
@@ -318,6 +321,33 @@ proc dd::switch_block {items landings cx y0 {partners {}} {vdd vdd} {vss vss}} {
         }
         lappend placed [list $item $info $x]
     }
+    return [dict create x0 $x0 width $width placed $placed sd $sd_pins pg $p_pins ng $n_pins]
+}
+
+# Draw a row of PMOS over a row of NMOS with three met2 channels
+# From the top: PMOS gate channel, n-tap strip, PMOS row (poly contacts up),
+# source/drain channel, NMOS row (poly contacts down), p-tap strip and NMOS gate
+# channel. Each device has an x slot of its own, so met1 straps from the
+# terminals never cross, and a via1 joins each strap to its net's track.
+# items, in x order:
+#   {fet NAME nfet|pfet W L D G S}  a transistor, body on the tap of its row
+#   {thru NET}                      a met1 wire between the two gate channels
+#   {taps}                          straps from the n-tap to vdd and the p-tap to vss
+# landings are {net x} of met3 verticals that end on the source/drain channel.
+proc dd::switch_block {items landings cx y0 {partners {}} {vdd vdd} {vss vss}} {
+    variable track_pitch
+    variable track_width
+    set tp $track_pitch
+    set tw $track_width
+
+    # Place the slots and collect the pins of each channel
+    set slots [dd::switch_slots $items $cx $vdd $vss]
+    set x0 [dict get $slots x0]
+    set width [dict get $slots width]
+    set placed [dict get $slots placed]
+    set sd_pins [concat $landings [dict get $slots sd]]
+    set p_pins [dict get $slots pg]
+    set n_pins [dict get $slots ng]
 
     # Assign tracks
     # vss takes the lowest and vdd the highest S/D track, because both tap
@@ -433,7 +463,9 @@ proc dd::label_track {block channel net} {
 # PNP array
 # ------------------------------------------------------------------
 
-# Read the emitter (met1) and the left side of the base's n+ ring of the kit's PNP cell
+# Read the emitter (met1) and the base's n+ ring of the kit's PNP cell
+# base is the ring's left side, base_bottom and base_top its lower and upper
+# sides, each as a strap box in cell um.
 proc dd::pnp_geometry {cell} {
     variable top
     load $cell
@@ -441,40 +473,37 @@ proc dd::pnp_geometry {cell} {
     lassign [dd::cell_bbox] x1 y1 x2 y2
     set emitter [dd::paint_bbox metal1 $x1 $y1 $x2 $y2]
     set ring [dd::paint_bbox nsubdiff $x1 $y1 $x2 $y2]
-    set left {}
+    set sides {}
     if {$emitter ne {} && $ring ne {}} {
         lassign $emitter ex1 ey1 ex2 ey2
+        lassign $ring rx1 ry1 rx2 ry2
+        set xm [expr {($ex1 + $ex2) / 2.0}]
         set ym [expr {($ey1 + $ey2) / 2.0}]
-        set left [dd::paint_bbox nsubdiff [lindex $ring 0] [expr {$ym - 1.0}] $ex1 [expr {$ym + 1.0}]]
+        set sides [list \
+            [dd::paint_bbox nsubdiff $rx1 [expr {$ym - 1.0}] $ex1 [expr {$ym + 1.0}]] \
+            [dd::paint_bbox nsubdiff [expr {$xm - 1.0}] $ry1 [expr {$xm + 1.0}] $ey1] \
+            [dd::paint_bbox nsubdiff [expr {$xm - 1.0}] $ey2 [expr {$xm + 1.0}] $ry2]]
     }
     load $top
     units internal
-    if {$emitter eq {} || $left eq {} || [lindex $left 2] - [lindex $left 0] < 0.33} {
-        dd::fail "could not find the emitter and base of $cell"
+    if {[llength $sides] != 3 || {} in $sides} { dd::fail "could not find the emitter and base of $cell" }
+    lassign $sides left bottom upper
+    if {[lindex $left 2] - [lindex $left 0] < 0.33 || [lindex $bottom 3] - [lindex $bottom 1] < 0.33
+        || [lindex $upper 3] - [lindex $upper 1] < 0.33} {
+        dd::fail "the base ring of $cell is too narrow to strap"
     }
     set base [list [lindex $left 0] [expr {$ey1 - 0.3}] [lindex $left 2] [expr {$ey2 + 0.3}]]
-    return [dict create size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] emitter $emitter base $base]
+    set base_bottom [list [expr {$ex1 - 0.3}] [lindex $bottom 1] [expr {$ex2 + 0.3}] [lindex $bottom 3]]
+    set base_top [list [expr {$ex1 - 0.3}] [lindex $upper 1] [expr {$ex2 + 0.3}] [lindex $upper 3]]
+    return [dict create size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] emitter $emitter \
+                base $base base_bottom $base_bottom base_top $base_top]
 }
 
-# Draw the PNP array
-# rows are strings of letters, top row first, and nets maps a letter to its
-# {emitter base}, with "right" after them to strap the base on the right side
-# of its ring. The cells abut at the kit's step, so their collector rings
-# merge, and the array is centred on cx. Every net of a row has a met2 line across the emitters, with via1 to
-# the emitters and base straps on it and via2 to the net's met3 vertical at the
-# x given in verticals. The lines follow order from the bottom up, with nets
-# left out of it after them. Returns the array's bbox and each net's highest line.
-proc dd::pnp_array {rows nets cx y0 verticals {prefix Q} {order {}}} {
+# Read (once) the kit's PNP cell from a probe instance
+proc dd::pnp_kit {} {
     variable pnp
-    set model [dict get $::kit bjt]
-    set defaults [sky130::${model}_defaults]
-    set xstep [dict get $defaults xstep]
-    set ystep [dict get $defaults ystep]
-    set row_count [llength $rows]
-    set column_count [string length [lindex $rows 0]]
-
-    # Read the kit cell from a probe instance, then centre the array on cx
     if {$pnp eq {}} {
+        set model [dict get $::kit bjt]
         dd::setbox 0 0 0 0
         magic::gencell sky130::$model dd_probe nx 1 ny 1
         units internal
@@ -483,13 +512,57 @@ proc dd::pnp_array {rows nets cx y0 verticals {prefix Q} {order {}}} {
         select cell dd_probe
         delete
         select clear
+        set defaults [sky130::${model}_defaults]
+        dict set pnp xstep [dict get $defaults xstep]
+        dict set pnp ystep [dict get $defaults ystep]
     }
+    return $pnp
+}
+
+# Place one kit PNP with its lower-left corner at (x, y)
+proc dd::pnp_place {x y name} {
+    set model [dict get $::kit bjt]
+    dd::setbox $x $y $x $y
+    magic::gencell sky130::$model $name nx 1 ny 1
+    units internal
+    if {[instance list celldef $name] eq ""} { dd::fail "the kit generator placed no PNP $name" }
+}
+
+# Strap a side of the base ring (box in cell um) up to met1 in the cell at (x, y)
+proc dd::pnp_strap {box x y} {
+    lassign $box bx1 by1 bx2 by2
+    if {$bx2 - $bx1 < $by2 - $by1} {
+        set xb [expr {$x + ($bx1 + $bx2) / 2.0}]
+        dd::rect mcon [expr {$xb - 0.085}] [expr {$y + $by1 + 0.1}] [expr {$xb + 0.085}] [expr {$y + $by2 - 0.1}]
+        dd::rect m1 [expr {$xb - 0.145}] [expr {$y + $by1}] [expr {$xb + 0.145}] [expr {$y + $by2}]
+    } else {
+        set yb [expr {$y + ($by1 + $by2) / 2.0}]
+        dd::rect mcon [expr {$x + $bx1 + 0.1}] [expr {$yb - 0.085}] [expr {$x + $bx2 - 0.1}] [expr {$yb + 0.085}]
+        dd::rect m1 [expr {$x + $bx1}] [expr {$yb - 0.145}] [expr {$x + $bx2}] [expr {$yb + 0.145}]
+    }
+}
+
+# Draw the PNP array
+# rows are strings of letters, top row first, and nets maps a letter to its
+# {emitter base}. The cells abut at the kit's step, so their collector rings
+# merge, and the array is centred on cx. Every net of a row has a met2 line across the emitters, with via1 to
+# the emitters and base straps on it and via2 to the net's met3 vertical at the
+# x given in verticals. Returns the array's bbox and each net's highest line.
+proc dd::pnp_array {rows nets cx y0 verticals {prefix Q}} {
+    set pnp [dd::pnp_kit]
+    set xstep [dict get $pnp xstep]
+    set ystep [dict get $pnp ystep]
+    set row_count [llength $rows]
+    set column_count [string length [lindex $rows 0]]
+
+    # Centre the array on cx
     lassign [dict get $pnp size] width height
     set x0 [dd::grid [expr {$cx - (($column_count - 1) * $xstep + $width) / 2.0}]]
 
     # Give every net a line height, the same in every row
+    set order {}
     foreach letter [lsort [dict keys $nets]] {
-        foreach net [lrange [dict get $nets $letter] 0 1] {
+        foreach net [dict get $nets $letter] {
             if {$net ni $order} { lappend order $net }
         }
     }
@@ -504,28 +577,21 @@ proc dd::pnp_array {rows nets cx y0 verticals {prefix Q} {order {}}} {
         for {set c 0} {$c < $column_count} {incr c} {
             set letter [string index $row $c]
             if {![dict exists $nets $letter]} { dd::fail "no nets for PNP letter $letter" }
-            lassign [dict get $nets $letter] emitter_net base_net strap
+            lassign [dict get $nets $letter] emitter_net base_net
             set x [dd::grid [expr {$x0 + $c * $xstep}]]
             dict incr count $letter
             set name "${prefix}_${letter}[dict get $count $letter]"
 
             # Place the kit's device
-            dd::setbox $x $y $x $y
-            magic::gencell sky130::$model $name nx 1 ny 1
-            units internal
-            if {[instance list celldef $name] eq ""} { dd::fail "the kit generator placed no PNP $name" }
+            dd::pnp_place $x $y $name
             if {$lines eq {}} { set lines [dd::pnp_lines $order $pnp] }
             lassign [dict get $pnp emitter] ex1 ey1 ex2 ey2
             lassign [dict get $pnp base] bx1 by1 bx2 by2
-            if {$strap eq "right"} {
-                lassign [list [expr {$width - $bx2}] [expr {$width - $bx1}]] bx1 bx2
-            }
             set xe [expr {$x + ($ex1 + $ex2) / 2.0}]
             set xb [expr {$x + ($bx1 + $bx2) / 2.0}]
 
             # Strap the base ring up to met1
-            dd::rect mcon [expr {$xb - 0.085}] [expr {$y + $by1 + 0.1}] [expr {$xb + 0.085}] [expr {$y + $by2 - 0.1}]
-            dd::rect m1 [expr {$xb - 0.145}] [expr {$y + $by1}] [expr {$xb + 0.145}] [expr {$y + $by2}]
+            dd::pnp_strap [list $bx1 $by1 $bx2 $by2] $x $y
 
             # Drop vias from the row lines
             foreach net [list $emitter_net $base_net] xv [list $xe $xb] {
@@ -570,6 +636,176 @@ proc dd::pnp_lines {order pnp} {
         incr k
     }
     return $lines
+}
+
+# Plan the columns of a pair's PNP array centred on cx
+# Returns the array's x extent and the x of the met3 verticals: for the up
+# side (left) and the down side (right) the emitter's outer and the base's
+# inner one, and the two dummy feeds.
+proc dd::pnp_pair_plan {rows cx} {
+    set pnp [dd::pnp_kit]
+    lassign [dict get $pnp size] width
+    set n [string length [lindex $rows 0]]
+    if {$width < 6.0} { dd::fail "the PNP cell is too narrow for the side verticals" }
+    set x0 [dd::grid [expr {$cx - (($n - 1) * [dict get $pnp xstep] + $width) / 2.0}]]
+    set x1 [expr {$x0 + ($n - 1) * [dict get $pnp xstep] + $width}]
+    return [dict create x0 $x0 x1 $x1 \
+                up [dict create e [expr {$x0 + 1.6}] b [expr {$x0 + $width - 1.1}]] \
+                down [dict create e [expr {$x1 - 1.6}] b [expr {$x1 - $width + 1.1}]] \
+                feeds [list [expr {$x0 + 0.4}] [expr {$x1 - 0.4}]]]
+}
+
+# Draw the PNP array of a pair: one active row inside a ring of dummies
+# rows are the three rows of the array, top first. up and down are
+# {letter emitter base} of the two sides: the up side is wired out through the
+# top dummy row to verticals over the left dummy column, the down side through
+# the bottom dummy row to verticals over the right one, so no wire of one side
+# passes a device or a wire of the other. In its dummy row each side has a met2
+# base line next to the active row and a met4 emitter line beyond it. A
+# device's base strap and emitter via stack sit on the edge that faces its
+# lines, and met1 on the collector ring screens every device of the active row
+# from its neighbours and from the lines. The dummies are tied together in met1
+# and take the dummy net from two feeds on the bottom row's line.
+# Returns the bbox and, for each side net and the feeds, {x y}: the x of its
+# met3 vertical and the y where the vertical meets its line.
+proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
+    set pnp [dd::pnp_kit]
+    set xstep [dict get $pnp xstep]
+    set ystep [dict get $pnp ystep]
+    lassign [dict get $pnp size] width height
+    lassign [dict get $pnp emitter] ex1 ey1 ex2 ey2
+    set xm [expr {($ex1 + $ex2) / 2.0}]
+    set ym [expr {($ey1 + $ey2) / 2.0}]
+
+    # Check the pattern
+    if {[llength $rows] != 3} {
+        dd::fail "the pair's PNP array needs exactly one active row, not [expr {[llength $rows] - 2}]"
+    }
+    lassign $rows upper middle lower
+    set n [string length $middle]
+    set letters [list [lindex $up 0] [lindex $down 0]]
+    foreach row [list $upper $lower] {
+        if {[string length $row] != $n || [string map {D ""} $row] ne ""} {
+            dd::fail "the pair's PNP rows $rows need a dummy row above and below the active one"
+        }
+    }
+    if {[string index $middle 0] ne "D" || [string index $middle end] ne "D"} {
+        dd::fail "the pair's active PNP row $middle needs a dummy at each end"
+    }
+    foreach letter [split [string range $middle 1 end-1] ""] {
+        if {$letter ni $letters} { dd::fail "no nets for PNP letter $letter" }
+    }
+
+    # Place the lines of each side in its dummy row
+    set plan [dd::pnp_pair_plan $rows $cx]
+    set x0 [dict get $plan x0]
+    set x1 [dict get $plan x1]
+    set ya [expr {$y0 + $ystep}]
+    set ytop [expr {$y0 + 2 * $ystep}]
+    set lines [dict create \
+        up [dict create b [expr {$ytop + 1.2}] e [expr {$ytop + $height - 1.2}]] \
+        down [dict create b [expr {$y0 + $height - 1.2}] e [expr {$y0 + 1.2}]]]
+
+    # Place the devices, strap the bases and run the stubs
+    set count [dict create]
+    set spans [dict create up/b {} up/e {} down/b {} down/e {}]
+    for {set r 0} {$r < 3} {incr r} {
+        set row [lindex $rows $r]
+        set y [dd::grid [expr {$y0 + (2 - $r) * $ystep}]]
+        for {set c 0} {$c < $n} {incr c} {
+            set letter [string index $row $c]
+            set x [dd::grid [expr {$x0 + $c * $xstep}]]
+            set left [expr {2 * $c < $n}]
+            dict incr count $letter
+            dd::pnp_place $x $y "${prefix}_${letter}[dict get $count $letter]"
+
+            # Tie a dummy's base to its emitter
+            if {$letter eq "D"} {
+                lassign [dict get $pnp base] bx1 by1 bx2 by2
+                if {!$left} { lassign [list [expr {$width - $bx2}] [expr {$width - $bx1}]] bx1 bx2 }
+                dd::pnp_strap [list $bx1 $by1 $bx2 $by2] $x $y
+                set xs [expr {$x + ($bx1 + $bx2) / 2.0}]
+                dd::rect m1 $xs [expr {$y + $ym - 0.15}] [expr {$x + $xm}] [expr {$y + $ym + 0.15}]
+                continue
+            }
+
+            # Strap the base and stack the emitter on the edge that faces the side's lines
+            set side [expr {$letter eq [lindex $up 0] ? "up" : "down"}]
+            set strap [dict get $pnp [expr {$side eq "up" ? "base_top" : "base_bottom"}]]
+            dd::pnp_strap $strap $x $y
+            set xb [expr {$x + ($left ? $ex1 : $ex2)}]
+            set yb [expr {$y + ([lindex $strap 1] + [lindex $strap 3]) / 2.0}]
+            set xe [expr {$x + $xm}]
+            set ye [expr {$y + ($side eq "up" ? $ey2 - 0.35 : $ey1 + 0.35)}]
+            dd::via1 $xb $yb h
+            dd::rect m2 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] [dict get $lines $side b]
+            dd::via1 $xe $ye v
+            dd::via2 $xe $ye h
+            dd::crect m3 $xe $ye 0.5 0.5
+            dd::via3 $xe $ye
+            dd::rect m4 [expr {$xe - 0.2}] $ye [expr {$xe + 0.2}] [dict get $lines $side e]
+            dict lappend spans $side/b $xb
+            dict lappend spans $side/e $xe
+        }
+    }
+
+    # Screen the active row with met1 on the collector ring
+    # Neighbouring cells overlap, and the shared ring is centred in the overlap.
+    set overlap [expr {($width - $xstep) / 2.0}]
+    set sx1 [expr {$x0 + $xstep + $overlap}]
+    set sx2 [expr {$x0 + ($n - 1) * $xstep + $overlap}]
+    foreach sy [list [expr {$ya + $overlap}] [expr {$ya + $ystep + $overlap}]] {
+        dd::rect li [expr {$sx1 - 0.22}] [expr {$sy - 0.22}] [expr {$sx2 + 0.22}] [expr {$sy + 0.22}]
+        dd::rect mcon [expr {$sx1 + 0.5}] [expr {$sy - 0.085}] [expr {$sx2 - 0.5}] [expr {$sy + 0.085}]
+        dd::rect m1 [expr {$sx1 - 0.2}] [expr {$sy - 0.2}] [expr {$sx2 + 0.2}] [expr {$sy + 0.2}]
+    }
+    for {set c 1} {$c < $n} {incr c} {
+        set sx [expr {$x0 + $c * $xstep + $overlap}]
+        dd::rect li [expr {$sx - 0.22}] [expr {$ya + 0.5}] [expr {$sx + 0.22}] [expr {$ya + $height - 0.5}]
+        dd::rect mcon [expr {$sx - 0.085}] [expr {$ya + 1.0}] [expr {$sx + 0.085}] [expr {$ya + $height - 1.0}]
+        dd::rect m1 [expr {$sx - 0.2}] [expr {$ya + $overlap}] [expr {$sx + 0.2}] [expr {$ya + $ystep + $overlap}]
+    }
+
+    # Tie the dummies together in met1 round the active row
+    set tie_bottom [expr {$y0 + $ym}]
+    set tie_top [expr {$ytop + $ym}]
+    foreach yl [list $tie_bottom $tie_top] {
+        dd::rect m1 [expr {$x0 + 0.2}] [expr {$yl - 0.15}] [expr {$x1 - 0.2}] [expr {$yl + 0.15}]
+    }
+    foreach xl [list [expr {$x0 + $xm}] [expr {$x1 - $width + $xm}]] {
+        dd::rect m1 [expr {$xl - 0.15}] $tie_bottom [expr {$xl + 0.15}] $tie_top
+    }
+
+    # Draw each side's lines out to its verticals
+    set result [dict create bbox [list $x0 $y0 $x1 [expr {$ytop + $height}]]]
+    foreach side {up down} spec [list $up $down] {
+        lassign $spec letter emitter base
+        if {[dict get $spans $side/e] eq {}} { dd::fail "no PNP of letter $letter in $middle" }
+        set lb [dict get $lines $side b]
+        set le [dict get $lines $side e]
+        set xbv [dict get $plan $side b]
+        set xev [dict get $plan $side e]
+        set points [concat [dict get $spans $side/b] $xbv]
+        dd::rect m2 [expr {[tcl::mathfunc::min {*}$points] - 0.3}] [expr {$lb - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$points] + 0.3}] [expr {$lb + 0.15}]
+        dd::via2 $xbv $lb h
+        set points [concat [dict get $spans $side/e] $xev]
+        dd::rect m4 [expr {[tcl::mathfunc::min {*}$points] - 0.3}] [expr {$le - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$points] + 0.3}] [expr {$le + 0.2}]
+        dd::via3 $xev $le
+        dict set result $emitter [list $xev $le]
+        dict set result $base [list $xbv $lb]
+    }
+
+    # Feed the dummies at both ends of the bottom row's line
+    set feeds {}
+    foreach xf [dict get $plan feeds] {
+        dd::via1 $xf $tie_bottom h
+        dd::via2 $xf $tie_bottom h
+        lappend feeds [list $xf $tie_bottom]
+    }
+    dict set result feeds $feeds
+    return $result
 }
 
 # Draw a p+ substrate tap ring (psd, licon, li, mcon, met1) gap outside a box

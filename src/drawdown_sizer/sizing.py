@@ -134,6 +134,8 @@ def _check(data):
     sizing["capacitor"]["rows"] = pair_capacitor_rows(units)
 
     bjt = _pattern(data["bjt"].get("rows"), "AB", "bjt.rows")
+    if len(bjt) != 1:
+        raise SizingError(f"bjt.rows: the pair's layout takes exactly one active row, not {len(bjt)}")
     check_common_centroid(bjt, "bjt.rows")
     sizing["bjt"] = {"rows": bjt, "array": with_dummy_ring(bjt), "per_side": count(bjt, "A")}
 
