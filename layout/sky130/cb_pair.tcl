@@ -51,9 +51,8 @@ dd::run cb_pair {
     }
 
     # Land the side nets on their switch tracks
-    # Each base lands beside bot, where it did when the array sat over the
-    # switches, because a landing that shortens a track can change how the
-    # tracks are shared. Each emitter lands between its two innermost pins,
+    # Each base lands 2.4 um from bot, because a landing that shortens a track
+    # can change how the tracks are shared. Each emitter lands between its two innermost pins,
     # which leaves its track as the pins set it and keeps the emitter risers
     # apart. Landings and verticals then run in the same order from the middle
     # out (base, emitter, supplies), so the jogs nest without crossing. A vss
