@@ -57,3 +57,5 @@ The generators in `layout/sky130/` are run by `drawdown-sizer layout`, which wri
 ## Documents
 
 `doc/design_review.rst` lists the findings of the plan's design review and of later cases, with the fix and the test or run that covers each one.
+
+The decks in `study/` answer single design questions with short ngspice runs, and the review table quotes their figures.

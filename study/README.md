@@ -1,0 +1,16 @@
+# Studies
+
+The decks here answer one design question each, with the shortest run that shows the answer. Some use ideal switches, amplifiers or sources, so they are test decks only and never part of a signed-off block. Their figures are quoted in the design review table with the deck that made them. You run them from the project root with ngspice in batch mode, after `make netlists layout` where a deck reads the built cells.
+
+| deck | question | command |
+|---|---|---|
+| `cb_chop_ratio.sp` | the ΔVBE error with ideal switches at 125 °C, in both chop states, with equal and unequal sampling capacitors | `ngspice -b study/cb_chop_ratio.sp` |
+| `cb_common_mode.sp` | the common-mode step that the floating transfer leaves on the integrator outputs at −40 °C | `ngspice -b study/cb_common_mode.sp` |
+| `vb_tracking.sp` | how far VB stays above the PNP's VBE at the end of the t1 window | `ngspice -b study/vb_tracking.sp` |
+| `cb_pair_sample.sp` | ΔVBE of one sample at 125 °C on a given pair of netlists | `study/run_sample.sh NETLIST_FOLDER RUN_FOLDER` |
+
+To compare the schematic with the extracted layout, you run the sample twice:
+
+    signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
+    study/run_sample.sh build/netlists/sky130 build/study/schematic
+    study/run_sample.sh build/extracted build/study/extracted
