@@ -18,7 +18,7 @@ def environment():
     )
 
 
-def render_cell(cell, sizing, source):
+def render_cell(cell, sizing, source, ideal_switches=False):
     if cell not in CELLS:
         raise ValueError(f"unknown cell '{cell}': cells are {', '.join(CELLS)}")
     array = sizing["bjt"]["array"] if cell == "cb_pair" else sizing["vb_branch"]["bjt_array"]
@@ -31,15 +31,16 @@ def render_cell(cell, sizing, source):
         switch=sizing["switch"],
         dummies=count(array, "D"),
         source=source,
+        ideal_switches=ideal_switches,
     )
 
 
-def render_all(sizing, source, folder):
+def render_all(sizing, source, folder, ideal_switches=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in CELLS:
         path = folder / f"{cell}.spice"
-        path.write_text(render_cell(cell, sizing, source))
+        path.write_text(render_cell(cell, sizing, source, ideal_switches))
         written.append(path)
     return written

@@ -8,7 +8,7 @@ KITS = ("sky130",)
 SWITCH_TYPES = ("nfet", "pfet", "tgate")
 SWITCHES = (
     "base_gnd", "base_vdd", "base_vb", "precharge", "precharge_mid",
-    "transfer", "transfer_mid", "bottom", "vb_precharge", "vb_emitter",
+    "transfer", "transfer_mid", "bottom", "bottom_join", "vb_precharge", "vb_emitter",
 )
 
 
@@ -93,7 +93,15 @@ def _switch(name, table, kit):
             f"{where}: l_um = {switch['l_um']} is shorter than the {kit['min_leakage_l_um']} um "
             "that a switch on a held node needs")
     switch["leakage"] = leakage
-    extra = set(table) - set(widths) - {"type", "l_um", "leakage"}
+    fingers = table.get("fingers", 1)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise SizingError(f"{where}: 'fingers' must be a positive integer, not {fingers!r}")
+    for key in widths:
+        if switch[key] / fingers < kit["min_w_um"]:
+            raise SizingError(
+                f"{where}: {key} = {switch[key]} in {fingers} fingers is below the kit's {kit['min_w_um']} um a finger")
+    switch["fingers"] = fingers
+    extra = set(table) - set(widths) - {"type", "l_um", "leakage", "fingers"}
     if extra:
         raise SizingError(f"{where}: unknown keys {sorted(extra)}")
     return switch

@@ -2,12 +2,13 @@
 {% import "devices.j2" as d with context -%}
 {%- set sw = switch -%}
 .subckt cb_pair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd
+{{ d.ideal_switch_model() -}}
 {% for k, side in [(1, "A"), (2, "B")] %}
 * side {{ k }}: sampling capacitor, PNP and base switches
-{{ d.capacitors("CS" ~ k, "e" ~ k, "bot", capacitor.units, capacitor) -}}
+{{ d.capacitors("CS" ~ k, "e" ~ k, "bot" ~ k, capacitor.units, capacitor) -}}
 {{ d.bjts("Q" ~ k, "vss", "b" ~ k, "e" ~ k, bjt.per_side) -}}
-{{ d.pfet("MBV" ~ k, "b" ~ k, "base_vdd" ~ k ~ "_b", "vdd", "vdd", sw.base_vdd.w_um, sw.base_vdd.l_um) }}
-{{ d.nfet("MBG" ~ k, "b" ~ k, "base_gnd" ~ k, "vss", "vss", sw.base_gnd.w_um, sw.base_gnd.l_um) }}
+{{ d.pfet("MBV" ~ k, "b" ~ k, "base_vdd" ~ k ~ "_b", "vdd", "vdd", sw.base_vdd.w_um, sw.base_vdd.l_um, sw.base_vdd.fingers) }}
+{{ d.nfet("MBG" ~ k, "b" ~ k, "base_gnd" ~ k, "vss", "vss", sw.base_gnd.w_um, sw.base_gnd.l_um, sw.base_gnd.fingers) }}
 {{ d.tgate("MBB" ~ k, "b" ~ k, "vb", "base_vb" ~ k, "base_vb" ~ k ~ "_b", sw.base_vb) }}
 
 * side {{ k }}: precharge T-switch from vdd, middle node to vb when off
@@ -19,9 +20,12 @@
 {{ d.tgate("MTA" ~ k, "e" ~ k, "tm" ~ k, "xfer", "xfer_b", sw.transfer) }}
 {{ d.tgate("MTB" ~ k, "tm" ~ k, "out" ~ k, "xfer", "xfer_b", sw.transfer) }}
 {{ d.tgate("MTM" ~ k, "tm" ~ k, "vb", "xfer_b", "xfer", sw.transfer_mid) }}
+
+* side {{ k }}: bottom plate to ground while sampling
+{{ d.nfet("MBOT" ~ k, "bot" ~ k, "bot_gnd", "vss", "vss", sw.bottom.w_um, sw.bottom.l_um, sw.bottom.fingers) }}
 {% endfor %}
-* joined bottom plates, grounded while sampling and floating during the transfer
-{{ d.nfet("MBOT", "bot", "bot_gnd", "vss", "vss", sw.bottom.w_um, sw.bottom.l_um) }}
+* bottom plates joined and floating during the transfer
+{{ d.nfet("MBJ", "bot1", "xfer", "bot2", "vss", sw.bottom_join.w_um, sw.bottom_join.l_um) }}
 
 * dummy PNPs around the array
 {{ d.bjts("QD", "vss", "vdd", "vdd", dummies) -}}

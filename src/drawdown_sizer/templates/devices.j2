@@ -1,13 +1,28 @@
 {#- Device macros shared by the cell templates -#}
-{% macro nfet(name, d, g, s, b, w, l) -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ kit.nfet }} W={{ "%g"|format(w) }} L={{ "%g"|format(l) }} nf=1
+{% macro mos(model, name, d, g, s, b, w, l, fingers) -%}
+{%- if ideal_switches -%}
+S{{ name }} {{ d }} {{ s }} {{ g if model == kit.nfet else "vdd" }} {{ "vss" if model == kit.nfet else g }} ideal_switch
+{%- else -%}
+{%- for i in range(fingers) -%}
+X{{ name }}{{ "_%d"|format(i) if fingers > 1 else "" }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} W={{ "%g"|format(w / fingers) }} L={{ "%g"|format(l) }} nf=1{{ "\n" if not loop.last else "" }}
+{%- endfor -%}
+{%- endif -%}
 {%- endmacro %}
-{% macro pfet(name, d, g, s, b, w, l) -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ kit.pfet }} W={{ "%g"|format(w) }} L={{ "%g"|format(l) }} nf=1
+{% macro ideal_switch_model() -%}
+{% if ideal_switches -%}
+* ideal switches for a test deck, never for sign-off
+.model ideal_switch sw vt={{ "%g"|format(kit.vdd / 2) }} vh=0 ron=0.01 roff=1e15
+{% endif -%}
+{%- endmacro %}
+{% macro nfet(name, d, g, s, b, w, l, fingers=1) -%}
+{{ mos(kit.nfet, name, d, g, s, b, w, l, fingers) }}
+{%- endmacro %}
+{% macro pfet(name, d, g, s, b, w, l, fingers=1) -%}
+{{ mos(kit.pfet, name, d, g, s, b, w, l, fingers) }}
 {%- endmacro %}
 {% macro tgate(name, a, b, on, on_b, sw) -%}
-{{ nfet(name ~ "n", a, on, b, "vss", sw.wn_um, sw.l_um) }}
-{{ pfet(name ~ "p", a, on_b, b, "vdd", sw.wp_um, sw.l_um) }}
+{{ nfet(name ~ "n", a, on, b, "vss", sw.wn_um, sw.l_um, sw.fingers) }}
+{{ pfet(name ~ "p", a, on_b, b, "vdd", sw.wp_um, sw.l_um, sw.fingers) }}
 {%- endmacro %}
 {% macro capacitors(name, top, bottom, units, cap) -%}
 {% for i in range(units) -%}

@@ -2,6 +2,7 @@
 {% import "devices.j2" as d with context -%}
 {%- set sw = switch -%}
 .subckt vb_branch vdd vss vb vb_prech_b vb_dis vb_dis_b
+{{ d.ideal_switch_model() -}}
 * holding capacitor, precharged to vdd and discharged for t1
 {{ d.capacitors("CVB", "vb", "vss", vb_branch.capacitor_units, capacitor) -}}
 {{ d.pfet("MPRE", "vb", "vb_prech_b", "vdd", "vdd", sw.vb_precharge.w_um, sw.vb_precharge.l_um) }}

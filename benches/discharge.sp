@@ -1,0 +1,201 @@
+* discharge: held dVBE of the CB pair against m*VT*ln(32) at 125 C
+
+* Sample timing (s)
+* t2 runs for 32 us from t2on, t1 for 1 us centred in it, and the pair is read
+* 0.5 us after t2 ends, just before its transfer would start.
+.param vd={vdd} cs=4p edge=0.2n chop=0
+.param tpre=2u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
+.param tread={t2off+0.5u}
+.param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
+.param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
+
+.csparam t1on={t1on}
+.csparam t1off={t1off}
+.csparam t2off={t2off}
+.csparam tread={tread}
+.csparam cs={cs}
+.csparam tstop={tread+10n}
+
+Vdd vdd 0 {vd}
+Vss vss 0 0
+
+* Precharge both sides and the VB branch until 1.9 us
+Vp1 prech1 0 PWL(0 {vd} 1.9u {vd} {1.9u+edge} 0)
+Vp1b prech1_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
+Vp2 prech2 0 PWL(0 {vd} 1.9u {vd} {1.9u+edge} 0)
+Vp2b prech2_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
+Vvp vb_prech_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
+
+* Release each base from vdd 2 ns before its window opens
+Vbv1 base_vdd1_b 0 PWL(0 0 {on1-2n-edge} 0 {on1-2n} {vd})
+Vbv2 base_vdd2_b 0 PWL(0 0 {on2-2n-edge} 0 {on2-2n} {vd})
+
+* Ground each base for its window, then hand it to VB with no gap
+Vbg1 base_gnd1 0 PWL(0 0 {on1} 0 {on1+edge} {vd} {off1} {vd} {off1+edge} 0)
+Vbg2 base_gnd2 0 PWL(0 0 {on2} 0 {on2+edge} {vd} {off2} {vd} {off2+edge} 0)
+Vbb1 base_vb1 0 PWL(0 0 {off1} 0 {off1+edge} {vd})
+Vbb1b base_vb1_b 0 PWL(0 {vd} {off1} {vd} {off1+edge} 0)
+Vbb2 base_vb2 0 PWL(0 0 {off2} 0 {off2+edge} {vd})
+Vbb2b base_vb2_b 0 PWL(0 {vd} {off2} {vd} {off2+edge} 0)
+
+* Discharge the VB branch for t1 with the t1 side
+Vvd vb_dis 0 PWL(0 0 {t1on} 0 {t1on+edge} {vd} {t1off} {vd} {t1off+edge} 0)
+Vvdb vb_dis_b 0 PWL(0 {vd} {t1on} {vd} {t1on+edge} 0 {t1off} 0 {t1off+edge} {vd})
+
+* Hold the transfer open and the bottom plates grounded
+Vx xfer 0 0
+Vxb xfer_b 0 {vd}
+Vbot bot_gnd 0 {vd}
+Vo1 out1 0 {vd/2}
+Vo2 out2 0 {vd/2}
+
+Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
++ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
+Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
+
+* Reference PNPs, two in parallel as on each side, substrate junction at zero bias
+* Their currents are set to I1 and I1/32 after each transient.
+Iref1 0 r1 100n
+XR1a 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR1b 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+Iref2 0 r2 3.125n
+XR2a 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR2b 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Simulation temperature as a node voltage, for VT
+Btemp celsius 0 V=temper
+Rtemp celsius 0 1meg
+
+.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-9
+
+.control
+set num_threads=1
+let kb = 1.380649e-23
+let qe = 1.602176634e-19
+let names = 0
+let results = vector(2*13)*0
+let n = 13
+
+foreach state 0 1
+  alterparam chop = $state
+  reset
+  echo "discharge: chop state $state"
+  tran 2n $&const.tstop 0 20n
+  set tranplot = $curplot
+
+  * pick the t1 and t2 sides of this chop state
+  let c = $state
+  let et1 = v(xpair.e1)*(1-c) + v(xpair.e2)*c
+  let et2 = v(xpair.e2)*(1-c) + v(xpair.e1)*c
+  let bt1 = v(xpair.b1)*(1-c) + v(xpair.b2)*c
+  let bt2 = v(xpair.b2)*(1-c) + v(xpair.b1)*c
+
+  * held and window-end values
+  meas tran vbe1 find et1 at=$&const.tread
+  meas tran vbe2 find et2 at=$&const.tread
+  meas tran vbe1_end find et1 at=$&const.t1off
+  meas tran vbe2_end find et2 at=$&const.t2off
+  meas tran vb_end find v(vb) at=$&const.t1off
+  meas tran vb_read find v(vb) at=$&const.tread
+
+  * Currents at the two sampling moments, from the slope over the last 40 ns
+  * of each window and the nominal C_S. The reference moves with ln(I1) only
+  * through m, so the few percent of parasitic capacitance on e do not matter.
+  let ta = const.t1off - 40n
+  let tb = const.t1off - 20n
+  meas tran e1a find et1 at=$&ta
+  meas tran e1b find et1 at=$&tb
+  let ta = const.t2off - 40n
+  let tb = const.t2off - 20n
+  meas tran e2a find et2 at=$&ta
+  meas tran e2b find et2 at=$&tb
+  let i1 = const.cs*(e1a - e1b)/20n
+  let i2 = const.cs*(e2a - e2b)/20n
+
+  * Idle-side kick: the t2 side against its own straight line before t1 opens
+  let ta = const.t1on - 105n
+  let tb = const.t1on - 5n
+  let tc = const.t1off + 200n
+  meas tran k0 find et2 at=$&ta
+  meas tran k1 find et2 at=$&tb
+  let kdev = et2 - k1 - (k1 - k0)/100n*(time - tb)
+  meas tran kick_hi max kdev from=$&tb to=$&tc
+  meas tran kick_lo min kdev from=$&tb to=$&tc
+
+  * Emitter 200 ns after each window end, for the step coupling
+  let ta = const.t1off + 200n
+  let tb = const.t2off + 200n
+  meas tran s1 find et1 at=$&ta
+  meas tran s2 find et2 at=$&tb
+
+  * reference from DC points at I1 and I1/32
+  let i1ref = i1
+  let i2ref = i1/32
+  alter Iref1 = $&i1ref
+  alter Iref2 = $&i2ref
+  op
+  set opplot = $curplot
+  let vt = kb*(v(celsius) + 273.15)/qe
+  let vr1 = v(r1)
+  let dvbe_ref = v(r1) - v(r2)
+  let m = dvbe_ref/(vt*ln(32))
+
+  * Conduction after each window end, as the time at the window-end current
+  * that draws the same charge, from the PNP's law between the DC points
+  setplot $tranplot
+  let mvt = {$opplot}.m*{$opplot}.vt
+  let g0 = exp(-{$opplot}.vr1/mvt)
+  let g1 = exp((et1 - bt1 - {$opplot}.vr1)/mvt) - g0
+  let g2 = (exp((et2 - bt2 - {$opplot}.vr1)/mvt) - g0)*32
+  meas tran aw1 integ g1 from=$&const.t1off to=$&const.tread
+  meas tran aw1s integ g1 from=$&const.t1off to=$&ta
+  meas tran aw2s integ g2 from=$&const.t2off to=$&tb
+
+  * figures of this chop state
+  let dvbe = vbe1 - vbe2
+  let dvbe_ref = {$opplot}.dvbe_ref
+  let error = 100*(dvbe/dvbe_ref - 1)
+  let window_error = 100*((vbe1_end - vbe2_end)/dvbe_ref - 1)
+  let kt_error = 100*(dvbe/({$opplot}.vt*ln(32)) - 1)
+  let kick = 1e3*max(abs(kick_hi), abs(kick_lo))
+  let step1 = 1e3*(s1 - vbe1_end + i1*aw1s/const.cs)
+  let step2 = 1e3*(s2 - vbe2_end + i2*aw2s/(32*const.cs))
+  let k = $state*const.n
+  let const.results[k] = error
+  let const.results[k+1] = window_error
+  let const.results[k+2] = 1e9*aw1
+  let const.results[k+3] = kick
+  let const.results[k+4] = 1e3*(vb_read - vb_end)
+  let const.results[k+5] = step1
+  let const.results[k+6] = step2
+  let const.results[k+7] = 1e3*vbe1
+  let const.results[k+8] = 1e3*vbe2
+  let const.results[k+9] = 1e3*dvbe
+  let const.results[k+10] = {$opplot}.m
+  let const.results[k+11] = i1/i2
+  let const.results[k+12] = kt_error
+  setplot const
+  destroy $tranplot $opplot
+end
+
+* print each chop state, then the worse one under the row's names
+setplot const
+set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct )
+foreach state 0 1
+  let k = $state*n
+  foreach label $labels
+    let value = results[k]
+    echo chop{$state}_{$label} = $&value
+    let k = k + 1
+  end
+end
+let worse = abs(results[n]) gt abs(results[0])
+let k = worse*n
+foreach label $labels
+  let value = results[k]
+  echo "$label = $&value"
+  let k = k + 1
+end
+echo "worse_chop = $&worse"
+.endc
+.end

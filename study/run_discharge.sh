@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Run the discharge testbench outside signoff on one pair of netlists
+set -euo pipefail
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+    echo "usage: study/run_discharge.sh NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
+    exit 2
+fi
+netlists=$(cd "$1" && pwd)
+run=$2
+corner=${3:-tt}
+case "$corner" in
+    tt|ss|ff|sf|fs) ;;
+    *) echo "unknown corner '$corner': corners are tt ss ff sf fs" >&2; exit 2 ;;
+esac
+root=$(cd "$(dirname "$0")/.." && pwd)
+pdk=${PDK_ROOT:-/opt/pdk}
+mkdir -p "$run"
+for cell in cb_pair vb_branch; do
+    [ -f "$netlists/$cell.spice" ] || { echo "no $netlists/$cell.spice" >&2; exit 1; }
+done
+
+# Put the models, temperature, supply and cells under the bench's title line
+{
+    head -n 1 "$root/benches/discharge.sp"
+    echo ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+    echo ".temp 125"
+    echo ".param vdd=1.2"
+    echo ".include $netlists/cb_pair.spice"
+    echo ".include $netlists/vb_branch.spice"
+    tail -n +2 "$root/benches/discharge.sp"
+} > "$run/discharge.sp"
+
+cd "$run"
+echo "running the discharge testbench at $corner, 125 C, on $netlists"
+ngspice -b discharge.sp > discharge.out 2>&1 || { tail -20 discharge.out >&2; exit 1; }
+grep -E '^[a-z0-9_]+ = ' discharge.out || { echo "no figures in $run/discharge.out" >&2; exit 1; }
+grep -q '^dvbe_error_pct = ' discharge.out || { echo "no dvbe_error_pct in $run/discharge.out" >&2; exit 1; }
