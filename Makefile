@@ -2,7 +2,8 @@
 KIT ?= sky130
 VENV ?= .venv
 PYTHON ?= python3
-SIZER = $(VENV)/bin/drawdown-sizer
+# Run the package from this tree's src, also in a copy of the tree that signoff plants a fault in
+SIZER = PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m drawdown_sizer.cli
 
 .PHONY: all venv netlists layout signoff test clean
 

@@ -3,7 +3,7 @@
 * Sample timing (s)
 * t2 runs for 32 us from t2on, t1 for 1 us centred in it, and the pair is read
 * 0.5 us after t2 ends, just before its transfer would start.
-.param vd={vdd} cs=4p edge=0.2n chop=0
+.param vd={vdd} cs=8p edge=0.2n chop=0
 .param tpre=2u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
 .param tread={t2off+0.5u}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
@@ -72,9 +72,10 @@ Rtemp celsius 0 1meg
 set num_threads=1
 let kb = 1.380649e-23
 let qe = 1.602176634e-19
-let names = 0
-let results = vector(2*13)*0
-let n = 13
+let results = vector(2*14)*0
+let n = 14
+let i1ref = 0
+let i2ref = 0
 
 foreach state 0 1
   alterparam chop = $state
@@ -98,19 +99,21 @@ foreach state 0 1
   meas tran vb_end find v(vb) at=$&const.t1off
   meas tran vb_read find v(vb) at=$&const.tread
 
-  * Currents at the two sampling moments, from the slope over the last 40 ns
-  * of each window and the nominal C_S. The reference moves with ln(I1) only
-  * through m, so the few percent of parasitic capacitance on e do not matter.
+  * Emitter-base voltage of each side just before its window closes
+  let ta = const.t1off - 1n
+  let tb = const.t2off - 1n
+  let veb1 = et1 - bt1
+  let veb2 = et2 - bt2
+  meas tran veb1_end find veb1 at=$&ta
+  meas tran veb2_end find veb2 at=$&tb
+
+  * First guess of I1 from the slope 30 ns before the window end, carried to
+  * the end by the decay law (I falls as 1/t), with the nominal C_S
   let ta = const.t1off - 40n
   let tb = const.t1off - 20n
   meas tran e1a find et1 at=$&ta
   meas tran e1b find et1 at=$&tb
-  let ta = const.t2off - 40n
-  let tb = const.t2off - 20n
-  meas tran e2a find et2 at=$&ta
-  meas tran e2b find et2 at=$&tb
-  let i1 = const.cs*(e1a - e1b)/20n
-  let i2 = const.cs*(e2a - e2b)/20n
+  let i1 = const.cs*(e1a - e1b)/20n*(1 - 30n/1u)
 
   * Idle-side kick: the t2 side against its own straight line before t1 opens
   let ta = const.t1on - 105n
@@ -128,17 +131,25 @@ foreach state 0 1
   meas tran s1 find et1 at=$&ta
   meas tran s2 find et2 at=$&tb
 
-  * reference from DC points at I1 and I1/32
-  let i1ref = i1
-  let i2ref = i1/32
-  alter Iref1 = $&i1ref
-  alter Iref2 = $&i2ref
-  op
-  set opplot = $curplot
-  let vt = kb*(v(celsius) + 273.15)/qe
+  * Reference from DC points at I1 and I1/32. I1 is the current at which the
+  * reference PNPs take the side's own emitter-base voltage, found by two
+  * Newton steps on the exponential law from the first guess.
+  let const.i1ref[0] = i1
+  foreach step 1 2 3
+    setplot const
+    let i2ref = i1ref/32
+    alter Iref1 = $&i1ref
+    alter Iref2 = $&i2ref
+    op
+    set opplot = $curplot
+    let i1 = const.i1ref
+    let vt = kb*(v(celsius) + 273.15)/qe
+    let m = (v(r1) - v(r2))/(vt*ln(32))
+    let const.i1ref[0] = i1*exp(({$tranplot}.veb1_end - v(r1))/(m*vt))
+  end
   let vr1 = v(r1)
   let dvbe_ref = v(r1) - v(r2)
-  let m = dvbe_ref/(vt*ln(32))
+  let ratio = 32*exp((v(r2) - {$tranplot}.veb2_end)/(m*vt))
 
   * Conduction after each window end, as the time at the window-end current
   * that draws the same charge, from the PNP's law between the DC points
@@ -158,8 +169,9 @@ foreach state 0 1
   let window_error = 100*((vbe1_end - vbe2_end)/dvbe_ref - 1)
   let kt_error = 100*(dvbe/({$opplot}.vt*ln(32)) - 1)
   let kick = 1e3*max(abs(kick_hi), abs(kick_lo))
+  let i1 = {$opplot}.i1
   let step1 = 1e3*(s1 - vbe1_end + i1*aw1s/const.cs)
-  let step2 = 1e3*(s2 - vbe2_end + i2*aw2s/(32*const.cs))
+  let step2 = 1e3*(s2 - vbe2_end + i1*aw2s/(32*const.cs))
   let k = $state*const.n
   let const.results[k] = error
   let const.results[k+1] = window_error
@@ -172,15 +184,16 @@ foreach state 0 1
   let const.results[k+8] = 1e3*vbe2
   let const.results[k+9] = 1e3*dvbe
   let const.results[k+10] = {$opplot}.m
-  let const.results[k+11] = i1/i2
+  let const.results[k+11] = {$opplot}.ratio
   let const.results[k+12] = kt_error
+  let const.results[k+13] = 1e3*dvbe_ref
   setplot const
   destroy $tranplot $opplot
 end
 
 * print each chop state, then the worse one under the row's names
 setplot const
-set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct )
+set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct dvbe_ideal_mv )
 foreach state 0 1
   let k = $state*n
   foreach label $labels

@@ -5,13 +5,13 @@ if [ $# -lt 2 ] || [ $# -gt 3 ]; then
     echo "usage: study/run_discharge.sh NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
     exit 2
 fi
-netlists=$(cd "$1" && pwd)
-run=$2
 corner=${3:-tt}
 case "$corner" in
     tt|ss|ff|sf|fs) ;;
     *) echo "unknown corner '$corner': corners are tt ss ff sf fs" >&2; exit 2 ;;
 esac
+netlists=$(cd "$1" && pwd)
+run=$2
 root=$(cd "$(dirname "$0")/.." && pwd)
 pdk=${PDK_ROOT:-/opt/pdk}
 mkdir -p "$run"
@@ -33,5 +33,11 @@ done
 cd "$run"
 echo "running the discharge testbench at $corner, 125 C, on $netlists"
 ngspice -b discharge.sp > discharge.out 2>&1 || { tail -20 discharge.out >&2; exit 1; }
+
+# A failed analysis or measure still lets the control script print, so any error voids the run
+if grep -iE '(^|[^a-z_])error' discharge.out >&2; then
+    echo "ngspice reported errors; see $run/discharge.out" >&2
+    exit 1
+fi
 grep -E '^[a-z0-9_]+ = ' discharge.out || { echo "no figures in $run/discharge.out" >&2; exit 1; }
 grep -q '^dvbe_error_pct = ' discharge.out || { echo "no dvbe_error_pct in $run/discharge.out" >&2; exit 1; }

@@ -26,8 +26,7 @@ def test_pair_ports_and_devices(sizing):
     netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
     assert f".subckt cb_pair {PAIR_PORTS}" in netlist
     capacitors = devices(netlist, "cap_mim_m3_1")
-    assert sorted(c[1] for c in capacitors) == ["e1"] * 4 + ["e2"] * 4
-    assert {c[2] for c in capacitors} == {"bot"}
+    assert sorted((c[1], c[2]) for c in capacitors) == [("e1", "bot1")] * 8 + [("e2", "bot2")] * 8
     pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
     assert [p[1:4] for p in pnps].count(["vss", "b1", "e1"]) == 2
     assert [p[1:4] for p in pnps].count(["vss", "b2", "e2"]) == 2
@@ -45,10 +44,40 @@ def test_every_switch_on_a_sampled_node_is_a_t_switch(sizing):
 
 
 def test_sizes_follow_the_sizing_file(write_sizing):
-    sizing = load_sizing(write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.42\nl_um = 0.15'))
+    sizing = load_sizing(write_sizing('w_um = 50.0\nl_um = 0.15\nfingers = 10', 'w_um = 0.42\nl_um = 0.15'))
     netlist = render_cell("cb_pair", sizing, "test")
     line = next(l for l in netlist.splitlines() if l.startswith("XMBG1 "))
     assert "W=0.42 L=0.15" in line
+
+
+def test_fingers_split_the_width(sizing):
+    netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    fingers = [l.split() for l in netlist.splitlines() if l.startswith("XMBG1_")]
+    assert [f[0] for f in fingers] == [f"XMBG1_{i}" for i in range(10)]
+    assert {(f[1], f[2], f[3], f[6]) for f in fingers} == {("b1", "base_gnd1", "vss", "W=5")}
+
+
+def test_each_side_has_its_own_bottom_switch(sizing):
+    netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    for k in (1, 2):
+        mos = [m for m in devices(netlist, "fet_01v8") if f"bot{k}" in (m[1], m[3])]
+        own = [m for m in mos if m[0].startswith(f"XMBOT{k}_")]
+        assert len(own) == 48 and {(m[1], m[2], m[3]) for m in own} == {(f"bot{k}", "bot_gnd", "vss")}
+        assert [m[0] for m in mos if m not in own] == ["XMBJ"]
+    join = next(m for m in devices(netlist, "fet_01v8") if m[0] == "XMBJ")
+    assert join[1:4] == ["bot1", "xfer", "bot2"]
+
+
+def test_ideal_switches_replace_every_mos(sizing):
+    real = render_cell("cb_pair", sizing, "sizing/sky130.toml")
+    ideal = render_cell("cb_pair", sizing, "sizing/sky130.toml", ideal_switches=True)
+    assert "test decks only" in ideal.splitlines()[0]
+    assert devices(ideal, "fet_01v8") == []
+    switches = [l.split() for l in ideal.splitlines() if l.startswith("S")]
+    names = {m[0].split("_")[0][1:] for m in devices(real, "fet_01v8")}
+    assert {s[0][1:] for s in switches} == names
+    assert all(s[5] == "ideal_switch" for s in switches)
+    assert ".model ideal_switch sw vt=0.6" in ideal
 
 
 def test_branch_ports_and_devices(sizing):
@@ -56,7 +85,7 @@ def test_branch_ports_and_devices(sizing):
     assert ".subckt vb_branch vdd vss vb vb_prech_b vb_dis vb_dis_b" in netlist
     pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
     assert [p[1:4] for p in pnps].count(["vss", "vss", "ea"]) == 2
-    assert len(devices(netlist, "cap_mim_m3_1")) == 4
+    assert len(devices(netlist, "cap_mim_m3_1")) == 8
 
 
 def test_first_line_names_the_generator(tmp_path, sizing):
@@ -85,7 +114,7 @@ def test_cli_bad_sizing_keeps_old_netlists(root, tmp_path, write_sizing):
     good = run_cli("render", "--out", str(tmp_path / "out"), cwd=root)
     assert good.returncode == 0, good.stderr
     before = (tmp_path / "out" / "cb_pair.spice").read_text()
-    bad = write_sizing("units = 4", "units = 3")
+    bad = write_sizing("units = 8", "units = 3")
     result = run_cli("render", "--sizing", str(bad), "--out", str(tmp_path / "out"), cwd=root)
     assert result.returncode == 2 and "must be even" in result.stderr
     assert (tmp_path / "out" / "cb_pair.spice").read_text() == before

@@ -20,11 +20,11 @@ def test_first_line_says_starting_point(sizing_text):
     assert "starting point" in first and "not an optimiser result" in first
 
 
-def test_unit_capacitor_is_one_picofarad(root):
+def test_sampling_capacitor_is_eight_picofarads(root):
     # 2 fF/um2 on the drawn size grown by 0.15 um, as in the kit's cap_mim_m3_1 model
     capacitor = load_sizing(root / "sizing" / "sky130.toml")["capacitor"]
     unit_pf = 2e-3 * (capacitor["unit_w_um"] + 0.15) * (capacitor["unit_l_um"] + 0.15)
-    assert unit_pf * capacitor["units"] == pytest.approx(4.0, rel=0.01)
+    assert unit_pf * capacitor["units"] == pytest.approx(8.0, rel=0.01)
 
 
 def test_leakage_length_at_limit_passes(write_sizing):
@@ -41,24 +41,24 @@ def test_leakage_length_just_short_fails(write_sizing):
 
 
 def test_short_length_allowed_off_held_nodes(write_sizing):
-    path = write_sizing('[switch.base_gnd]\ntype = "nfet"\nw_um = 2.0\nl_um = 0.15',
-                        '[switch.base_gnd]\ntype = "nfet"\nw_um = 2.0\nl_um = 0.15')
+    path = write_sizing('[switch.base_gnd]\ntype = "nfet"\nw_um = 50.0\nl_um = 0.15',
+                        '[switch.base_gnd]\ntype = "nfet"\nw_um = 50.0\nl_um = 0.15')
     assert load_sizing(path)["switch"]["base_gnd"]["leakage"] is False
 
 
 def test_width_at_kit_minimum_passes(write_sizing):
-    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.42\nl_um = 0.15')
+    path = write_sizing('w_um = 50.0\nl_um = 0.15\nfingers = 10', 'w_um = 0.42\nl_um = 0.15')
     assert load_sizing(path)["switch"]["base_gnd"]["w_um"] == 0.42
 
 
 def test_width_below_kit_minimum_fails(write_sizing):
-    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 0.41\nl_um = 0.15')
+    path = write_sizing('w_um = 50.0\nl_um = 0.15\nfingers = 10', 'w_um = 0.41\nl_um = 0.15')
     with pytest.raises(SizingError, match="w_um = 0.41 is below"):
         load_sizing(path)
 
 
 def test_length_below_kit_minimum_fails(write_sizing):
-    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 2.0\nl_um = 0.14')
+    path = write_sizing('w_um = 50.0\nl_um = 0.15', 'w_um = 50.0\nl_um = 0.14')
     with pytest.raises(SizingError, match="l_um = 0.14 is below"):
         load_sizing(path)
 
@@ -75,7 +75,7 @@ def test_capacitor_side_just_over_limit_fails(write_sizing):
 
 
 def test_odd_pair_units_fail(write_sizing):
-    path = write_sizing("units = 4", "units = 3")
+    path = write_sizing("units = 8", "units = 3")
     with pytest.raises(SizingError, match="must be even"):
         load_sizing(path)
 
@@ -112,8 +112,26 @@ def test_text_in_a_number_fails(write_sizing):
 
 
 def test_unknown_switch_key_fails(write_sizing):
-    path = write_sizing('w_um = 2.0\nl_um = 0.15', 'w_um = 2.0\nl_um = 0.15\nfingers = 2')
+    path = write_sizing('w_um = 50.0\nl_um = 0.15', 'w_um = 50.0\nl_um = 0.15\nwidth = 2')
     with pytest.raises(SizingError, match="unknown keys"):
+        load_sizing(path)
+
+
+def test_fingers_at_kit_minimum_width_pass(write_sizing):
+    path = write_sizing('w_um = 50.0\nl_um = 0.15\nfingers = 10', 'w_um = 4.2\nl_um = 0.15\nfingers = 10')
+    assert load_sizing(path)["switch"]["base_gnd"]["fingers"] == 10
+
+
+def test_fingers_just_below_kit_minimum_width_fail(write_sizing):
+    path = write_sizing('w_um = 50.0\nl_um = 0.15\nfingers = 10', 'w_um = 4.2\nl_um = 0.15\nfingers = 11')
+    with pytest.raises(SizingError, match="in 11 fingers is below"):
+        load_sizing(path)
+
+
+@pytest.mark.parametrize("fingers", ["0", "2.5", "true", '"4"'])
+def test_bad_finger_count_fails(write_sizing, fingers):
+    path = write_sizing('fingers = 10', f'fingers = {fingers}')
+    with pytest.raises(SizingError, match="'fingers' must be a positive integer"):
         load_sizing(path)
 
 

@@ -17,6 +17,9 @@ def main(argv=None):
         command.add_argument("--kit", default="sky130")
         command.add_argument("--sizing", help="sizing file (default: sizing/KIT.toml)")
         command.add_argument("--out", help="output folder (default: build/netlists/KIT or build/layout/KIT)")
+        if name == "render":
+            command.add_argument("--ideal-switches", action="store_true",
+                                 help="write ideal switches in place of the MOS devices, for test decks only")
     arguments = parser.parse_args(argv)
 
     source = arguments.sizing or f"sizing/{arguments.kit}.toml"
@@ -25,8 +28,9 @@ def main(argv=None):
         if sizing["kit"]["name"] != arguments.kit:
             raise SizingError(f"{source}: sized for kit '{sizing['kit']['name']}', not '{arguments.kit}'")
         if arguments.command == "render":
-            out = arguments.out or f"build/netlists/{arguments.kit}"
-            for path in render_all(sizing, source, out):
+            default = f"build/netlists/{arguments.kit}" + ("_ideal" if arguments.ideal_switches else "")
+            out = arguments.out or default
+            for path in render_all(sizing, source, out, arguments.ideal_switches):
                 print(f"wrote {path}")
         else:
             out = arguments.out or f"build/layout/{arguments.kit}"

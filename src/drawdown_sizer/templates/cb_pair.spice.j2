@@ -1,4 +1,4 @@
-* cb_pair: CB pair with base switching on {{ kit.name }} (rendered by drawdown-sizer from {{ source }}, do not edit)
+* cb_pair: CB pair with base switching on {{ kit.name }}{{ " with ideal switches, for test decks only" if ideal_switches else "" }} (rendered by drawdown-sizer from {{ source }}, do not edit)
 {% import "devices.j2" as d with context -%}
 {%- set sw = switch -%}
 .subckt cb_pair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd

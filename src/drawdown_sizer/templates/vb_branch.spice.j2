@@ -1,4 +1,4 @@
-* vb_branch: emitter-switched auxiliary CB branch on {{ kit.name }} (rendered by drawdown-sizer from {{ source }}, do not edit)
+* vb_branch: emitter-switched auxiliary CB branch on {{ kit.name }}{{ " with ideal switches, for test decks only" if ideal_switches else "" }} (rendered by drawdown-sizer from {{ source }}, do not edit)
 {% import "devices.j2" as d with context -%}
 {%- set sw = switch -%}
 .subckt vb_branch vdd vss vb vb_prech_b vb_dis vb_dis_b

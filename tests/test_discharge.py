@@ -1,0 +1,108 @@
+"""Discharge testbench"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from drawdown_sizer.render import render_all
+from drawdown_sizer.sizing import load_sizing
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "discharge.sp"
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.M)
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def print_section():
+    text = BENCH.read_text()
+    start = text.index("* print each chop state")
+    return text[start:text.index(".endc")]
+
+
+def pick(first, second, tmp_path):
+    """Run the bench's own print section on two made-up chop states."""
+    deck = tmp_path / "pick.sp"
+    deck.write_text(
+        "* worse chop state\nR1 a 0 1k\nV1 a 0 1\n.control\nlet n = 14\nlet results = vector(2*n)*0\n"
+        f"let results[0] = {first}\nlet results[n] = {second}\n"
+        + print_section() + ".endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    return figures(result.stdout)
+
+
+@pytest.mark.parametrize("first, second, worse", [(0.1, -0.3, 1), (-0.3, 0.1, 0), (0.25, 0.15, 0), (0.15, 0.25, 1)])
+def test_worse_chop_state_takes_the_row_names(tmp_path, first, second, worse):
+    values = pick(first, second, tmp_path)
+    print(f"chop errors {first} and {second}: row figure {values['dvbe_error_pct']}")
+    assert values["chop0_dvbe_error_pct"] == pytest.approx(first)
+    assert values["chop1_dvbe_error_pct"] == pytest.approx(second)
+    assert values["worse_chop"] == worse
+    assert values["dvbe_error_pct"] == pytest.approx((first, second)[worse])
+
+
+def run_bench(root, netlists, folder, corner="tt"):
+    return subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), str(netlists), str(folder), corner],
+                          capture_output=True, text=True, cwd=root)
+
+
+def model_nf(temperature):
+    """The PNP's forward emission coefficient from the kit's model card."""
+    text = (PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_bjt.spice").read_text()
+    start = text.index(".subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    card = text[start:text.index(".ends", start)]
+
+    def number(name):
+        found = re.search(rf"\b{name}\s*=\s*'?([-+0-9.eE]+)", card)
+        assert found, f"no {name} in the model card"
+        return float(found.group(1))
+
+    delta = temperature - number("tref")
+    nf = number("nf") * number("dknfpp5x")
+    return nf * (1 + number("tnf1") * delta + number("tnf2") * delta ** 2)
+
+
+def test_ideal_dvbe_against_hand_calculation(root, tmp_path):
+    # Hand value NF(T)*kT/q*ln(32) at 125 C; the bench's DC points also carry
+    # the recombination base current (NE = 1.64), which adds 1.5 % to 2 %, so
+    # a 3 % band still fails a factor of 2, a sign or VT taken at 27 C (-25 %).
+    render_all(load_sizing(root / "sizing" / "sky130.toml"), "test", tmp_path / "net", ideal_switches=True)
+    result = run_bench(root, tmp_path / "net", tmp_path / "run")
+    assert result.returncode == 0, result.stderr
+    bench = figures(result.stdout)
+    vt = 1.380649e-23 * (125 + 273.15) / 1.602176634e-19
+    hand = 1e3 * model_nf(125) * vt * math.log(32)
+    print(f"ideal dVBE {bench['dvbe_ideal_mv']:.3f} mV from the bench, {hand:.3f} mV by hand")
+    assert bench["dvbe_ideal_mv"] == pytest.approx(hand, rel=0.03)
+    assert bench["m"] * 1e3 * vt * math.log(32) == pytest.approx(bench["dvbe_ideal_mv"], rel=1e-4)
+    assert bench["dvbe_mv"] * 1 == pytest.approx(bench["dvbe_ideal_mv"] * (1 + bench["dvbe_error_pct"] / 100),
+                                                 rel=1e-4)
+
+
+def test_missing_netlist_fails(root, tmp_path):
+    (tmp_path / "net").mkdir()
+    result = run_bench(root, tmp_path / "net", tmp_path / "run")
+    assert result.returncode != 0
+    assert "cb_pair.spice" in result.stderr
+
+
+def test_garbled_netlist_fails(root, tmp_path):
+    net = tmp_path / "net"
+    net.mkdir()
+    (net / "cb_pair.spice").write_text("* garbled\n.subckt cb_pair vdd vss\nXbroken e1 nosuchmodel\n")
+    (net / "vb_branch.spice").write_text("* garbled\n.subckt vb_branch vdd\n.ends\n")
+    result = run_bench(root, net, tmp_path / "run")
+    assert result.returncode != 0
+    assert "dvbe_error_pct" not in result.stdout
+
+
+def test_unknown_corner_fails(root, tmp_path):
+    result = run_bench(root, tmp_path, tmp_path / "run", corner="nokit")
+    assert result.returncode == 2
+    assert "unknown corner" in result.stderr
