@@ -3,7 +3,7 @@
 * Sample timing (s)
 * t2 runs for 32 us from t2on, t1 for 1 us centred in it, and the pair is read
 * 0.5 us after t2 ends, just before its transfer would start.
-.param vd={vdd} cs=8p edge=0.2n chop=0
+.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0
 .param tpre=2u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
 .param tread={t2off+0.5u}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
@@ -30,13 +30,13 @@ Vvp vb_prech_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
 Vbv1 base_vdd1_b 0 PWL(0 0 {on1-2n-edge} 0 {on1-2n} {vd})
 Vbv2 base_vdd2_b 0 PWL(0 0 {on2-2n-edge} 0 {on2-2n} {vd})
 
-* Ground each base for its window, then hand it to VB with no gap
+* Ground each base for its window, then hand it to VB (gap is for studies)
 Vbg1 base_gnd1 0 PWL(0 0 {on1} 0 {on1+edge} {vd} {off1} {vd} {off1+edge} 0)
 Vbg2 base_gnd2 0 PWL(0 0 {on2} 0 {on2+edge} {vd} {off2} {vd} {off2+edge} 0)
-Vbb1 base_vb1 0 PWL(0 0 {off1} 0 {off1+edge} {vd})
-Vbb1b base_vb1_b 0 PWL(0 {vd} {off1} {vd} {off1+edge} 0)
-Vbb2 base_vb2 0 PWL(0 0 {off2} 0 {off2+edge} {vd})
-Vbb2b base_vb2_b 0 PWL(0 {vd} {off2} {vd} {off2+edge} 0)
+Vbb1 base_vb1 0 PWL(0 0 {off1+gap} 0 {off1+gap+edge} {vd})
+Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0)
+Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd})
+Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0)
 
 * Discharge the VB branch for t1 with the t1 side
 Vvd vb_dis 0 PWL(0 0 {t1on} 0 {t1on+edge} {vd} {t1off} {vd} {t1off+edge} 0)

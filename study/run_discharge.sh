@@ -1,8 +1,15 @@
 #!/usr/bin/env bash
 # Run the discharge testbench outside signoff on one pair of netlists
 set -euo pipefail
+# Take -p NAME=VALUE overrides of the bench's parameters first
+overrides=()
+while [ $# -gt 0 ] && [ "$1" = "-p" ]; do
+    [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
+    overrides+=("$2")
+    shift 2
+done
 if [ $# -lt 2 ] || [ $# -gt 3 ]; then
-    echo "usage: study/run_discharge.sh NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
+    echo "usage: study/run_discharge.sh [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
     exit 2
 fi
 corner=${3:-tt}
@@ -27,7 +34,12 @@ done
     echo ".param vdd=1.2"
     echo ".include $netlists/cb_pair.spice"
     echo ".include $netlists/vb_branch.spice"
-    tail -n +2 "$root/benches/discharge.sp"
+    tail -n +2 "$root/benches/discharge.sp" | while IFS= read -r line; do
+        if [ "$line" = ".control" ]; then
+            for override in "${overrides[@]}"; do echo ".param $override"; done
+        fi
+        printf '%s\n' "$line"
+    done
 } > "$run/discharge.sp"
 
 cd "$run"

@@ -21,8 +21,8 @@ The project is signed off by the machine's `signoff` command, which runs DRC, LV
 
 | cell | contents |
 |---|---|
-| `cb_pair` | two CB branches (sides 1 and 2), each with a 4 pF sampling capacitor of MIM units placed common-centroid across the pair, two PNPs in one array with a dummy ring and a guard ring, base switches to VDD, ground and VB, a precharge T-switch from VDD and a transfer T-switch to its output |
-| `vb_branch` | the emitter-switched auxiliary branch, discharged for t1, that holds VB on its own 4 pF capacitor |
+| `cb_pair` | two CB branches (sides 1 and 2), each with an 8 pF sampling capacitor of MIM units placed common-centroid across the pair, two PNPs in one array with a dummy ring and a guard ring, base switches to VDD, ground and VB, a precharge T-switch from VDD, a transfer T-switch to its output and a bottom-plate switch to ground, and a switch that joins the two bottom plates during the transfer |
+| `vb_branch` | the emitter-switched auxiliary branch, discharged for t1, that holds VB on its own 8 pF capacitor |
 
 ### cb_pair ports
 
@@ -36,10 +36,10 @@ The project is signed off by the machine's `signoff` command, which runs DRC, LV
 | `base_gnd1` | input | side 1 base to ground, the discharge window |
 | `base_vb1`, `base_vb1_b` | input | side 1 base to VB |
 | `prech2` ... `base_vb2_b` | input | the same for side 2 |
-| `xfer`, `xfer_b` | input | transfer of both sides to the outputs |
-| `bot_gnd` | input | joined bottom plates to ground, released during the transfer |
+| `xfer`, `xfer_b` | input | transfer of both sides to the outputs, with the two bottom plates joined |
+| `bot_gnd` | input | each side's bottom plate to ground through its own switch, released during the transfer |
 
-The base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates floating, so only the differential charge is passed on.
+The base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. The base must reach VB no later than the ground switch opens (`base_vb1` rising no later than `base_gnd1` falling). If the base floats even briefly, the turn-off charge of the 50 µm ground switch pulls it below ground and the PNP goes on conducting at many times I1. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates joined and floating, so only the differential charge is passed on.
 
 ### vb_branch ports
 

@@ -8,9 +8,21 @@ The decks here answer one design question each, with the shortest run that shows
 | `cb_common_mode.sp` | the common-mode step that the floating transfer leaves on the integrator outputs at −40 °C | `ngspice -b study/cb_common_mode.sp` |
 | `vb_tracking.sp` | how far VB stays above the PNP's VBE at the end of the t1 window | `ngspice -b study/vb_tracking.sp` |
 | `cb_pair_sample.sp` | ΔVBE of one sample at 125 °C on a given pair of netlists | `study/run_sample.sh NETLIST_FOLDER RUN_FOLDER` |
+| `run_discharge.sh` | the discharge testbench at one corner on any pair of netlists, with parameter overrides | `study/run_discharge.sh [-p NAME=VALUE] NETLIST_FOLDER RUN_FOLDER [CORNER]` |
+| `element_shorted.py` | the held-error shift of named switches against the same switches shorted, at each corner | `.venv/bin/python study/element_shorted.py MBOT1 MBOT2` |
 
 To compare the schematic with the extracted layout, you run the sample twice:
 
     signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
     study/run_sample.sh build/netlists/sky130 build/study/schematic
     study/run_sample.sh build/extracted build/study/extracted
+
+The ideal-switch floor of the discharge testbench comes from netlists in which every MOS switch is an ideal switch, a test deck that is never signed off:
+
+    .venv/bin/drawdown-sizer render --ideal-switches
+    study/run_discharge.sh build/netlists/sky130_ideal build/study/floor_tt tt
+
+To run the discharge testbench on the extracted layout, extract the cells first:
+
+    signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
+    study/run_discharge.sh build/extracted build/study/extracted_ss ss
