@@ -2,10 +2,12 @@
 
 * Sample timing (s)
 * t2 runs for 32 us from t2on, t1 for 1 us centred in it, and the pair is read
-* 0.5 us after t2 ends, just before its transfer would start.
+* 0.5 us after t2 ends, just before its transfer would start. The VB branch is
+* discharged for t1 before t2 opens, because its swing from vdd to VBE reaches
+* the sampling nodes through the T-switch middle nodes that it holds.
 .param vd={vdd} cs=8p edge=0.2n gap=0 chop=0
-.param tpre=2u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
-.param tread={t2off+0.5u}
+.param tpre=4u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
+.param tread={t2off+0.5u} vbon={tpre-2u}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
 
@@ -38,9 +40,9 @@ Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0)
 Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd})
 Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0)
 
-* Discharge the VB branch for t1 with the t1 side
-Vvd vb_dis 0 PWL(0 0 {t1on} 0 {t1on+edge} {vd} {t1off} {vd} {t1off+edge} 0)
-Vvdb vb_dis_b 0 PWL(0 {vd} {t1on} {vd} {t1on+edge} 0 {t1off} 0 {t1off+edge} {vd})
+* Discharge the VB branch for t1
+Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+1u} {vd} {vbon+1u+edge} 0)
+Vvdb vb_dis_b 0 PWL(0 {vd} {vbon} {vd} {vbon+edge} 0 {vbon+1u} 0 {vbon+1u+edge} {vd})
 
 * Hold the transfer open and the bottom plates grounded
 Vx xfer 0 0
@@ -115,15 +117,19 @@ foreach state 0 1
   meas tran e1b find et1 at=$&tb
   let i1 = const.cs*(e1a - e1b)/20n*(1 - 30n/1u)
 
-  * Idle-side kick: the t2 side against its own straight line before t1 opens
-  let ta = const.t1on - 105n
-  let tb = const.t1on - 5n
-  let tc = const.t1off + 200n
-  meas tran k0 find et2 at=$&ta
-  meas tran k1 find et2 at=$&tb
-  let kdev = et2 - k1 - (k1 - k0)/100n*(time - tb)
-  meas tran kick_hi max kdev from=$&tb to=$&tc
-  meas tran kick_lo min kdev from=$&tb to=$&tc
+  * Idle-side kick: the t2 side against its own straight line over the
+  * 100 ns before each edge of the t1 window, for 100 ns after the edge
+  let kick = 0
+  foreach edge t1on t1off
+    let ta = const.$edge - 105n
+    let tb = const.$edge - 5n
+    let tc = const.$edge + 100n
+    meas tran k0 find et2 at=$&ta
+    meas tran k1 find et2 at=$&tb
+    let kdev = abs(et2 - k1 - (k1 - k0)/100n*(time - tb))
+    meas tran kick_edge max kdev from=$&tb to=$&tc
+    let kick = max(kick, kick_edge)
+  end
 
   * Emitter 200 ns after each window end, for the step coupling
   let ta = const.t1off + 200n
@@ -168,7 +174,6 @@ foreach state 0 1
   let error = 100*(dvbe/dvbe_ref - 1)
   let window_error = 100*((vbe1_end - vbe2_end)/dvbe_ref - 1)
   let kt_error = 100*(dvbe/({$opplot}.vt*ln(32)) - 1)
-  let kick = 1e3*max(abs(kick_hi), abs(kick_lo))
   let i1 = {$opplot}.i1
   let step1 = 1e3*(s1 - vbe1_end + i1*aw1s/const.cs)
   let step2 = 1e3*(s2 - vbe2_end + i1*aw2s/(32*const.cs))
@@ -176,7 +181,7 @@ foreach state 0 1
   let const.results[k] = error
   let const.results[k+1] = window_error
   let const.results[k+2] = 1e9*aw1
-  let const.results[k+3] = kick
+  let const.results[k+3] = 1e3*kick
   let const.results[k+4] = 1e3*(vb_read - vb_end)
   let const.results[k+5] = step1
   let const.results[k+6] = step2

@@ -106,3 +106,10 @@ def test_unknown_corner_fails(root, tmp_path):
     result = run_bench(root, tmp_path, tmp_path / "run", corner="nokit")
     assert result.returncode == 2
     assert "unknown corner" in result.stderr
+
+
+def test_bad_parameter_override_fails(root, tmp_path):
+    result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), "-p", "gap", str(tmp_path),
+                             str(tmp_path / "run")], capture_output=True, text=True, cwd=root)
+    assert result.returncode == 2
+    assert "expected NAME=VALUE" in result.stderr

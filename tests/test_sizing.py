@@ -10,7 +10,7 @@ from drawdown_sizer.sizing import (
 def test_committed_sizing_loads(root):
     sizing = load_sizing(root / "sizing" / "sky130.toml")
     assert sizing["kit"]["vdd"] == 1.2
-    assert sizing["capacitor"]["rows"] == [list("ABBA"), list("BAAB")]
+    assert sizing["capacitor"]["rows"] == [list("AABBBBAA"), list("AABBBBAA")]
     assert sizing["bjt"]["per_side"] == 2
     assert sum(row.count("D") for row in sizing["bjt"]["array"]) == 14
 

@@ -1,5 +1,17 @@
 # CB pair layout
 
+# List the fingers of one switch device, each of W/fingers
+proc fingers {name kind sw width d g s} {
+    set count [dict get $sw fingers]
+    set w [expr {[dict get $sw $width] / $count}]
+    if {$count == 1} { return [list [list fet $name $kind $w [dict get $sw l_um] $d $g $s]] }
+    set items {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend items [list fet ${name}_$k $kind $w [dict get $sw l_um] $d $g $s]
+    }
+    return $items
+}
+
 # List one side's switches from the outer end inwards
 # Side 2 has source and drain swapped so that it mirrors side 1 exactly.
 proc side_items {k} {
@@ -11,22 +23,22 @@ proc side_items {k} {
     set precharge_mid [dict get $sw precharge_mid]
     set transfer [dict get $sw transfer]
     set transfer_mid [dict get $sw transfer_mid]
-    set items [list \
-        [list thru prech${k}_b] \
-        [list fet MTB${k}p pfet [dict get $transfer wp_um] [dict get $transfer l_um] tm$k xfer_b out$k] \
-        [list fet MTB${k}n nfet [dict get $transfer wn_um] [dict get $transfer l_um] tm$k xfer out$k] \
-        [list fet MTM${k}p pfet [dict get $transfer_mid wp_um] [dict get $transfer_mid l_um] tm$k xfer vb] \
-        [list fet MTM${k}n nfet [dict get $transfer_mid wn_um] [dict get $transfer_mid l_um] tm$k xfer_b vb] \
-        [list fet MPA${k} pfet [dict get $precharge w_um] [dict get $precharge l_um] pm$k prech${k}_b vdd] \
-        [list fet MPM${k}p pfet [dict get $precharge_mid wp_um] [dict get $precharge_mid l_um] pm$k prech$k vb] \
-        [list fet MPM${k}n nfet [dict get $precharge_mid wn_um] [dict get $precharge_mid l_um] pm$k prech${k}_b vb] \
-        [list fet MBV${k} pfet [dict get $base_vdd w_um] [dict get $base_vdd l_um] b$k base_vdd${k}_b vdd] \
-        [list fet MBB${k}p pfet [dict get $base_vb wp_um] [dict get $base_vb l_um] b$k base_vb${k}_b vb] \
-        [list fet MBB${k}n nfet [dict get $base_vb wn_um] [dict get $base_vb l_um] b$k base_vb$k vb] \
-        [list fet MBG${k} nfet [dict get $base_gnd w_um] [dict get $base_gnd l_um] b$k base_gnd$k vss] \
-        [list fet MPB${k} pfet [dict get $precharge w_um] [dict get $precharge l_um] e$k prech${k}_b pm$k] \
-        [list fet MTA${k}p pfet [dict get $transfer wp_um] [dict get $transfer l_um] e$k xfer_b tm$k] \
-        [list fet MTA${k}n nfet [dict get $transfer wn_um] [dict get $transfer l_um] e$k xfer tm$k]]
+    set items [concat \
+        [list [list thru prech${k}_b]] \
+        [fingers MTB${k}p pfet $transfer wp_um tm$k xfer_b out$k] \
+        [fingers MTB${k}n nfet $transfer wn_um tm$k xfer out$k] \
+        [fingers MTM${k}p pfet $transfer_mid wp_um tm$k xfer vb] \
+        [fingers MTM${k}n nfet $transfer_mid wn_um tm$k xfer_b vb] \
+        [fingers MPA${k} pfet $precharge w_um pm$k prech${k}_b vdd] \
+        [fingers MPM${k}p pfet $precharge_mid wp_um pm$k prech$k vb] \
+        [fingers MPM${k}n nfet $precharge_mid wn_um pm$k prech${k}_b vb] \
+        [fingers MBV${k} pfet $base_vdd w_um b$k base_vdd${k}_b vdd] \
+        [fingers MBB${k}p pfet $base_vb wp_um b$k base_vb${k}_b vb] \
+        [fingers MBB${k}n nfet $base_vb wn_um b$k base_vb$k vb] \
+        [fingers MBG${k} nfet $base_gnd w_um b$k base_gnd$k vss] \
+        [fingers MPB${k} pfet $precharge w_um e$k prech${k}_b pm$k] \
+        [fingers MTA${k}p pfet $transfer wp_um e$k xfer_b tm$k] \
+        [fingers MTA${k}n nfet $transfer wn_um e$k xfer tm$k]]
     if {$k == 2} {
         set items [lmap item $items {
             if {[lindex $item 0] ne "fet"} { set item }
@@ -39,26 +51,27 @@ proc side_items {k} {
 dd::run cb_pair {
     set cx 0.0
 
-    # Draw the switches: side 1, the bottom-plate switch, side 2 mirrored
-    set bottom [dict get $switch bottom]
+    # Draw the switches: side 1, the join switch of the bottom plates, side 2 mirrored
+    set join [dict get $switch bottom_join]
     set items [concat [list {taps}] [side_items 1] \
-                   [list {thru xfer} {thru xfer_b} [list fet MBOT nfet [dict get $bottom w_um] [dict get $bottom l_um] bot bot_gnd vss] \
-                        {thru xfer_b} {thru xfer}] \
+                   [list {thru xfer} {thru xfer_b}] [fingers MBJ nfet $join w_um bot1 xfer bot2] \
+                   [list {thru xfer_b} {thru xfer}] \
                    [lreverse [side_items 2]] [list {taps}]]
     set partners [dict create]
-    foreach net {b% e% pm% tm% out% prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd%} {
+    foreach net {b% e% pm% tm% out% prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd% bot%} {
         dict set partners [string map {% 1} $net] [string map {% 2} $net]
     }
 
     # Land the side nets on their switch tracks
-    # Each base lands 2.4 um from bot, because a landing that shortens a track
-    # can change how the tracks are shared. Each emitter lands between its two innermost pins,
-    # which leaves its track as the pins set it and keeps the emitter risers
-    # apart. Landings and verticals then run in the same order from the middle
-    # out (base, emitter, supplies), so the jogs nest without crossing. A vss
-    # riser between each base and bot screens the base from the bottom plate.
+    # Each base lands 2.4 um from the middle, because a landing that shortens a
+    # track can change how the tracks are shared. Each emitter lands between its
+    # two innermost pins, which leaves its track as the pins set it and keeps the
+    # emitter risers apart. Landings and verticals then run in the same order
+    # from the middle out (bottom plate, base, emitter, supplies), so the jogs
+    # nest without crossing. A vss riser between each base and the bottom plate
+    # verticals screens the base.
     set pins [dict get [dd::switch_slots $items $cx] sd]
-    set landing [dict create b1 [expr {$cx - 2.4}] bot $cx b2 [expr {$cx + 2.4}]]
+    set landing [dict create b1 [expr {$cx - 2.4}] bot1 [expr {$cx - 0.5}] bot2 [expr {$cx + 0.5}] b2 [expr {$cx + 2.4}]]
     foreach net {e1 e2} sign {1 -1} {
         set xs [lsort -real [lmap pin $pins { if {[lindex $pin 0] ne $net} continue; expr {$sign * [lindex $pin 1]} }]]
         if {[llength $xs] < 2} { dd::fail "$net has fewer than two pins in the switch block" }
@@ -67,12 +80,12 @@ dd::run cb_pair {
     if {[dict get $landing e1] >= [dict get $landing b1] || [dict get $landing e2] <= [dict get $landing b2]} {
         dd::fail "an emitter lands inside its base"
     }
-    set landings [lmap net {b1 e1 bot e2 b2} { list $net [dict get $landing $net] }]
+    set landings [lmap net {b1 e1 bot1 bot2 e2 b2} { list $net [dict get $landing $net] }]
     set sb [dd::switch_block $items $landings $cx 0.0 $partners]
 
     # Leave a channel for the jogs under the PNP array, the outermost nets lowest
     set jog [dict create]
-    foreach net {vss vdd e b} level {0.6 1.4 2.2 3.0} {
+    foreach net {vdd e b} level {0.6 1.4 2.2} {
         dict set jog $net [expr {[dict get $sb ytop] + $level}]
     }
 
@@ -84,40 +97,96 @@ dd::run cb_pair {
     set pa [dd::pnp_pair $bjt_array {A e1 b1} {B e2 b2} $cx $py0 Q]
     set ring [dd::guard_ring {*}[dict get $pa bbox] $ring_gap $ring_width]
 
-    # Draw the sampling capacitors, fed from the e1 and e2 verticals
-    set feeds [dict create e1 [lindex [dict get $pa e1] 0] e2 [lindex [dict get $pa e2] 0]]
-    set ca [dd::pair_cap_array [dict get $capacitor rows] [dict create A e1 B e2] [dict get $capacitor unit_w_um] \
-                [dict get $capacitor unit_l_um] $cx [expr {[lindex [dict get $ring outer] 3] + 1.0}] $feeds CS]
+    # Draw the ground rail, the bottom plate switches and the sampling capacitors
+    set verticals [dict create e1 [lindex [dict get $pa e1] 0] e2 [lindex [dict get $pa e2] 0] \
+                       bot1 [dict get $landing bot1] bot2 [dict get $landing bot2]]
+    set ca [dd::pair_caps [dict get $capacitor rows] [dict create A {e1 bot1} B {e2 bot2}] \
+                [dict get $capacitor unit_w_um] [dict get $capacitor unit_l_um] [dict get $switch bottom] \
+                $cx [expr {[lindex [dict get $ring outer] 3] + 1.2}] $verticals CS]
+    set stops [dict get $ca stops]
 
-    # Run the side nets up to the PNP lines and the emitters on to the capacitors
+    # Run the side nets up to the PNP lines and the emitters on to their feeds
     set ty [dict get $sb y sd]
     foreach net {b1 e1 e2 b2} {
         lassign [dict get $pa $net] xv yv
-        set top [expr {$net in {e1 e2} ? [dict get $ca feed_y] : $yv + 0.2}]
+        set top [expr {$net in {e1 e2} ? [dict get $stops $net] + 0.2 : $yv + 0.2}]
         dd::riser [dict get $landing $net] [dict get $ty $net] $xv [dict get $jog [string index $net 0]] $top
     }
+    foreach net {bot1 bot2} {
+        dd::vertical [dict get $landing $net] [dict get $ty $net] [expr {[dict get $stops $net] + 0.2}]
+    }
 
-    # Feed the dummies, join the guard ring at both ends and screen the bases from bot
-    # A supply lands as near its vertical as its track allows. Where the array
-    # is wider than the switches, vss lands at the track's end and vdd 1.2 um
-    # inside it, keeping the two jogs nested.
-    lassign [dict get $ring centre] rx1 - rx2
-    set ends [dict create vdd [dict get $pa feeds] vss [list [list $rx1 {}] [list $rx2 {}]]]
-    foreach net {vdd vss} inset {1.5 0.3} {
-        lassign [lrange [dict get $sb tracks sd $net] 1 2] x1 x2
-        foreach end [dict get $ends $net] {
-            lassign $end xv yv
-            if {$net eq "vss"} { set yv [dd::ring_joint $ring $xv] }
-            set xl [expr {max($x1 + $inset, min($x2 - $inset, $xv))}]
-            dd::via2 $xl [dict get $ty $net] h
-            dd::riser $xl [dict get $ty $net] $xv [dict get $jog $net] [expr {$yv + 0.2}]
+    # Widen each emitter vertical above its PNP line, where the discharge current flows
+    # The inner one stays narrow where it passes under the outer side's bottom plate run.
+    foreach net {e1 e2} {
+        lassign [dict get $pa $net] xv yv
+        set stop [dict get $stops $net]
+        if {[dict exists $ca narrow $net]} {
+            lassign [dict get $ca narrow $net] n1 n2
+            dd::vertical $xv $yv $n1 1.0
+            dd::vertical $xv $n2 $stop 1.0
+        } else {
+            dd::vertical $xv $yv $stop 1.0
         }
     }
-    dd::vertical [dict get $landing bot] [dict get $ty bot] [expr {[lindex [dict get $ca m3] 1] + 0.5}] 0.6
+
+    # Screen the bottom plate verticals from the inner emitters with met2 on the collector ring
+    set pnp [dd::pnp_kit]
+    set overlap [expr {([lindex [dict get $pnp size] 0] - [dict get $pnp xstep]) / 2.0}]
+    set sy1 [expr {$py0 + [dict get $pnp ystep] + $overlap}]
+    set sy2 [expr {$sy1 + [dict get $pnp ystep]}]
+    dd::rect m2 [expr {$cx - 1.0}] $sy1 [expr {$cx + 1.0}] $sy2
+    dd::rect via1 [expr {$cx - 0.13}] [expr {$sy1 + 0.3}] [expr {$cx + 0.13}] [expr {$sy2 - 0.3}]
+
+    # Feed the dummies and screen the bases from the bottom plates
+    # A supply lands as near its vertical as its track allows.
+    lassign [dict get $ring centre] rx1 - rx2 ry2
+    lassign [lrange [dict get $sb tracks sd vdd] 1 2] x1 x2
+    foreach end [dict get $pa feeds] {
+        lassign $end xv yv
+        set xl [expr {max($x1 + 1.5, min($x2 - 1.5, $xv))}]
+        dd::via2 $xl [dict get $ty vdd] h
+        dd::riser $xl [dict get $ty vdd] $xv [dict get $jog vdd] [expr {$yv + 0.2}]
+    }
     foreach k {-1 1} {
         set xs [expr {$cx + $k * 1.2}]
         dd::via2 $xs [dict get $ty vss] h
         dd::vertical $xs [dict get $ty vss] [expr {[dict get $jog b] + 0.2}]
+    }
+
+    # Strap the base and vss tracks in met3 and run a vss spine up to the rail
+    # The base current of each side flows through its base-to-ground switch
+    # this way. Each base strap lies below its track's centre to clear the
+    # emitter landing on the next track up.
+    set rail_y [lindex [dict get $ca rail] 1]
+    set yv [dict get $ty vss]
+    foreach k {1 2} sign {-1 1} {
+        lassign [lrange [dict get $sb tracks sd b$k] 1 2] track_x1 track_x2
+        set outer [expr {$sign < 0 ? $track_x1 : $track_x2}]
+        set xb [dict get $landing b$k]
+        set yb [dict get $ty b$k]
+        dd::rect m3 [expr {$outer - $sign * 0.1}] [expr {$yb - 0.52}] $xb [expr {$yb + 0.17}]
+        dd::rect via2 [expr {$outer - $sign * 0.2}] [expr {$yb - 0.18}] [expr {$xb + $sign * 0.3}] [expr {$yb + 0.1}]
+
+        set sources [lmap pin $pins {
+            if {[lindex $pin 0] ne "vss" || $sign * [lindex $pin 1] <= 0 || abs([lindex $pin 1]) > abs($outer)} continue
+            expr {abs([lindex $pin 1])}
+        }]
+        set inner [expr {$sign * [tcl::mathfunc::min {*}$sources]}]
+        set spine [expr {$outer + $sign * 2.0}]
+        dd::rect m3 [expr {$spine + $sign * 1.0}] [expr {$yv - 0.33}] [expr {$inner - $sign * 0.2}] [expr {$yv + 0.33}]
+        dd::rect via2 $spine [expr {$yv - 0.14}] [expr {$inner - $sign * 0.05}] [expr {$yv + 0.14}]
+        dd::vertical $spine [expr {$yv - 0.33}] [expr {$rail_y + 1.0}] 2.0
+    }
+
+    # Tie the ring's upper side to the rail between the verticals that cross it
+    # The collector current of the PNPs returns to the bottom plate switches this way.
+    set cuts [lmap x [dict values $verticals] { list [expr {$x - 1.0}] [expr {$x + 1.0}] }]
+    foreach piece [dd::cut_box m3 [expr {$rx1 + 0.6}] [expr {$ry2 - 0.25}] [expr {$rx2 - 0.6}] [expr {$rail_y + 0.5}] $cuts] {
+        lassign $piece a b
+        dd::rect via1 [expr {$a + 0.1}] [expr {$ry2 - 0.13}] [expr {$b - 0.1}] [expr {$ry2 + 0.13}]
+        dd::rect m2 $a [expr {$ry2 - 0.2}] $b [expr {$ry2 + 0.2}]
+        dd::rect via2 [expr {$a + 0.1}] [expr {$ry2 - 0.14}] [expr {$b - 0.1}] [expr {$ry2 + 0.14}]
     }
 
     # Label the ports
@@ -125,5 +194,7 @@ dd::run cb_pair {
     foreach net {prech1 prech1_b base_vdd1_b base_vb1_b prech2 prech2_b base_vdd2_b base_vb2_b xfer xfer_b} {
         dd::label_track $sb pg $net
     }
-    foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2 bot_gnd} { dd::label_track $sb ng $net }
+    foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2} { dd::label_track $sb ng $net }
+    lassign [dict get $ca gate] gx1 gy
+    dd::text bot_gnd m2 $gx1 [expr {$gy - 0.15}] [expr {$gx1 + 0.3}] [expr {$gy + 0.15}]
 }

@@ -963,306 +963,338 @@ proc dd::cap_array {rows tops w l cx ybottom bus_order {prefix C}} {
 }
 
 # ------------------------------------------------------------------
+# Bottom plate switch banks
+# ------------------------------------------------------------------
+
+# Make (once) a kit nfet of many fingers and read its diffusion columns
+# The kit puts the gate contacts of neighbouring fingers at opposite ends.
+proc dd::bank_cell {fingers w l} {
+    variable fets
+    variable top
+    set key "bank/$fingers/$w/$l"
+    if {[info exists fets($key)]} { return $fets($key) }
+    set cell [magic::gencell_makecell sky130::[dict get $::kit nfet] w $w l $l nf $fingers m 1 guard 0 \
+                  topc 1 botc 0 full_metal 1]
+    load $cell
+    units internal
+    set bb [dd::cell_bbox]
+    set contacts [dd::paint_bbox ndiffc {*}$bb]
+    set metal [dd::paint_bbox metal1 {*}$bb]
+    load $top
+    units internal
+    if {$contacts eq {} || $metal eq {}} { dd::fail "could not read the diffusion columns of $cell" }
+    set first [expr {[lindex $contacts 0] + 0.085}]
+    set last [expr {[lindex $contacts 2] - 0.085}]
+    set fets($key) [dict create cell $cell bbox $bb first $first pitch [expr {($last - $first) / $fingers}] \
+                        gate_y [list [lindex $metal 1] [lindex $metal 3]]]
+    return $fets($key)
+}
+
+# Draw a bank of fingers centred on (xc, yc) that grounds a bottom plate
+# Odd diffusion columns are drains and even ones, the two outer columns among
+# them, sources. The upper half of the device has a met2 plate with via1 on the
+# drains only and the lower half one with via1 on the sources only. Each plate
+# has a via2 field to its own met3. The gate contacts are ringed in met1 and
+# reach a met2 gate line under the device.
+# Returns the met3 boxes of drain and source and the gate line's extent.
+proc dd::bank {fingers w l xc yc name} {
+    set info [dd::bank_cell $fingers $w $l]
+    dd::place [dict get $info cell] [dict get $info bbox] $xc $yc $name
+    set pitch [dict get $info pitch]
+    set first [expr {$xc + [dict get $info first]}]
+    set last [expr {$first + $fingers * $pitch}]
+    lassign [dict get $info gate_y] gy1 gy2
+    set gy1 [expr {$yc + $gy1}]
+    set gy2 [expr {$yc + $gy2}]
+    set hw [expr {$w / 2.0}]
+
+    # Ring the gate contacts in met1
+    set rx1 [expr {$first - 0.59}]
+    set rx2 [expr {$last + 0.59}]
+    set gate_y [expr {$gy1 - 0.35}]
+    dd::rect m1 $rx1 $gy1 $rx2 [expr {$gy1 + 0.23}]
+    dd::rect m1 $rx1 [expr {$gy2 - 0.23}] $rx2 $gy2
+    foreach x [list $rx1 [expr {$rx2 - 0.3}]] {
+        dd::rect m1 $x [expr {$gate_y - 0.18}] [expr {$x + 0.3}] $gy2
+        dd::via1 [expr {$x + 0.15}] $gate_y v
+    }
+    dd::rect m2 [expr {$rx1 - 0.05}] [expr {$gate_y - 0.15}] [expr {$rx2 + 0.05}] [expr {$gate_y + 0.15}]
+
+    # Tap the substrate under the gate line
+    set tap_y [expr {$gate_y - 0.75}]
+    dd::rect psd $rx1 [expr {$tap_y - 0.25}] $rx2 [expr {$tap_y + 0.25}]
+    dd::rect li $rx1 [expr {$tap_y - 0.165}] $rx2 [expr {$tap_y + 0.165}]
+    dd::rect psc [expr {$rx1 + 0.1}] [expr {$tap_y - 0.085}] [expr {$rx2 - 0.1}] [expr {$tap_y + 0.085}]
+    dd::rect mcon [expr {$rx1 + 0.1}] [expr {$tap_y - 0.085}] [expr {$rx2 - 0.1}] [expr {$tap_y + 0.085}]
+    dd::rect m1 $rx1 [expr {$tap_y - 0.165}] $rx2 [expr {$tap_y + 0.165}]
+    dd::rect via1 $first [expr {$tap_y - 0.13}] $last [expr {$tap_y + 0.13}]
+    dd::rect m2 [expr {$first - 0.1}] [expr {$tap_y - 0.2}] [expr {$last + 0.1}] [expr {$tap_y + 0.2}]
+    dd::rect via2 $first [expr {$tap_y - 0.14}] $last [expr {$tap_y + 0.14}]
+
+    # Strap the drains up and the sources down
+    # The two met3 halves are wide metal, so they stay 0.5 um apart.
+    set boxes {}
+    foreach sign {1 -1} parity {1 0} {
+        set ya [expr {$yc + $sign * 0.3}]
+        set yb [expr {$yc + $sign * ($hw - 0.3)}]
+        for {set k $parity} {$k <= $fingers} {incr k 2} {
+            set x [expr {$first + $k * $pitch}]
+            dd::rect m1 [expr {$x - 0.13}] [expr {$ya - $sign * 0.1}] [expr {$x + 0.13}] [expr {$yb + $sign * 0.1}]
+            dd::rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
+        }
+        dd::rect m2 [expr {$first - 0.2}] [expr {$yc + $sign * 0.15}] [expr {$last + 0.2}] [expr {$yc + $sign * ($hw - 0.15)}]
+        dd::rect via2 [expr {$first - 0.1}] [expr {$yc + $sign * 0.35}] [expr {$last + 0.1}] $yb
+        set box [list [expr {$first - 0.25}] [expr {$yc + $sign * 0.25}] [expr {$last + 0.25}] [expr {$yc + $sign * ($hw - 0.1)}]]
+        dd::rect m3 {*}$box
+        lappend boxes [list [lindex $box 0] [expr {min([lindex $box 1], [lindex $box 3])}] \
+                           [lindex $box 2] [expr {max([lindex $box 1], [lindex $box 3])}]]
+    }
+    return [dict create drain [lindex $boxes 0] source [lindex $boxes 1] gate [list $rx1 $rx2 $gate_y]]
+}
+
+# ------------------------------------------------------------------
 # MIM capacitor pair
 # ------------------------------------------------------------------
 
-# Draw a met4 shield strip on the bottom plate, with via3s down to it
-proc dd::shield {x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    set length [expr {max($x2 - $x1, $y2 - $y1)}]
-    if {$length < 0.8} { return }
-    dd::rect m4 $x1 $y1 $x2 $y2
-    set inset [expr {$length < 2.0 ? $length / 2.0 : 1.0}]
-    set count [expr {$length < 2.0 ? 1 : int(ceil(($length - 2 * $inset) / 6.0)) + 1}]
-    for {set k 0} {$k < $count} {incr k} {
-        set f [expr {$count == 1 ? 0.0 : double($k) / ($count - 1)}]
-        set along [expr {$inset + $f * ($length - 2 * $inset)}]
-        if {$x2 - $x1 >= $y2 - $y1} {
-            dd::via3 [dd::grid [expr {$x1 + $along}]] [dd::grid [expr {($y1 + $y2) / 2.0}]]
+# Split the two identical rows of a pair into runs of one letter, {letter first count}
+proc dd::cap_runs {rows} {
+    if {[llength $rows] != 2 || [lindex $rows 0] ne [lindex $rows 1]} {
+        dd::fail "the pair layout draws two identical capacitor rows (units a multiple of 4), not $rows"
+    }
+    set row [lindex $rows 0]
+    set runs {}
+    for {set c 0} {$c < [string length $row]} {incr c} {
+        set letter [string index $row $c]
+        if {[llength $runs] && [lindex $runs end 0] eq $letter} {
+            lset runs end 2 [expr {[lindex $runs end 2] + 1}]
         } else {
-            dd::via3 [dd::grid [expr {($x1 + $x2) / 2.0}]] [dd::grid [expr {$y1 + $along}]]
+            lappend runs [list $letter $c 1]
         }
     }
+    if {[llength $runs] != 3 || [lindex $runs 0 0] ne [lindex $runs 2 0] || [lindex $runs 0 2] != [lindex $runs 2 2]} {
+        dd::fail "capacitor row $row is not one side's block at each end round the other side's"
+    }
+    foreach run $runs {
+        if {[lindex $run 2] % 2} { dd::fail "a block of capacitor row $row has an odd number of columns" }
+    }
+    return $runs
 }
 
-# Draw a shield line from a to b at c, leaving out the cuts ({from to} along it)
-proc dd::shield_line {dir a b c w cuts} {
-    set pieces [list [list $a $b]]
+# Paint a box on layer, leaving out the x ranges in cuts; returns the pieces
+proc dd::cut_box {layer x1 y1 x2 y2 cuts} {
+    set pieces [list [list $x1 $x2]]
     foreach cut $cuts {
         lassign $cut p q
         set next {}
         foreach piece $pieces {
             lassign $piece s e
             if {$q <= $s || $p >= $e} { lappend next $piece; continue }
-            if {$p > $s} { lappend next [list $s $p] }
-            if {$q < $e} { lappend next [list $q $e] }
+            if {$p - $s >= 0.5} { lappend next [list $s $p] }
+            if {$e - $q >= 0.5} { lappend next [list $q $e] }
         }
         set pieces $next
     }
     foreach piece $pieces {
-        lassign $piece s e
-        if {$dir eq "h"} {
-            dd::shield $s [expr {$c - $w / 2.0}] $e [expr {$c + $w / 2.0}]
-        } else {
-            dd::shield [expr {$c - $w / 2.0}] $s [expr {$c + $w / 2.0}] $e
-        }
+        dd::rect $layer [lindex $piece 0] $y1 [lindex $piece 1] $y2
     }
+    return $pieces
 }
 
-# Draw the two sampling capacitors of a pair in two complementary rows
-# Every top plate is wired in met4 over the joined bottom plate (met3), and no
-# wire of one side passes a unit or a wire of the other. The side of the
-# upper-left unit ("low") has its bus under the array and its trunk on the
-# left; the other side ("high") has its bus over the array and its trunk on
-# the right. A unit that cannot reach its own bus joins a unit of its side
-# across a gap junction, and the end units reach the far corridor instead.
-# Bottom plate shields (met4 with via3s) fill the gaps and flank every wire.
-# Both trunks end in feeds under the array that drop through via3 to met3 at
-# the x given in feeds. Returns the bottom plate box and the feed y.
-proc dd::pair_cap_array {rows tops w l cx ybottom feeds {prefix C}} {
-    if {[llength $rows] != 2} { dd::fail "a capacitor pair needs two rows, not [llength $rows]" }
-    lassign $rows upper lower
-    set n [string length $upper]
-    if {[string length $lower] != $n} { dd::fail "capacitor rows $rows differ in length" }
-    set low [string index $upper 0]
-    set high ""
-    for {set c 0} {$c < $n} {incr c} {
-        set a [string index $upper $c]
-        set b [string index $lower $c]
-        if {$a eq $b} { dd::fail "capacitor column $c holds one side only" }
-        foreach letter [list $a $b] {
-            if {$letter eq $low} { continue }
-            if {$high ne "" && $letter ne $high} { dd::fail "capacitor rows $rows hold more than two sides" }
-            set high $letter
-        }
-    }
-    foreach letter [list $low $high] {
-        if {![dict exists $tops $letter]} { dd::fail "no net for capacitor letter $letter" }
-    }
-    set net [dict create low [dict get $tops $low] high [dict get $tops $high]]
-    set feed [dict create low [dict get $feeds [dict get $net low]] high [dict get $feeds [dict get $net high]]]
-    if {[dict get $feed low] >= [dict get $feed high]} {
-        dd::fail "the feed of [dict get $net low] must lie left of that of [dict get $net high]"
-    }
+# Stack a via3 field at y and a via4 at y + 0.9 on one met4 pad
+proc dd::via34 {x y} {
+    dd::crect m3 $x $y 1.3 1.3
+    dd::crect via3 $x $y 1.18 1.18
+    dd::rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 1.55}]
+    dd::via4 $x [expr {$y + 0.9}]
+}
 
-    # Read the unit: the top plate's met4 lies over its contact, and a
-    # bottom plate strip in met4 runs down the unit's right side.
+# Draw the ground rail, the bottom plate switch banks and the sampling capacitors of a pair
+# sides maps a letter to its {top bottom} nets. Each block of units has its
+# bottom plates joined in met3 and its top plates in met5. Every column pair
+# has a bank under it whose drain joins the block's plate and whose source
+# drops onto a met3 and met4 rail. The outer side's top plate reaches both of
+# its blocks by a met5 track over the rail, and its bottom plate by a met4 run
+# over the banks. The inner side is fed straight up the middle. verticals
+# gives the x of the met3 verticals arriving from below for the four nets.
+# Returns the y at which each vertical must end, the span of the inner feed
+# that must stay narrow, the rail and the gate line.
+proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
+    set runs [dd::cap_runs $rows]
+    set row [lindex $rows 0]
+    set outer [lindex $runs 0 0]
+    set inner [lindex $runs 1 0]
+    foreach letter [list $outer $inner] {
+        if {![dict exists $sides $letter]} { dd::fail "no nets for capacitor letter $letter" }
+    }
+    lassign [dict get $sides $outer] top_out bot_out
+    lassign [dict get $sides $inner] top_in bot_in
     set unit [dd::mim_unit $w $l {mimcapcontact}]
     set cell [dict get $unit cell]
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     lassign [dict get $unit mimcapcontact] mx1 my1 mx2 my2
-    set mx1 [expr {$mx1 - 0.005}]
-    set my1 [expr {$my1 - 0.005}]
-    set mx2 [expr {$mx2 + 0.005}]
-    set my2 [expr {$my2 + 0.005}]
-
-    # Spacings, offsets from the array edge and heights
-    set gap_x 2.4
-    set gap_y 4.0
-    set clear 1.0
-    set shield 0.6
-    set space 0.8
-    set wire 0.5
-    set h [expr {$wire / 2.0}]
     set cw [expr {$bx2 - $bx1}]
     set ch [expr {$by2 - $by1}]
-    set px [dd::grid [expr {$cw + $gap_x}]]
-    set py [dd::grid [expr {$ch + $gap_y}]]
-    set array_width [expr {($n - 1) * $px + $cw}]
-    set edge_offset [expr {$clear + $shield / 2.0}]
-    set wire_offset [expr {$clear + $shield + $space + $h}]
-    set outer_offset [expr {$wire_offset + $h + $space + $shield / 2.0}]
-    set feed_offset [expr {$outer_offset + $shield / 2.0 + $space + $h}]
-    set yv [dd::grid [expr {$ybottom + 0.25}]]
-    set plane_y1 [dd::grid [expr {$yv + 0.7}]]
-    set yf [dd::grid [expr {$plane_y1 + 0.8 + $h}]]
-    set ya [dd::grid [expr {$yf + $feed_offset}]]
-    set yt [expr {$ya + $py + $ch}]
-    set xa [dd::grid [expr {$cx - $array_width / 2.0}]]
-    set xb [expr {$xa + $array_width}]
-    set trunk [dict create low [expr {$xa - $wire_offset}] high [expr {$xb + $wire_offset}]]
-    set corridor [dict create top [expr {$yt + $wire_offset}] bottom [expr {$ya - $wire_offset}]]
+    set fingers [dict get $bottom fingers]
+    set finger_w [expr {[dict get $bottom w_um] / $fingers}]
 
-    # Place the units
+    # Set the heights of the rail, its met5 tracks, the banks and the rows
+    # From the bottom the tracks are the inner side's dummy, a vss shield and
+    # the outer side's feed.
+    set unit_gap 1.2
+    set block_gap 10.0
+    set track 2.4
+    set rail_height [expr {2 * $track + 1.6 + 4 * 1.6}]
+    set y1 [expr {$y0 + $rail_height}]
+    set track_y [dict create $top_in [expr {$y0 + 0.8 + $track / 2.0}] shield [expr {$y0 + $rail_height / 2.0}] \
+                     $top_out [expr {$y1 - 0.8 - $track / 2.0}]]
+    set yb [dd::grid [expr {$y1 + 4.3}]]
+    set ya [dd::grid [expr {$yb + $finger_w / 2.0 + 4.0}]]
+    set yt [expr {$ya + 2 * $ch + $unit_gap}]
+
+    # Place the columns, centred on cx
+    set xs {}
+    set x 0.0
+    foreach run $runs {
+        if {[llength $xs]} { set x [expr {$x + $block_gap - $unit_gap}] }
+        for {set k 0} {$k < [lindex $run 2]} {incr k} {
+            lappend xs $x
+            set x [expr {$x + $cw + $unit_gap}]
+        }
+    }
+    set xa [dd::grid [expr {$cx - ($x - $unit_gap) / 2.0}]]
+    set xs [lmap x $xs { dd::grid [expr {$xa + $x}] }]
+
+    # Place the units, each with a via4 field on its top plate
     set count [dict create]
-    set cells [dict create]
-    for {set r 0} {$r < 2} {incr r} {
-        set row [lindex $rows $r]
-        for {set c 0} {$c < $n} {incr c} {
-            set letter [string index $row $c]
+    foreach uy [list [expr {$ya + $ch + $unit_gap}] $ya] {
+        foreach ux $xs letter [split $row ""] {
             dict incr count $letter
-            set x1 [expr {$xa + $c * $px}]
-            set y1 [expr {$ya + (1 - $r) * $py}]
-            dd::place $cell [dict get $unit bbox] [expr {$x1 - $bx1}] [expr {$y1 - $by1}] "${prefix}_${letter}[dict get $count $letter]"
-            set x2 [expr {$x1 + $cw}]
-            set y2 [expr {$y1 + $ch}]
-            set xm [expr {($x1 + $x2) / 2.0}]
-            set px1 [expr {$x1 - $bx1 + $mx1}]
-            set px2 [expr {$x1 - $bx1 + $mx2}]
-            if {$px2 - $px1 < 2 * $wire} { dd::fail "the top plate of $cell is too narrow to wire" }
-            set xm [expr {max($px1 + $wire, min($px2 - $wire, $xm))}]
-            dict set cells $r,$c [list $x1 $y1 $x2 $y2 $px1 [expr {$y1 - $by1 + $my1}] $px2 [expr {$y1 - $by1 + $my2}] $xm]
+            set ox [expr {$ux - $bx1}]
+            set oy [expr {$uy - $by1}]
+            dd::place $cell [dict get $unit bbox] $ox $oy "${prefix}_${letter}[dict get $count $letter]"
+            dd::rect via4 [expr {$ox + $mx1 + 1.5}] [expr {$oy + $my1 + 1.5}] [expr {$ox + $mx2 - 1.5}] [expr {$oy + $my2 - 1.5}]
         }
     }
 
-    # Sort the units into stubs, junction paths and bridges
-    # A run of low units in the upper row takes the junction left of it and a
-    # run of high units in the lower row the junction right of it. Column 0 of
-    # the upper row and the last column of the lower row reach the corridor
-    # on the far side of the array and run along it to their trunk.
-    set stubs [dict create top {} bottom {}]
-    set junctions {}
-    set bridges {}
-    for {set c 0} {$c < $n} {incr c} {
-        set xm [lindex [dict get $cells 0,$c] 8]
-        set here [string index $upper $c]
-        if {$here eq $high} {
-            dict lappend stubs top [list $xm high]
-        } elseif {$c == 0} {
-            dict lappend stubs top [list $xm low]
-        } elseif {[string index $upper [expr {$c - 1}]] eq $here} {
-            lappend bridges [list 0 $c]
-        } else {
-            lappend junctions $c
-        }
-        set xm [lindex [dict get $cells 1,$c] 8]
-        set here [string index $lower $c]
-        if {$here eq $low} {
-            dict lappend stubs bottom [list $xm low]
-        } elseif {$c == $n - 1} {
-            dict lappend stubs bottom [list $xm high]
-        } elseif {[string index $lower [expr {$c + 1}]] eq $here} {
-            lappend bridges [list 1 [expr {$c + 1}]]
-        } else {
-            lappend junctions [expr {$c + 1}]
+    # Join each block's plates and shield its lower edge
+    # The shield is met4 on the block's own bottom plate. It reaches down to
+    # just above the outer side's bottom plate run and leaves a slot for the
+    # inner feed.
+    set banks {}
+    set middles [dict create]
+    set slot [dict get $verticals $top_in]
+    foreach run $runs {
+        lassign $run letter first n
+        set bx [lindex $xs $first]
+        set ex [expr {[lindex $xs [expr {$first + $n - 1}]] + $cw}]
+        dd::rect m3 $bx [expr {$ya - 1.2}] $ex $yt
+        dd::cut_box m4 $bx [expr {$yb + 1.9}] $ex [expr {$ya - 0.4}] [list [list [expr {$slot - 1.1}] [expr {$slot + 1.1}]]]
+        dd::rect via3 [expr {$bx + 0.3}] [expr {$ya - 0.9}] [expr {$ex - 0.3}] [expr {$ya - 0.5}]
+        dd::rect m5 [expr {$bx - $bx1 + $mx1}] [expr {$ya - $by1 + $my1}] [expr {$ex - $cw - $bx1 + $mx2}] [expr {$yt - $ch - $by1 + $my2}]
+        dict lappend middles $letter [expr {($bx + $ex) / 2.0}]
+        for {set k 0} {$k < $n} {incr k 2} {
+            lappend banks [list $letter [expr {[lindex $xs [expr {$first + $k + 1}]] - $unit_gap / 2.0}]]
         }
     }
+    set plate_y [expr {$ya - $by1 + $my1}]
 
-    # Join the bottom plates under the array and its wiring
-    set end_clear 0.2
-    set margin [expr {$outer_offset + $shield / 2.0 + 0.5}]
-    set plane [list [expr {$xa - $margin}] $plane_y1 [expr {$xb + $margin}] [expr {$yt + $margin}]]
-    dd::rect m3 {*}$plane
+    # Draw a bank under every column pair
+    set per_side [dict create]
+    foreach bank $banks { dict incr per_side [lindex $bank 0] }
+    set gate {}
+    set rail_x {}
+    set outer_drains {}
+    set k 0
+    foreach bank $banks {
+        lassign $bank letter xc
+        set share [dict get $per_side $letter]
+        if {$fingers % $share} { dd::fail "$fingers bottom switch fingers do not split over $share banks" }
+        set b [dd::bank [expr {$fingers / $share}] $finger_w [dict get $bottom l_um] $xc $yb "MBOT_${letter}$k"]
+        incr k
+        lassign [dict get $b drain] dx1 dy1 dx2 dy2
+        dd::rect m3 $dx1 $dy1 $dx2 [expr {$ya - 1.2}]
+        if {$letter eq $outer} { lappend outer_drains [list $dx1 $dx2] }
+        lassign [dict get $b source] sx1 sy1 sx2 sy2
+        dd::rect m3 $sx1 $y0 $sx2 $sy2
+        lappend rail_x $sx1 $sx2
+        lassign [dict get $b gate] gx1 gx2 gy
+        lappend gate $gx1 $gx2
+    }
+    set gx1 [tcl::mathfunc::min {*}$gate]
+    set gx2 [tcl::mathfunc::max {*}$gate]
+    dd::rect m2 $gx1 [expr {$gy - 0.15}] $gx2 [expr {$gy + 0.15}]
 
-    # Shield the gaps between the units
-    # The row gap holds two shields, with a junction path between them where
-    # one crosses, and the column gaps' shields run from these to the edge.
-    set e [expr {$edge_offset + $shield / 2.0}]
-    set row_gap [expr {$ya + $ch}]
-    set lower_shield [expr {$row_gap + $shield / 2.0 + 0.5}]
-    set upper_shield [expr {$row_gap + $gap_y - $shield / 2.0 - 0.5}]
-    set lower_cuts {}
-    set upper_cuts {}
-    foreach j $junctions {
-        set lx2 [lindex [dict get $cells 1,[expr {$j - 1}]] 6]
-        set ux1 [lindex [dict get $cells 0,$j] 4]
-        lappend lower_cuts [list [expr {$lx2 - $wire - 0.5}] [expr {$lx2 + 0.5}]]
-        lappend upper_cuts [list [expr {$ux1 - 0.5}] [expr {$ux1 + $wire + 0.5}]]
+    # Draw the rail
+    # The met3 is open where the verticals pass and the met4 round the two
+    # feeds. The inner feed's opening reaches the rail's lower edge.
+    set rx1 [tcl::mathfunc::min {*}$rail_x]
+    set rx2 [tcl::mathfunc::max {*}$rail_x]
+    set cuts [lmap net [list $top_out $bot_out $bot_in $top_in] {
+        set x [dict get $verticals $net]
+        list [expr {$x - 1.1}] [expr {$x + 1.1}]
+    }]
+    foreach piece [dd::cut_box m3 $rx1 $y0 $rx2 $y1 $cuts] {
+        lassign $piece a b
+        dd::rect via3 [expr {$a + 0.3}] [expr {$y0 + 0.3}] [expr {$b - 0.3}] [expr {$y1 - 0.3}]
     }
-    dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $lower_shield $shield $lower_cuts
-    dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $upper_shield $shield $upper_cuts
-    for {set j 1} {$j < $n} {incr j} {
-        set x [expr {$xa + $j * $px - $gap_x / 2.0}]
-        set b [expr {[list 0 $j] in $bridges ? $yt - $end_clear : $yt + $edge_offset}]
-        dd::shield_line v $upper_shield $b $x $shield {}
-        set a [expr {[list 1 $j] in $bridges ? $ya + $end_clear : $ya - $edge_offset}]
-        dd::shield_line v $a $lower_shield $x $shield {}
-    }
-
-    # Shield the array's edge, leaving a way through for each stub
-    set cut [expr {$h + $space}]
-    foreach {side at} [list top [expr {$yt + $edge_offset}] bottom [expr {$ya - $edge_offset}]] {
-        set cuts [lmap stub [dict get $stubs $side] {
-            set p [lindex $stub 0]
-            list [expr {$p - $cut}] [expr {$p + $cut}]
-        }]
-        dd::shield_line h [expr {$xa - $e}] [expr {$xb + $e}] $at $shield $cuts
-    }
-    foreach x [list [expr {$xa - $edge_offset}] [expr {$xb + $edge_offset}]] {
-        dd::shield_line v [expr {$ya - $e}] [expr {$yt + $e}] $x $shield {}
-    }
-
-    # Shield the outside of the trunks and corridors and the top of the feeds
-    set o [expr {$outer_offset + $shield / 2.0}]
-    dd::shield_line h [expr {$xa - $o}] [expr {$xb + $o}] [expr {$yt + $outer_offset}] $shield {}
-    foreach x [list [expr {$xa - $outer_offset}] [expr {$xb + $outer_offset}]] {
-        dd::shield_line v [expr {$yf - $h}] [expr {$yt + $o}] $x $shield {}
-    }
-    dd::shield_line h [expr {[dict get $trunk low] + $h + $space}] [expr {[dict get $trunk high] - $h - $space}] \
-        [expr {$ya - $outer_offset}] $shield {}
-    set middle [dd::grid [expr {([dict get $feed low] + [dict get $feed high]) / 2.0}]]
-    set room [expr {[dict get $feed high] - [dict get $feed low] - $wire - 1.0}]
-    if {$room >= 0.4} {
-        set half [expr {min($shield, $room) / 2.0}]
-        dd::shield [expr {$middle - $half}] [expr {$yf - $h}] [expr {$middle + $half}] [expr {$ya - $outer_offset}]
-    }
-
-    # Draw the stubs and corridors
-    # Each corridor carries, for each side, one span from its stubs to its trunk.
-    foreach side {top bottom} r {0 1} {
-        set y [dict get $corridor $side]
-        set spans [dict create]
-        foreach stub [dict get $stubs $side] {
-            lassign $stub xm which
-            dict lappend spans $which $xm
+    set xo [dict get $verticals $top_out]
+    set xi [dict get $verticals $top_in]
+    set yo [expr {[dict get $track_y $top_out] - 0.9}]
+    set yi [expr {[dict get $track_y $top_in] - 0.9}]
+    set holes [list [list [expr {$xo - 1.1}] [expr {$yo - 1.1}] [expr {$xo + 1.1}] [expr {$yo + 2.0}]] \
+                   [list [expr {$xi - 1.1}] $y0 [expr {$xi + 1.1}] [expr {$yi + 2.0}]]]
+    set bands [list $y0 $y1]
+    foreach hole $holes { lappend bands [lindex $hole 1] [lindex $hole 3] }
+    set bands [lsort -real -unique $bands]
+    foreach ya_band [lrange $bands 0 end-1] yb_band [lrange $bands 1 end] {
+        set cuts {}
+        foreach hole $holes {
+            lassign $hole hx1 hy1 hx2 hy2
+            if {$hy1 < $yb_band && $hy2 > $ya_band} { lappend cuts [list $hx1 $hx2] }
         }
-        for {set c 0} {$c < $n} {incr c} {
-            lassign [dict get $cells $r,$c] - - - - - py1 - py2 xm
-            foreach stub [dict get $stubs $side] {
-                if {[lindex $stub 0] != $xm} { continue }
-                if {$side eq "top"} {
-                    dd::rect m4 [expr {$xm - $h}] [expr {$py2 - 0.3}] [expr {$xm + $h}] [expr {$y + $h}]
-                } else {
-                    dd::rect m4 [expr {$xm - $h}] [expr {$y - $h}] [expr {$xm + $h}] [expr {$py1 + 0.3}]
-                }
-            }
-        }
-        dict for {which points} $spans {
-            lappend points [dict get $trunk $which]
-            dd::rect m4 [expr {[tcl::mathfunc::min {*}$points] - $h}] [expr {$y - $h}] \
-                [expr {[tcl::mathfunc::max {*}$points] + $h}] [expr {$y + $h}]
-        }
+        dd::cut_box m4 $rx1 $ya_band $rx2 $yb_band $cuts
     }
 
-    # Cross each junction with a path between the two row gap shields
-    foreach j $junctions {
-        lassign [dict get $cells 1,[expr {$j - 1}]] - - - - - - lx2 ly2
-        lassign [dict get $cells 0,$j] - - - - ux1 uy1
-        set ym [expr {$row_gap + $gap_y / 2.0}]
-        dd::rect m4 [expr {$lx2 - $wire}] [expr {$ly2 - 0.3}] $lx2 [expr {$ym + $h}]
-        dd::rect m4 [expr {$lx2 - $wire}] [expr {$ym - $h}] [expr {$ux1 + $wire}] [expr {$ym + $h}]
-        dd::rect m4 $ux1 [expr {$ym - $h}] [expr {$ux1 + $wire}] [expr {$uy1 + 0.3}]
+    # Run the feed tracks over the rail
+    # The inner side's track is as long as the outer side's and only balances
+    # the outer side's load to ground.
+    set stops [dict create]
+    set middle [dict get $middles $outer]
+    set tx1 [expr {[tcl::mathfunc::min {*}$middle] - 0.8}]
+    set tx2 [expr {[tcl::mathfunc::max {*}$middle] + 0.8}]
+    foreach net [list $top_out $top_in] x [list $xo $xi] y [list $yo $yi] {
+        dd::via34 $x $y
+        set ty [dict get $track_y $net]
+        dd::rect m5 $tx1 [expr {$ty - $track / 2.0}] $tx2 [expr {$ty + $track / 2.0}]
+    }
+    dict set stops $top_out $yo
+    set ys [dict get $track_y shield]
+    dd::rect m5 $tx1 [expr {$ys - 0.8}] $tx2 [expr {$ys + 0.8}]
+    for {set x [expr {$tx1 + 1.0}]} {$x < $tx2 - 0.9} {set x [expr {$x + 8.0}]} {
+        dd::via4 [dd::grid $x] $ys
+    }
+    foreach xm $middle {
+        dd::rect m5 [expr {$xm - 0.8}] [dict get $track_y $top_out] [expr {$xm + 0.8}] [expr {$plate_y + 1.0}]
     }
 
-    # Bridge neighbours of one side over the array's edge, clear of the strip
-    foreach bridge $bridges {
-        lassign $bridge r c
-        lassign [dict get $cells $r,[expr {$c - 1}]] - y1 - y2 - py1 lx2 py2
-        lassign [dict get $cells $r,$c] - - - - ux1
-        if {$r == 0} {
-            set a [expr {$py2 - 0.3}]
-            set b [expr {$y2 + 0.25}]
-            set d [expr {$y2 + 0.65}]
-        } else {
-            set a [expr {$py1 + 0.3}]
-            set b [expr {$y1 - 0.25}]
-            set d [expr {$y1 - 0.65}]
-        }
-        dd::rect m4 [expr {$lx2 - $wire}] $a $lx2 $d
-        dd::rect m4 $ux1 $a [expr {$ux1 + $wire}] $d
-        dd::rect m4 [expr {$lx2 - $wire}] $b [expr {$ux1 + $wire}] $d
+    # Join the outer side's bottom plates over the banks
+    # The run necks down to 0.4 um where it crosses over the inner feed.
+    set lo [tcl::mathfunc::min {*}[concat {*}$outer_drains]]
+    set hi [tcl::mathfunc::max {*}[concat {*}$outer_drains]]
+    dd::cut_box m4 $lo [expr {$yb + 0.4}] $hi [expr {$yb + 1.4}] [list [list [expr {$xi - 1.5}] [expr {$xi + 1.5}]]]
+    dd::rect m4 [expr {$xi - 1.6}] [expr {$yb + 0.7}] [expr {$xi + 1.6}] [expr {$yb + 1.1}]
+    foreach drain $outer_drains {
+        lassign $drain a b
+        dd::rect via3 [expr {$a + 0.3}] [expr {$yb + 0.5}] [expr {$b - 0.3}] [expr {$yb + 1.3}]
     }
+    dd::via3 [dict get $verticals $bot_out] [expr {$yb + 0.9}]
+    dict set stops $bot_out [expr {$yb + 0.9}]
 
-    # Draw the trunks and feeds
-    set top_y [dict get $corridor top]
-    foreach which {low high} {
-        set x [dict get $trunk $which]
-        set xf [dict get $feed $which]
-        dd::rect m4 [expr {$x - $h}] [expr {$yf - $h}] [expr {$x + $h}] [expr {$top_y + $h}]
-        dd::rect m4 [expr {min($x, $xf) - $h}] [expr {$yf - $h}] [expr {max($x, $xf) + $h}] [expr {$yf + $h}]
-        dd::rect m4 [expr {$xf - $h}] $yv [expr {$xf + $h}] $yf
-        dd::via3 $xf $yv
-    }
-    return [dict create m3 $plane feed_y $yv]
+    # Feed the inner side up the middle
+    dd::via34 $xi [expr {$yb + 3.6}]
+    dd::rect m5 [expr {$xi - 0.8}] [expr {$yb + 3.6}] [expr {$xi + 0.8}] [expr {$plate_y + 1.0}]
+    dict set stops $top_in [expr {$yb + 3.6}]
+    dict set stops $bot_in [expr {$ya - 0.8}]
+    set narrow [dict create $top_in [list [expr {$yb - 0.6}] [expr {$yb + 2.6}]]]
+    return [dict create stops $stops narrow $narrow rail [list $rx1 $y0 $rx2 $y1] gate [list $gx1 $gy $gx2]]
 }

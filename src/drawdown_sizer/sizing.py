@@ -172,11 +172,21 @@ def _check(data):
 
 
 def pair_capacitor_rows(units):
-    """Common-centroid rows for two capacitors of `units` units each."""
+    """Common-centroid rows for two capacitors of `units` units each.
+
+    A multiple of 4 gives two identical rows with side A in a block at each end
+    and side B in the middle (AABBBBAA for 8), the arrangement the layout draws.
+    Other even counts give interleaved rows (ABBA over BAAB).
+    """
     if units % 2:
         raise SizingError(f"capacitor: 'units' must be even for a common-centroid pair, not {units}")
-    first = "".join("AB" if i % 2 == 0 else "BA" for i in range(units // 2))
-    second = first.translate(str.maketrans("AB", "BA"))
+    if units % 4 == 0:
+        quarter = units // 4
+        first = "A" * quarter + "B" * (2 * quarter) + "A" * quarter
+        second = first
+    else:
+        first = "".join("AB" if i % 2 == 0 else "BA" for i in range(units // 2))
+        second = first.translate(str.maketrans("AB", "BA"))
     rows = [list(first), list(second)]
     check_common_centroid(rows, "capacitor")
     return rows
