@@ -68,7 +68,7 @@ XR2b 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Btemp celsius 0 V=temper
 Rtemp celsius 0 1meg
 
-.options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-9
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-9
 
 .control
 set num_threads=1

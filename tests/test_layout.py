@@ -59,3 +59,10 @@ def test_generator_error_leaves_no_layout(root, tmp_path):
     with pytest.raises(LayoutError, match="cb_pair: Magic exited with 1"):
         build_layouts(sizing, "broken", root, tmp_path / "out", cells=["cb_pair"])
     assert not (tmp_path / "out" / "cb_pair.gds").exists()
+
+
+def test_one_narrow_base_switch_finger_builds(root, tmp_path, write_sizing):
+    narrow = load_sizing(write_sizing("w_um = 50.0\nl_um = 0.15\nfingers = 10", "w_um = 0.42\nl_um = 0.15"))
+    assert narrow["switch"]["base_gnd"]["fingers"] == 1
+    built = build_layouts(narrow, "narrow", root, tmp_path / "narrow", cells=["cb_pair"])
+    assert built[0].stat().st_size > 0

@@ -157,23 +157,74 @@ dd::run cb_pair {
     # Strap the base and vss tracks in met3 and run a vss spine up to the rail
     # The base current of each side flows through its base-to-ground switch
     # this way. Each base strap lies below its track's centre to clear the
-    # emitter landing on the next track up.
+    # emitter landing on the next track up. A landing on a lower track has its
+    # riser pass up through a gap in the strap.
     set rail_y [lindex [dict get $ca rail] 1]
+    lassign [dict get $ca rail] rail_x1 - rail_x2
     set yv [dict get $ty vss]
+    lassign [dict get $ring outer] ring_x1 - ring_x2
+    lassign [lrange [dict get $sb tracks sd vss] 1 2] vss_x1 vss_x2
     foreach k {1 2} sign {-1 1} {
         lassign [lrange [dict get $sb tracks sd b$k] 1 2] track_x1 track_x2
         set outer [expr {$sign < 0 ? $track_x1 : $track_x2}]
         set xb [dict get $landing b$k]
         set yb [dict get $ty b$k]
-        dd::rect m3 [expr {$outer - $sign * 0.1}] [expr {$yb - 0.52}] $xb [expr {$yb + 0.17}]
-        dd::rect via2 [expr {$outer - $sign * 0.2}] [expr {$yb - 0.18}] [expr {$xb + $sign * 0.3}] [expr {$yb + 0.1}]
 
+        # Cut the strap round the risers from lower tracks
+        set lo [expr {min($outer - $sign * 0.1, $xb)}]
+        set hi [expr {max($outer - $sign * 0.1, $xb)}]
+        set cuts {}
+        dict for {net x} $landing {
+            if {$net ne "b$k" && [dict get $ty $net] < $yb && $x > $lo - 0.6 && $x < $hi + 0.6} {
+                lappend cuts [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+            }
+        }
+
+        # Draw the strap and its via2 piece by piece
+        # The via hangs 0.03 um below the track, so the track is widened under
+        # it. Otherwise its end cuts are enclosed in met2 only when its length
+        # happens to leave them a wide margin.
+        set via_lo [expr {min($outer - $sign * 0.2, $xb + $sign * 0.3)}]
+        set via_hi [expr {max($outer - $sign * 0.2, $xb + $sign * 0.3)}]
+        set vias 0
+        foreach piece [dd::cut_box m3 $lo [expr {$yb - 0.52}] $hi [expr {$yb + 0.17}] $cuts] {
+            lassign $piece a b
+            set a [expr {max($a + 0.1, $via_lo)}]
+            set b [expr {min($b - 0.1, $via_hi)}]
+            if {$b - $a < 0.28} continue
+            dd::rect via2 $a [expr {$yb - 0.18}] $b [expr {$yb + 0.1}]
+            dd::rect m2 [expr {$a - 0.05}] [expr {$yb - 0.18}] [expr {$b + 0.05}] $yb
+            incr vias
+        }
+        if {$vias == 0} { dd::fail "the base strap of side $k has no room for a via2" }
+
+        # Find the innermost vss source inside the base track
         set sources [lmap pin $pins {
             if {[lindex $pin 0] ne "vss" || $sign * [lindex $pin 1] <= 0 || abs([lindex $pin 1]) > abs($outer)} continue
             expr {abs([lindex $pin 1])}
         }]
+        if {$sources eq {}} { dd::fail "side $k has no vss source pin inside its base track" }
         set inner [expr {$sign * [tcl::mathfunc::min {*}$sources]}]
-        set spine [expr {$outer + $sign * 2.0}]
+
+        # Place the spine outside the base strap and the PNP ring
+        # The feeds, risers and jogs all run in met3 inside the ring. With a
+        # narrow base-to-ground switch the base track ends inside the ring's
+        # span, and a spine just past the strap would short vss to them.
+        set ring_edge [expr {$sign < 0 ? $ring_x1 : $ring_x2}]
+        set reach [expr {max($sign * $outer + 1.0, $sign * $ring_edge + 0.5)}]
+        set spine [dd::grid [expr {$sign * ($reach + 1.0)}]]
+        set vss_end [expr {$sign < 0 ? $vss_x1 : $vss_x2}]
+        set rail_end [expr {$sign < 0 ? $rail_x1 : $rail_x2}]
+        if {$sign * $spine + 1.0 > $sign * $vss_end || $sign * $spine + 1.0 > $sign * $rail_end} {
+            dd::fail "the vss spine of side $k at x = $spine um does not fit under the vss track\
+                      ([format %.2f $vss_x1] to [format %.2f $vss_x2] um) and the rail"
+        }
+        set found [dd::paint_bbox m3,via2,via3 [expr {$spine - 1.3}] [expr {$yv - 0.63}] [expr {$spine + 1.3}] [expr {$rail_y - 0.3}]]
+        if {$found ne {}} {
+            dd::fail "the vss spine of side $k at x = $spine um would touch met3 at [lmap v $found {format %.2f $v}]"
+        }
+
+        # Draw the vss strap and the spine
         dd::rect m3 [expr {$spine + $sign * 1.0}] [expr {$yv - 0.33}] [expr {$inner - $sign * 0.2}] [expr {$yv + 0.33}]
         dd::rect via2 $spine [expr {$yv - 0.14}] [expr {$inner - $sign * 0.05}] [expr {$yv + 0.14}]
         dd::vertical $spine [expr {$yv - 0.33}] [expr {$rail_y + 1.0}] 2.0
@@ -197,4 +248,9 @@ dd::run cb_pair {
     foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2} { dd::label_track $sb ng $net }
     lassign [dict get $ca gate] gx1 gy
     dd::text bot_gnd m2 $gx1 [expr {$gy - 0.15}] [expr {$gx1 + 0.3}] [expr {$gy + 0.15}]
+
+    # Label the inner nets that the testbenches probe
+    # These are plain labels, not ports, so the cell keeps its 20 ports. They
+    # name the nets when a faulty layout no longer matches its schematic.
+    foreach net {e1 e2 b1 b2 bot1 bot2} { dd::label_track $sb sd $net }
 }

@@ -125,8 +125,11 @@ proc dd::paint_bbox {layer x1 y1 x2 y2} {
     select clear
     select area $layer
     set b [select bbox]
+    set layers [lindex [what -list] 0]
     select clear
-    if {[llength $b] != 4} { return {} }
+
+    # Check the selected layers, because an empty selection has a bbox of 0 0 1 1
+    if {$layers eq {} || [llength $b] != 4} { return {} }
     lassign $b a c d e
     if {$a == $d || $c == $e} { return {} }
     return [lmap v $b {dd::u $v}]
