@@ -26,10 +26,25 @@ for cell in cb_pair vb_branch; do
     [ -f "$netlists/$cell.spice" ] || { echo "no $netlists/$cell.spice" >&2; exit 1; }
 done
 
+# Take the resistor and capacitor corners that the specification gives each corner
+case "$corner" in
+    ss) rescap=high; rc=high ;;
+    ff) rescap=low; rc=low ;;
+    *) rescap=typical; rc=nom ;;
+esac
+models=$pdk/sky130A/libs.tech/combined
+
 # Put the models, temperature, supply and cells under the bench's title line
 {
     head -n 1 "$root/benches/discharge.sp"
-    echo ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+    for name in MC_MM_SWITCH MC_PR_SWITCH; do echo ".param $name=0"; done
+    for name in corner_factor process_mc_factor mismatch_factor; do echo ".param $name=1"; done
+    for file in continuous/parameters_fet_$corner continuous/parameters_res_$rc continuous/parameters_cap_$rc \
+                continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+                continuous/models_resistors continuous/models_capacitors corners/$corner corners/$corner/specialized_cells \
+                rescap/res_${rescap}__cap_$rescap rescap/res_${rescap}__cap_${rescap}__lin; do
+        echo ".include $models/$file.spice"
+    done
     echo ".temp 125"
     echo ".param vdd=1.2"
     echo ".include $netlists/cb_pair.spice"
