@@ -11,7 +11,7 @@ You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngs
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`. Every package that the project imports (Jinja2, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes under a minute on 8 cores. Every package that the project imports (Jinja2, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced.
 
 ## Sign-off
 
@@ -49,6 +49,24 @@ The base of each side must be held at exactly one level at a time: VDD during pr
 | `vb` | output | the held cut-off level |
 | `vb_prech_b` | input | precharge of the holding capacitor (asserted low) |
 | `vb_dis`, `vb_dis_b` | input | emitter switch, closed for the t1 window |
+
+## Testbenches
+
+The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same PNPs at I1 and I1/32. It runs both chop states and reports the worse. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+
+These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells, worse chop state (state 1 at every corner). The row's limit is ±0.2 %.
+
+| corner | held error | window-end error | conduction after the window | kick on the t2 side | VB drift |
+|---|---|---|---|---|---|
+| tt | +0.161 % | +0.038 % | 0.21 ns | 0.14 mV | −25.3 mV |
+| ss | +0.166 % | +0.043 % | 0.26 ns | 0.17 mV | −23.9 mV |
+| ff | +0.171 % | +0.033 % | 0.14 ns | 0.14 mV | −38.1 mV |
+| sf | +0.161 % | +0.036 % | 0.19 ns | 0.13 mV | −26.0 mV |
+| fs | +0.156 % | +0.036 % | 0.25 ns | 0.16 mV | −28.0 mV |
+
+The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20) gives the analysis and the three recorded attempts.
+
+Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at tt, ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.006 %, so it is a listed miss in `signoff/pending`.
 
 ## Layout
 
