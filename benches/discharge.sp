@@ -17,6 +17,7 @@
 .csparam tread={tread}
 .csparam cs={cs}
 .csparam tstop={tread+10n}
+.csparam vboff={vbon+1u+edge}
 
 Vdd vdd 0 {vd}
 Vss vss 0 0
@@ -98,7 +99,7 @@ foreach state 0 1
   meas tran vbe2 find et2 at=$&const.tread
   meas tran vbe1_end find et1 at=$&const.t1off
   meas tran vbe2_end find et2 at=$&const.t2off
-  meas tran vb_end find v(vb) at=$&const.t1off
+  meas tran vb_end find v(vb) at=$&const.vboff
   meas tran vb_read find v(vb) at=$&const.tread
 
   * Emitter-base voltage of each side just before its window closes

@@ -85,23 +85,6 @@ def test_ideal_dvbe_against_hand_calculation(root, tmp_path):
                                                  rel=1e-4)
 
 
-def test_missing_netlist_fails(root, tmp_path):
-    (tmp_path / "net").mkdir()
-    result = run_bench(root, tmp_path / "net", tmp_path / "run")
-    assert result.returncode != 0
-    assert "cb_pair.spice" in result.stderr
-
-
-def test_garbled_netlist_fails(root, tmp_path):
-    net = tmp_path / "net"
-    net.mkdir()
-    (net / "cb_pair.spice").write_text("* garbled\n.subckt cb_pair vdd vss\nXbroken e1 nosuchmodel\n")
-    (net / "vb_branch.spice").write_text("* garbled\n.subckt vb_branch vdd\n.ends\n")
-    result = run_bench(root, net, tmp_path / "run")
-    assert result.returncode != 0
-    assert "dvbe_error_pct" not in result.stdout
-
-
 def test_unknown_corner_fails(root, tmp_path):
     result = run_bench(root, tmp_path, tmp_path / "run", corner="nokit")
     assert result.returncode == 2

@@ -2,24 +2,30 @@
 
 import subprocess
 
+import pytest
 
-def run(root, netlists, folder):
-    return subprocess.run(["bash", str(root / "study" / "run_sample.sh"), str(netlists), str(folder)],
+RUNNERS = [("run_sample.sh", "dvbe_mv"), ("run_discharge.sh", "dvbe_error_pct")]
+
+
+def run(root, script, netlists, folder):
+    return subprocess.run(["bash", str(root / "study" / script), str(netlists), str(folder)],
                           capture_output=True, text=True, cwd=root)
 
 
-def test_missing_netlist_fails(root, tmp_path):
+@pytest.mark.parametrize("script, figure", RUNNERS)
+def test_missing_netlist_fails(root, tmp_path, script, figure):
     (tmp_path / "netlists").mkdir()
-    result = run(root, tmp_path / "netlists", tmp_path / "run")
+    result = run(root, script, tmp_path / "netlists", tmp_path / "run")
     assert result.returncode != 0
     assert "no " in result.stderr and "cb_pair.spice" in result.stderr
 
 
-def test_garbled_netlist_fails(root, tmp_path):
+@pytest.mark.parametrize("script, figure", RUNNERS)
+def test_garbled_netlist_fails(root, tmp_path, script, figure):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     (netlists / "cb_pair.spice").write_text("* garbled\n.subckt cb_pair vdd vss\nXbroken e1 nosuchmodel\n")
     (netlists / "vb_branch.spice").write_text("* garbled\n.subckt vb_branch vdd\n.ends\n")
-    result = run(root, netlists, tmp_path / "run")
+    result = run(root, script, netlists, tmp_path / "run")
     assert result.returncode != 0
-    assert "dvbe_mv" not in result.stdout
+    assert figure not in result.stdout
