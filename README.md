@@ -58,15 +58,15 @@ These are the figures of `signoff run signoff/frontend_sky130.toml` on the extra
 
 | corner | held error | window-end error | conduction after the window | kick on the t2 side | VB drift |
 |---|---|---|---|---|---|
-| tt | +0.161 % | +0.038 % | 0.21 ns | 0.14 mV | −25.3 mV |
-| ss | +0.166 % | +0.043 % | 0.26 ns | 0.17 mV | −23.9 mV |
-| ff | +0.171 % | +0.033 % | 0.14 ns | 0.14 mV | −38.1 mV |
-| sf | +0.161 % | +0.036 % | 0.19 ns | 0.13 mV | −26.0 mV |
-| fs | +0.156 % | +0.036 % | 0.25 ns | 0.16 mV | −28.0 mV |
+| tt | +0.160 % | +0.040 % | 0.11 ns | 0.15 mV | −28.0 mV |
+| ss | +0.170 % | +0.044 % | 0.11 ns | 0.17 mV | −29.6 mV |
+| ff | +0.154 % | +0.038 % | 0.15 ns | 0.14 mV | −30.2 mV |
+| sf | +0.162 % | +0.037 % | 0.11 ns | 0.13 mV | −29.6 mV |
+| fs | +0.151 % | +0.039 % | 0.12 ns | 0.17 mV | −27.6 mV |
 
 The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20) gives the analysis and the three recorded attempts.
 
-Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at tt, ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.006 %, so it is a listed miss in `signoff/pending`.
+Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at tt, ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by less than 0.001 %, so it is a listed miss in `signoff/pending`.
 
 ## Layout
 
