@@ -5,8 +5,8 @@
 * 0.5 us after t2 ends, just before its transfer would start. The VB branch is
 * discharged for t1 before t2 opens, because its swing from vdd to VBE reaches
 * the sampling nodes through the T-switch middle nodes that it holds.
-.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0
-.param tpre=4u t2on={tpre} t2off={tpre+32u} t1on={tpre+15.5u} t1off={tpre+16.5u}
+.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u
+.param tpre=4u t2on={tpre} t2off={tpre+32u} t1on={tpre+16u-t1len/2} t1off={tpre+16u+t1len/2}
 .param tread={t2off+0.5u} vbon={tpre-2u}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
@@ -17,7 +17,8 @@
 .csparam tread={tread}
 .csparam cs={cs}
 .csparam tstop={tread+10n}
-.csparam vboff={vbon+1u+edge}
+.csparam vboff={vbon+t1len+edge}
+.csparam t1len={t1len}
 
 Vdd vdd 0 {vd}
 Vss vss 0 0
@@ -42,8 +43,8 @@ Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd})
 Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0)
 
 * Discharge the VB branch for t1
-Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+1u} {vd} {vbon+1u+edge} 0)
-Vvdb vb_dis_b 0 PWL(0 {vd} {vbon} {vd} {vbon+edge} 0 {vbon+1u} 0 {vbon+1u+edge} {vd})
+Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+t1len} {vd} {vbon+t1len+edge} 0)
+Vvdb vb_dis_b 0 PWL(0 {vd} {vbon} {vd} {vbon+edge} 0 {vbon+t1len} 0 {vbon+t1len+edge} {vd})
 
 * Hold the transfer open and the bottom plates grounded
 Vx xfer 0 0
@@ -116,7 +117,7 @@ foreach state 0 1
   let tb = const.t1off - 20n
   meas tran e1a find et1 at=$&ta
   meas tran e1b find et1 at=$&tb
-  let i1 = const.cs*(e1a - e1b)/20n*(1 - 30n/1u)
+  let i1 = const.cs*(e1a - e1b)/20n*(1 - 30n/const.t1len)
 
   * Idle-side kick: the t2 side against its own straight line over the
   * 100 ns before each edge of the t1 window, for 100 ns after the edge

@@ -1,6 +1,7 @@
 """Held-error shift of a switch against the same switch shorted"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -14,6 +15,9 @@ from drawdown_sizer.render import render_all  # noqa: E402
 from drawdown_sizer.sizing import load_sizing  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.M)
+
+# Held-error change for 1 ns more of t1 (1 us): ln(1 + 1e-3)/ln(32), in percent
+PERCENT_PER_NS = 100 * math.log(1 + 1e-3) / math.log(32)
 
 
 def short_devices(netlist, names):
@@ -69,13 +73,13 @@ def main():
         results = list(pool.map(lambda job: held_error(job[2], job[0]), jobs))
     figures = {(corner, variant): result for (corner, variant, _), result in zip(jobs, results)}
 
-    # Express the shift as start delay, 1 ns of t1 being 1/(1000*ln 32) of dVBE
+    # Express the shift as start delay
     print("corner  drawn %  shorted %  shift %  delay ns")
     for corner in arguments.corners.split(","):
         drawn = figures[(corner, "drawn")]["dvbe_error_pct"]
         shorted = figures[(corner, "shorted")]["dvbe_error_pct"]
         shift = drawn - shorted
-        print(f"{corner:6s}  {drawn:7.4f}  {shorted:9.4f}  {shift:7.4f}  {abs(shift) / (100 / (1000 * 3.4657)):8.2f}")
+        print(f"{corner:6s}  {drawn:7.4f}  {shorted:9.4f}  {shift:7.4f}  {abs(shift) / PERCENT_PER_NS:8.2f}")
 
 
 if __name__ == "__main__":

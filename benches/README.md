@@ -4,7 +4,7 @@ The testbenches that signoff runs on the extracted cells are kept here as plain 
 
 ## discharge
 
-`discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The t2 side discharges for 32 µs from 2 µs, and the t1 side and the VB branch for 1 µs centred in it. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends, where the transfer would start. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
+`discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The VB branch discharges for 1 µs from 2 µs, the t2 side for 32 µs from 4 µs and the t1 side for 1 µs centred in the t2 window. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends, where the transfer would start. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
 
 The reference is m·VT·ln 32 from two operating points of two PNPs in parallel, as on each side, biased by ideal currents I1 and I1/32 with base and collector at ground. I1 is the current at which these PNPs take the t1 side's own emitter-base voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the emitter's slope. VT is kT/q at the simulated temperature.
 
@@ -28,4 +28,10 @@ To run the bench outside signoff, on any pair of netlists and at one corner, use
     study/run_discharge.sh build/netlists/sky130 build/study/discharge ss
     study/run_discharge.sh -p gap=1n build/netlists/sky130 build/study/gap ss
 
-The `-p` option overrides a parameter of the deck, here a gap between the ground switch opening and the VB switch closing.
+The `-p` option overrides a parameter of the deck. The studies use these:
+
+| parameter | default | meaning |
+|---|---|---|
+| `gap` | 0 | delay of the VB switch closing after the ground switch opens, negative for an overlap |
+| `vbon` | 2 µs | start of the VB branch's window |
+| `t1len` | 1 µs | length of the t1 window and of the VB branch's window |
