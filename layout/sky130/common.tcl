@@ -1111,19 +1111,11 @@ proc dd::via34 {x y} {
     dd::via4 $x [expr {$y + 0.9}]
 }
 
-# Draw the ground rail, the bottom plate switch banks and the sampling capacitors of a pair
-# sides maps a letter to its {top bottom} nets. Each block of units has its
-# bottom plates joined in met3 and its top plates in met5. Every column pair
-# has a bank under it whose drain joins the block's plate and whose source
-# drops onto a met3 and met4 rail. The outer side's top plate reaches both of
-# its blocks by a met5 track over the rail, and its bottom plate by a met4 run
-# over the banks. The inner side is fed straight up the middle. verticals
-# gives the x of the met3 verticals arriving from below for the four nets.
-# Returns the y at which each vertical must end, the span of the inner feed
-# that must stay narrow, the rail and the gate line.
-proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
+# Check a pair's capacitor rows and plan its heights and columns
+# Returns the letters and nets of the two sides, the unit, the heights of the
+# rail, its tracks, the banks and the rows, and the x of every column.
+proc dd::pair_caps_plan {rows sides w l bottom cx y0} {
     set runs [dd::cap_runs $rows]
-    set row [lindex $rows 0]
     set outer [lindex $runs 0 0]
     set inner [lindex $runs 1 0]
     foreach letter [list $outer $inner] {
@@ -1132,7 +1124,6 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     lassign [dict get $sides $outer] top_out bot_out
     lassign [dict get $sides $inner] top_in bot_in
     set unit [dd::mim_unit $w $l {mimcapcontact}]
-    set cell [dict get $unit cell]
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     lassign [dict get $unit mimcapcontact] mx1 my1 mx2 my2
     set cw [expr {$bx2 - $bx1}]
@@ -1150,6 +1141,8 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     set y1 [expr {$y0 + $rail_height}]
     set track_y [dict create $top_in [expr {$y0 + 0.8 + $track / 2.0}] shield [expr {$y0 + $rail_height / 2.0}] \
                      $top_out [expr {$y1 - 0.8 - $track / 2.0}]]
+    set feed_y [dict create $top_out [expr {[dict get $track_y $top_out] - 0.9}] \
+                    $top_in [expr {[dict get $track_y $top_in] - 0.9}]]
     set yb [dd::grid [expr {$y1 + 4.3}]]
     set ya [dd::grid [expr {$yb + $finger_w / 2.0 + 4.0}]]
     set yt [expr {$ya + 2 * $ch + $unit_gap}]
@@ -1167,26 +1160,50 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     set xa [dd::grid [expr {$cx - ($x - $unit_gap) / 2.0}]]
     set xs [lmap x $xs { dd::grid [expr {$xa + $x}] }]
 
-    # Place the units, each with a via4 field on its top plate
+    return [dict create row [lindex $rows 0] runs $runs outer $outer nets [list $top_out $bot_out $top_in $bot_in] \
+                unit $unit size [list $cw $ch] unit_gap $unit_gap track $track \
+                bank [list $fingers $finger_w [dict get $bottom l_um]] \
+                heights [list $y0 $y1 $yb $ya $yt] track_y $track_y feed_y $feed_y \
+                plate_y [expr {$ya - $by1 + $my1}] xs $xs]
+}
+
+# Place the units of a planned pair, each with a via4 field on its top plate
+# Returns nothing.
+proc dd::pair_caps_units {plan prefix} {
+    set unit [dict get $plan unit]
+    lassign [dict get $unit bbox] bx1 by1
+    lassign [dict get $unit mimcapcontact] mx1 my1 mx2 my2
+    lassign [dict get $plan size] cw ch
+    lassign [dict get $plan heights] y0 y1 yb ya yt
     set count [dict create]
-    foreach uy [list [expr {$ya + $ch + $unit_gap}] $ya] {
-        foreach ux $xs letter [split $row ""] {
+    foreach uy [list [expr {$ya + $ch + [dict get $plan unit_gap]}] $ya] {
+        foreach ux [dict get $plan xs] letter [split [dict get $plan row] ""] {
             dict incr count $letter
             set ox [expr {$ux - $bx1}]
             set oy [expr {$uy - $by1}]
-            dd::place $cell [dict get $unit bbox] $ox $oy "${prefix}_${letter}[dict get $count $letter]"
+            dd::place [dict get $unit cell] [dict get $unit bbox] $ox $oy "${prefix}_${letter}[dict get $count $letter]"
             dd::rect via4 [expr {$ox + $mx1 + 1.5}] [expr {$oy + $my1 + 1.5}] [expr {$ox + $mx2 - 1.5}] [expr {$oy + $my2 - 1.5}]
         }
     }
+}
 
-    # Join each block's plates and shield its lower edge
-    # The shield is met4 on the block's own bottom plate. It reaches down to
-    # just above the outer side's bottom plate run and leaves a slot for the
-    # inner feed.
+# Join each block's plates and shield its lower edge
+# The shield is met4 on the block's own bottom plate. It reaches down to just
+# above the outer side's bottom plate run and leaves a slot for the inner feed.
+# Returns the banks as {letter x}, one under every column pair, and the middle
+# x of each side's blocks.
+proc dd::pair_caps_blocks {plan verticals} {
+    set unit [dict get $plan unit]
+    lassign [dict get $unit bbox] bx1 by1
+    lassign [dict get $unit mimcapcontact] mx1 my1 mx2 my2
+    lassign [dict get $plan size] cw ch
+    lassign [dict get $plan heights] y0 y1 yb ya yt
+    set xs [dict get $plan xs]
+    lassign [dict get $plan nets] top_out bot_out top_in
+    set slot [dict get $verticals $top_in]
     set banks {}
     set middles [dict create]
-    set slot [dict get $verticals $top_in]
-    foreach run $runs {
+    foreach run [dict get $plan runs] {
         lassign $run letter first n
         set bx [lindex $xs $first]
         set ex [expr {[lindex $xs [expr {$first + $n - 1}]] + $cw}]
@@ -1196,12 +1213,19 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
         dd::rect m5 [expr {$bx - $bx1 + $mx1}] [expr {$ya - $by1 + $my1}] [expr {$ex - $cw - $bx1 + $mx2}] [expr {$yt - $ch - $by1 + $my2}]
         dict lappend middles $letter [expr {($bx + $ex) / 2.0}]
         for {set k 0} {$k < $n} {incr k 2} {
-            lappend banks [list $letter [expr {[lindex $xs [expr {$first + $k + 1}]] - $unit_gap / 2.0}]]
+            lappend banks [list $letter [expr {[lindex $xs [expr {$first + $k + 1}]] - [dict get $plan unit_gap] / 2.0}]]
         }
     }
-    set plate_y [expr {$ya - $by1 + $my1}]
+    return [dict create banks $banks middles $middles]
+}
 
-    # Draw a bank under every column pair
+# Draw the bottom plate switch banks and their gate line
+# The side's share of the fingers is split evenly over its banks. Returns the
+# x extent of the sources, the x range of each outer side drain and the gate
+# line as {x1 y x2}.
+proc dd::pair_caps_banks {plan banks} {
+    lassign [dict get $plan bank] fingers finger_w length
+    lassign [dict get $plan heights] y0 y1 yb ya yt
     set per_side [dict create]
     foreach bank $banks { dict incr per_side [lindex $bank 0] }
     set gate {}
@@ -1212,11 +1236,11 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
         lassign $bank letter xc
         set share [dict get $per_side $letter]
         if {$fingers % $share} { dd::fail "$fingers bottom switch fingers do not split over $share banks" }
-        set b [dd::bank [expr {$fingers / $share}] $finger_w [dict get $bottom l_um] $xc $yb "MBOT_${letter}$k"]
+        set b [dd::bank [expr {$fingers / $share}] $finger_w $length $xc $yb "MBOT_${letter}$k"]
         incr k
         lassign [dict get $b drain] dx1 dy1 dx2 dy2
         dd::rect m3 $dx1 $dy1 $dx2 [expr {$ya - 1.2}]
-        if {$letter eq $outer} { lappend outer_drains [list $dx1 $dx2] }
+        if {$letter eq [dict get $plan outer]} { lappend outer_drains [list $dx1 $dx2] }
         lassign [dict get $b source] sx1 sy1 sx2 sy2
         dd::rect m3 $sx1 $y0 $sx2 $sy2
         lappend rail_x $sx1 $sx2
@@ -1226,12 +1250,16 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     set gx1 [tcl::mathfunc::min {*}$gate]
     set gx2 [tcl::mathfunc::max {*}$gate]
     dd::rect m2 $gx1 [expr {$gy - 0.15}] $gx2 [expr {$gy + 0.15}]
+    return [dict create span [list [tcl::mathfunc::min {*}$rail_x] [tcl::mathfunc::max {*}$rail_x]] \
+                outer_drains $outer_drains gate [list $gx1 $gy $gx2]]
+}
 
-    # Draw the rail
-    # The met3 is open where the verticals pass and the met4 round the two
-    # feeds. The inner feed's opening reaches the rail's lower edge.
-    set rx1 [tcl::mathfunc::min {*}$rail_x]
-    set rx2 [tcl::mathfunc::max {*}$rail_x]
+# Draw the rail from rx1 to rx2 under the banks
+# The met3 is open where the verticals pass and the met4 round the two feeds.
+# The inner feed's opening reaches the rail's lower edge. Returns the rail box.
+proc dd::pair_caps_rail {plan rx1 rx2 verticals} {
+    lassign [dict get $plan nets] top_out bot_out top_in bot_in
+    lassign [dict get $plan heights] y0 y1
     set cuts [lmap net [list $top_out $bot_out $bot_in $top_in] {
         set x [dict get $verticals $net]
         list [expr {$x - 1.1}] [expr {$x + 1.1}]
@@ -1242,8 +1270,8 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     }
     set xo [dict get $verticals $top_out]
     set xi [dict get $verticals $top_in]
-    set yo [expr {[dict get $track_y $top_out] - 0.9}]
-    set yi [expr {[dict get $track_y $top_in] - 0.9}]
+    set yo [dict get $plan feed_y $top_out]
+    set yi [dict get $plan feed_y $top_in]
     set holes [list [list [expr {$xo - 1.1}] [expr {$yo - 1.1}] [expr {$xo + 1.1}] [expr {$yo + 2.0}]] \
                    [list [expr {$xi - 1.1}] $y0 [expr {$xi + 1.1}] [expr {$yi + 2.0}]]]
     set bands [list $y0 $y1]
@@ -1257,31 +1285,44 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
         }
         dd::cut_box m4 $rx1 $ya_band $rx2 $yb_band $cuts
     }
+    return [list $rx1 $y0 $rx2 $y1]
+}
 
-    # Run the feed tracks over the rail
-    # The inner side's track is as long as the outer side's and only balances
-    # the outer side's load to ground.
-    set stops [dict create]
-    set middle [dict get $middles $outer]
+# Run the met5 feed tracks and the vss shield over the rail
+# The inner side's track is as long as the outer side's and only balances the
+# outer side's load to ground. The outer side's track rises to its blocks.
+# Returns the y at which the outer side's top plate vertical must end.
+proc dd::pair_caps_tracks {plan middles verticals} {
+    lassign [dict get $plan nets] top_out bot_out top_in bot_in
+    set track [dict get $plan track]
+    set track_y [dict get $plan track_y]
+    set middle [dict get $middles [dict get $plan outer]]
     set tx1 [expr {[tcl::mathfunc::min {*}$middle] - 0.8}]
     set tx2 [expr {[tcl::mathfunc::max {*}$middle] + 0.8}]
-    foreach net [list $top_out $top_in] x [list $xo $xi] y [list $yo $yi] {
-        dd::via34 $x $y
+    foreach net [list $top_out $top_in] {
+        dd::via34 [dict get $verticals $net] [dict get $plan feed_y $net]
         set ty [dict get $track_y $net]
         dd::rect m5 $tx1 [expr {$ty - $track / 2.0}] $tx2 [expr {$ty + $track / 2.0}]
     }
-    dict set stops $top_out $yo
     set ys [dict get $track_y shield]
     dd::rect m5 $tx1 [expr {$ys - 0.8}] $tx2 [expr {$ys + 0.8}]
     for {set x [expr {$tx1 + 1.0}]} {$x < $tx2 - 0.9} {set x [expr {$x + 8.0}]} {
         dd::via4 [dd::grid $x] $ys
     }
     foreach xm $middle {
-        dd::rect m5 [expr {$xm - 0.8}] [dict get $track_y $top_out] [expr {$xm + 0.8}] [expr {$plate_y + 1.0}]
+        dd::rect m5 [expr {$xm - 0.8}] [dict get $track_y $top_out] [expr {$xm + 0.8}] [expr {[dict get $plan plate_y] + 1.0}]
     }
+    return [dict create $top_out [dict get $plan feed_y $top_out]]
+}
 
-    # Join the outer side's bottom plates over the banks
-    # The run necks down to 0.4 um where it crosses over the inner feed.
+# Join the outer side's bottom plates over the banks and feed the inner side up the middle
+# The bottom plate run necks down to 0.4 um where it crosses over the inner
+# feed. Returns the y at which the other three verticals must end and the span
+# of the inner feed that must stay narrow.
+proc dd::pair_caps_feeds {plan outer_drains verticals} {
+    lassign [dict get $plan nets] top_out bot_out top_in bot_in
+    lassign [dict get $plan heights] y0 y1 yb ya
+    set xi [dict get $verticals $top_in]
     set lo [tcl::mathfunc::min {*}[concat {*}$outer_drains]]
     set hi [tcl::mathfunc::max {*}[concat {*}$outer_drains]]
     dd::cut_box m4 $lo [expr {$yb + 0.4}] $hi [expr {$yb + 1.4}] [list [list [expr {$xi - 1.5}] [expr {$xi + 1.5}]]]
@@ -1291,13 +1332,33 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
         dd::rect via3 [expr {$a + 0.3}] [expr {$yb + 0.5}] [expr {$b - 0.3}] [expr {$yb + 1.3}]
     }
     dd::via3 [dict get $verticals $bot_out] [expr {$yb + 0.9}]
-    dict set stops $bot_out [expr {$yb + 0.9}]
 
     # Feed the inner side up the middle
     dd::via34 $xi [expr {$yb + 3.6}]
-    dd::rect m5 [expr {$xi - 0.8}] [expr {$yb + 3.6}] [expr {$xi + 0.8}] [expr {$plate_y + 1.0}]
-    dict set stops $top_in [expr {$yb + 3.6}]
-    dict set stops $bot_in [expr {$ya - 0.8}]
+    dd::rect m5 [expr {$xi - 0.8}] [expr {$yb + 3.6}] [expr {$xi + 0.8}] [expr {[dict get $plan plate_y] + 1.0}]
+    set stops [dict create $bot_out [expr {$yb + 0.9}] $top_in [expr {$yb + 3.6}] $bot_in [expr {$ya - 0.8}]]
     set narrow [dict create $top_in [list [expr {$yb - 0.6}] [expr {$yb + 2.6}]]]
-    return [dict create stops $stops narrow $narrow rail [list $rx1 $y0 $rx2 $y1] gate [list $gx1 $gy $gx2]]
+    return [dict create stops $stops narrow $narrow]
+}
+
+# Draw the ground rail, the bottom plate switch banks and the sampling capacitors of a pair
+# sides maps a letter to its {top bottom} nets. Each block of units has its
+# bottom plates joined in met3 and its top plates in met5. Every column pair
+# has a bank under it whose drain joins the block's plate and whose source
+# drops onto a met3 and met4 rail. The outer side's top plate reaches both of
+# its blocks by a met5 track over the rail, and its bottom plate by a met4 run
+# over the banks. The inner side is fed straight up the middle. verticals
+# gives the x of the met3 verticals arriving from below for the four nets.
+# Returns the y at which each vertical must end, the span of the inner feed
+# that must stay narrow, the rail and the gate line.
+proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
+    set plan [dd::pair_caps_plan $rows $sides $w $l $bottom $cx $y0]
+    dd::pair_caps_units $plan $prefix
+    set blocks [dd::pair_caps_blocks $plan $verticals]
+    set banks [dd::pair_caps_banks $plan [dict get $blocks banks]]
+    set rail [dd::pair_caps_rail $plan {*}[dict get $banks span] $verticals]
+    set stops [dd::pair_caps_tracks $plan [dict get $blocks middles] $verticals]
+    set feeds [dd::pair_caps_feeds $plan [dict get $banks outer_drains] $verticals]
+    return [dict create stops [dict merge $stops [dict get $feeds stops]] narrow [dict get $feeds narrow] \
+                rail $rail gate [dict get $banks gate]]
 }
