@@ -132,3 +132,8 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - SKY130 ``cb_pair`` with the 50 µm base-to-ground switch: if the ground switch opens before the VB switch closes, its channel charge (about 50 fC) pulls the floating base below ground, and the PNP then conducts at many times I1 until the base reaches VB.
      - The clock generator must close the VB switch no later than it opens the ground switch. A make-before-break overlap is harmless to the held error but pulls VB down through both switches, by 26 mV more for 0.2 ns and 190 mV more for 1 ns, so it must stay short. The README states the rule.
      - Discharge testbench on the extracted cell at ss with ``-p gap=``: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
+   * - DR28
+     - high
+     - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``): the discharge testbench reads +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), so the row is missed at three corners, and the t2 side is kicked by 11 mV to 12 mV for a few nanoseconds when the t1 side opens. The loops carry milliamperes at the start of each window. The emitter wiring measures 25 Ω and 26 Ω a side, the collector return 8.3 Ω, the bottom plates 0.8 Ω, the base wiring 37 Ω and its return 12 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which the PNP model's own emitter resistance also carries.
+     - Open. The row is signed off on signoff's default extraction, which carries capacitance only, and this case is listed in ``signoff/pending``. One redraw put via arrays on every emitter, 2.4 µm emitter verticals and a guard ring with contacts over its whole sides. It cut the emitter wiring to 14 Ω and the collector return to 1.6 Ω, but it moved the figures with wire resistance only to +0.198 % to +0.226 %, and with capacitance only it opened a gap of 0.04 % between the two chop states (+0.201 % at ss), so it was backed out.
+     - ``signoff run signoff/frontend_sky130.toml --only spec`` with ``[[cell]] name = "cb_pair" parasitics = "rc"`` added to a copy of the configuration, and ``study/loop_resistance.py`` on the netlist that ``signoff extract`` writes with the same setting.

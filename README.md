@@ -66,6 +66,8 @@ These are the figures of `signoff run signoff/frontend_sky130.toml` on the extra
 
 The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20) gives the analysis and the three recorded attempts.
 
+signoff extracts the cells with capacitance only. With wire resistance in the extraction the row reads +0.198 % to +0.227 % and is missed at three corners, which stays open on the layout row of `signoff/pending` (design review DR28).
+
 Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at tt, ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by less than 0.001 %, so it is a listed miss in `signoff/pending`.
 
 ## Layout

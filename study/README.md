@@ -9,6 +9,7 @@ The decks here answer one design question each, with the shortest run that shows
 | `vb_tracking.sp` | how far VB stays above the PNP's VBE at the end of the t1 window | `ngspice -b study/vb_tracking.sp` |
 | `cb_pair_sample.sp` | ΔVBE of one sample at 125 °C on a given pair of netlists | `study/run_sample.sh NETLIST_FOLDER RUN_FOLDER` |
 | `run_discharge.sh` | the discharge testbench at one corner on any pair of netlists, with parameter overrides | `study/run_discharge.sh [-p NAME=VALUE] NETLIST_FOLDER RUN_FOLDER [CORNER]` |
+| `loop_resistance.py` | the wiring resistance of each part of the discharge loops, from an extraction with wire resistance | `.venv/bin/python study/loop_resistance.py build/extracted/cb_pair.spice` |
 | `element_shorted.py` | the held-error shift of named switches against the same switches shorted, at each corner | `.venv/bin/python study/element_shorted.py MBOT1 MBOT2` |
 
 To compare the schematic with the extracted layout, you run the sample twice:
@@ -26,3 +27,5 @@ To run the discharge testbench on the extracted layout, extract the cells first:
 
     signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
     study/run_discharge.sh build/extracted build/study/extracted_ss ss
+
+`loop_resistance.py` needs an extraction with wire resistance. The signoff configuration extracts capacitance only, so you add `[[cell]] name = "cb_pair" parasitics = "rc"` to a copy of `signoff/frontend_sky130.toml` and run `signoff extract` on that copy.
