@@ -96,7 +96,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 ``cb_pair`` as first built, 125 °C, t1 centred in t2: one nfet of 2 µm by 0.5 µm grounds the joined bottom plates of both sides, so it sits in both discharge loops. When the t1 side opens, its dump through that switch pulls ``bot`` below ground and kicks the t2 side's sampling node.
      - Each side has its own bottom-plate switch to ground, 240 µm by 0.15 µm in 48 fingers of 5 µm (0.38 ns to 0.53 ns of start delay, DR20), drawn in two banks directly under that side's capacitor columns with met3 straps several µm wide. A separate 1 µm by 0.5 µm switch joins the plates only during the transfer. While that switch is off both plates are grounded, and while it is on both bottom switches are off and their leakage is common to the two sides, so the bottom switches may use the short length. The capacitor rows were redrawn as AABBBBAA so that each side's bottom plate is one piece.
-     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``) ``kick_mv`` is 0.13 mV to 0.18 mV at the five corners, against the 1 mV the plan allows,, from 0.15 fF e1-e2 and 0.5 fF e2-bot1 of wiring, and 0.0014 mV on its schematic.
+     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``) ``kick_mv`` is 0.13 mV to 0.18 mV at the five corners, against the 1 mV the plan allows, from 0.15 fF e1-e2 and 0.5 fF e2-bot1 of wiring, and 0.0014 mV on its schematic.
    * - DR18
      - medium
      - The first pair with its bottom switch widened as a test held ΔVBE 0.69 % below its window-end value. This was first put down to unequal base steps and VB drift.
@@ -124,12 +124,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - Discharge testbench figures ``after_window_ns``, ``step1_mv``, ``step2_mv`` and ``vb_drift_mv`` at every corner (``signoff run``), quoted in DR18, DR6 and DR21.
    * - DR26
      - high
-     - SKY130 ``cb_pair`` drawn with 8 pF a side, VB branch discharged together with the t1 side: the extracted cell reads +0.199 % to +0.209 % (chop state 1), above the row's limit at four corners. During the t1 window VB falls from VDD to VBE, and the T-switch middle nodes that VB holds (``pm1``, ``tm1``) follow it. Their 1.2 fF of wiring to each sampling node kicks the t2 side by about −0.15 mV halfway through its window, and half of that is still there when t2 ends.
+     - SKY130 ``cb_pair`` drawn with 8 pF a side, VB branch discharged together with the t1 side: the extracted cell reads +0.199 % to +0.209 % (chop state 1), above the row's limit at four corners. During the t1 window VB falls from VDD to VBE, and the T-switch middle nodes that VB holds (``pm1``, ``tm1``) follow it. Their 1.2 fF of wiring to each sampling node couples that swing into the t2 side halfway through its window, about −0.12 mV by hand, and the decay law leaves half of a disturbance made at that point in the held value.
      - The VB branch is discharged for t1 before the pair's windows open (from 2 µs, with t2 from 4 µs), so VB is still while either side samples. VB is then held for 33 µs instead of 16 µs, while the base that waits for t1 sits at VDD, so the gate to VB is long (DR6).
      - Discharge testbench on the extracted cell (``study/run_discharge.sh build/extracted``), worse chop state: with ``-p vbon=19.5u`` (VB discharged with t1) +0.204 % (tt), +0.204 % (ss), +0.209 % (ff), +0.202 % (sf) and +0.199 % (fs). As drawn, ``signoff run`` gives +0.160 %, +0.170 %, +0.154 %, +0.162 % and +0.151 %. Runs that drop groups of extracted capacitances located the shift in the couplings to nodes that VB drives.
    * - DR27
      - high
-     - SKY130 ``cb_pair`` with the 50 µm base-to-ground switch: if the ground switch opens before the VB switch closes, its channel charge (about 50 fC) pulls the floating base below ground, and the PNP then conducts at many times I1 until the base reaches VB.
+     - SKY130 ``cb_pair`` with the 50 µm base-to-ground switch: if the ground switch opens before the VB switch closes, its channel charge (about 50 fC by hand) pulls the floating base below ground, and the PNP then conducts at many times I1 until the base reaches VB.
      - The clock generator must close the VB switch no later than it opens the ground switch. A make-before-break overlap is harmless to the held error but pulls VB down through both switches, by 26 mV more for 0.2 ns and 190 mV more for 1 ns, so it must stay short. The README states the rule.
      - Discharge testbench on the extracted cell at ss with ``-p gap=``: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
    * - DR28

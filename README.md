@@ -11,7 +11,7 @@ You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngs
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes under a minute on 8 cores. Every package that the project imports (Jinja2, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes under a minute on 8 cores. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
 
 ## Sign-off
 
