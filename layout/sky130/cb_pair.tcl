@@ -91,18 +91,20 @@ dd::run cb_pair {
 
     # Draw the PNP array with its dummies and guard ring
     # Side 1 leaves the active row upwards and side 2 downwards.
-    set ring_width 0.6
+    set ring_width 1.0
+    set ring_side 5.0
     set ring_gap 0.8
+    set emitter_width 2.4
     set py0 [dd::grid [expr {[dict get $jog e] + 0.8 + $ring_width + $ring_gap}]]
     set pa [dd::pnp_pair $bjt_array {A e1 b1} {B e2 b2} $cx $py0 Q]
-    set ring [dd::guard_ring {*}[dict get $pa bbox] $ring_gap $ring_width]
+    set ring [dd::guard_ring {*}[dict get $pa bbox] $ring_gap $ring_width $ring_side]
 
     # Draw the ground rail, the bottom plate switches and the sampling capacitors
     set verticals [dict create e1 [lindex [dict get $pa e1] 0] e2 [lindex [dict get $pa e2] 0] \
                        bot1 [dict get $landing bot1] bot2 [dict get $landing bot2]]
     set ca [dd::pair_caps [dict get $capacitor rows] [dict create A {e1 bot1} B {e2 bot2}] \
                 [dict get $capacitor unit_w_um] [dict get $capacitor unit_l_um] [dict get $switch bottom] \
-                $cx [expr {[lindex [dict get $ring outer] 3] + 1.2}] $verticals CS]
+                $cx [expr {[lindex [dict get $ring outer] 3] + 1.2}] $verticals CS [expr {$emitter_width - 1.0}]]
     set stops [dict get $ca stops]
 
     # Run the side nets up to the PNP lines and the emitters on to their feeds
@@ -117,26 +119,62 @@ dd::run cb_pair {
     }
 
     # Widen each emitter vertical above its PNP line, where the discharge current flows
-    # The inner one stays narrow where it passes under the outer side's bottom plate run.
+    # The inner one stays narrow where it passes under the outer side's bottom
+    # plate run. Up to the top of the rail each one also grows inwards, away
+    # from the banks beside it.
+    set rail_top [lindex [dict get $ca rail] 3]
+    set widths [dict create]
     foreach net {e1 e2} {
-        lassign [dict get $pa $net] xv yv
+        lassign [dict get $pa $net] xv yv wide
+        set inward [expr {$xv < $cx ? 1 : -1}]
+        dict set widths $net [lsort -real [list [expr {$xv - $inward * 0.5}] [expr {$xv + $inward * ($emitter_width - 0.5)}]]]
         set stop [dict get $stops $net]
+        set runs [list [list $yv $stop]]
         if {[dict exists $ca narrow $net]} {
             lassign [dict get $ca narrow $net] n1 n2
-            dd::vertical $xv $yv $n1 1.0
-            dd::vertical $xv $n2 $stop 1.0
-        } else {
-            dd::vertical $xv $yv $stop 1.0
+            set runs [list [list $yv $n1] [list $n2 $stop]]
+        }
+        foreach run $runs {
+            lassign $run a b
+            dd::vertical $xv $a $b 1.0
+            set top [expr {min($b, $rail_top)}]
+            if {$top - max($a, $wide) > 1.0} {
+                lassign [dict get $widths $net] w1 w2
+                dd::rect m3 $w1 [expr {max($a, $wide)}] $w2 $top
+            }
         }
     }
 
-    # Screen the bottom plate verticals from the inner emitters with met2 on the collector ring
+    # Widen both emitter verticals outwards along the array, short of the ring straps
+    lassign [dict get $ring centre] rx1 - rx2 ry2
+    set wall [expr {$ry2 - [dict get $ring strap] / 2.0 - 0.45}]
+    foreach net {e1 e2} {
+        set xv [lindex [dict get $pa $net] 0]
+        set outward [expr {$xv < $cx ? -1 : 1}]
+        set ring_x [expr {($outward < 0 ? $rx1 : $rx2) - $outward * ([dict get $ring side_strap] / 2.0 + 0.45)}]
+        dd::rect m3 [expr {min($xv, $ring_x)}] [expr {$py0 + 4.25}] [expr {max($xv, $ring_x)}] $wall
+    }
+
+    # Screen the bottom plate verticals from the inner emitters on the collector ring
+    # The met2 carries a met3 strip on each side, between the verticals and the
+    # inner emitter stacks.
     set pnp [dd::pnp_kit]
     set overlap [expr {([lindex [dict get $pnp size] 0] - [dict get $pnp xstep]) / 2.0}]
     set sy1 [expr {$py0 + [dict get $pnp ystep] + $overlap}]
     set sy2 [expr {$sy1 + [dict get $pnp ystep]}]
-    dd::rect m2 [expr {$cx - 1.0}] $sy1 [expr {$cx + 1.0}] $sy2
+    dd::rect m2 [expr {$cx - 1.9}] $sy1 [expr {$cx + 1.9}] $sy2
     dd::rect via1 [expr {$cx - 0.13}] [expr {$sy1 + 0.3}] [expr {$cx + 0.13}] [expr {$sy2 - 0.3}]
+    foreach xs [list [expr {$cx - 1.6}] [expr {$cx + 1.6}]] {
+        dd::rect m3 [expr {$xs - 0.25}] $sy1 [expr {$xs + 0.25}] $sy2
+        dd::rect via2 [expr {$xs - 0.14}] [expr {$sy1 + 0.3}] [expr {$xs + 0.14}] [expr {$sy2 - 0.3}]
+    }
+
+    # Screen the emitter via stacks of the two sides from each other up to met4
+    foreach xs [list [expr {$cx - [dict get $pnp xstep]}] [expr {$cx + [dict get $pnp xstep]}]] {
+        foreach layer {m2 m3 m4} { dd::rect $layer [expr {$xs - 0.5}] $sy1 [expr {$xs + 0.5}] $sy2 }
+        dd::rect via1 [expr {$xs - 0.13}] [expr {$sy1 + 0.3}] [expr {$xs + 0.13}] [expr {$sy2 - 0.3}]
+        foreach layer {via2 via3} { dd::rect $layer [expr {$xs - 0.35}] [expr {$sy1 + 0.3}] [expr {$xs + 0.35}] [expr {$sy2 - 0.3}] }
+    }
 
     # Feed the dummies and screen the bases from the bottom plates
     # A supply lands as near its vertical as its track allows.
@@ -230,15 +268,53 @@ dd::run cb_pair {
         dd::vertical $spine [expr {$yv - 0.33}] [expr {$rail_y + 1.0}] 2.0
     }
 
-    # Tie the ring's upper side to the rail between the verticals that cross it
-    # The collector current of the PNPs returns to the bottom plate switches this way.
-    set cuts [lmap x [dict values $verticals] { list [expr {$x - 1.0}] [expr {$x + 1.0}] }]
-    foreach piece [dd::cut_box m3 [expr {$rx1 + 0.6}] [expr {$ry2 - 0.25}] [expr {$rx2 - 0.6}] [expr {$rail_y + 0.5}] $cuts] {
-        lassign $piece a b
-        dd::rect via1 [expr {$a + 0.1}] [expr {$ry2 - 0.13}] [expr {$b - 0.1}] [expr {$ry2 + 0.13}]
-        dd::rect m2 $a [expr {$ry2 - 0.2}] $b [expr {$ry2 + 0.2}]
-        dd::rect via2 [expr {$a + 0.1}] [expr {$ry2 - 0.14}] [expr {$b - 0.1}] [expr {$ry2 + 0.14}]
+    # Strap the ring's sides and upper side up to met4 and tie the upper side to the rail
+    # The collector current of the PNPs returns to the bottom plate switches
+    # this way. The met3 is open where the verticals cross the upper side.
+    set half [expr {[dict get $ring strap] / 2.0}]
+    set side_half [expr {[dict get $ring side_strap] / 2.0}]
+    lassign [dict get $ring centre] rx1 ry1 rx2 ry2
+    foreach xs [list $rx1 $rx2] {
+        set x1 [expr {$xs - $side_half}]
+        set x2 [expr {$xs + $side_half}]
+        dd::rect via1 [expr {$x1 + 0.1}] [expr {$ry1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ry2 - 0.1}]
+        foreach layer {m2 m3 m4} { dd::rect $layer $x1 [expr {$ry1 - $half}] $x2 [expr {$ry2 + $half}] }
+        foreach layer {via2 via3} { dd::rect $layer [expr {$x1 + 0.15}] [expr {$ry1 + 0.15}] [expr {$x2 - 0.15}] [expr {$ry2 - 0.15}] }
     }
+    set ya [expr {$ry2 - $half}]
+    set yb [expr {$ry2 + $half}]
+    dd::rect via1 [expr {$rx1 + 0.1}] [expr {$ya + 0.1}] [expr {$rx2 - 0.1}] [expr {$yb - 0.1}]
+    dd::rect m2 [expr {$rx1 - $half}] $ya [expr {$rx2 + $half}] $yb
+    dd::rect m4 [expr {$rx1 - $half}] $ya [expr {$rx2 + $half}] $yb
+
+    # Keep the met4 tie out of the rail's opening round the inner feed
+    set reach [dict get $ca reach]
+    set holes [lmap net [dict keys [dict get $ca narrow]] {
+        set x [dict get $verticals $net]
+        set inward [expr {$x < $cx ? 1 : -1}]
+        lsort -real [list [expr {$x - $inward * 1.1}] [expr {$x + $inward * (1.1 + $reach)}]]
+    }]
+    dd::cut_box m4 [expr {$rx1 - $half}] $yb [expr {$rx2 + $half}] [expr {$rail_y + 0.5}] $holes
+    set cuts [dict values [dict map {net x} $verticals {
+        if {$net in {e1 e2}} {
+            set inward [expr {$x < $cx ? 1 : -1}]
+            set extent [expr {max($emitter_width - 0.5, 0.65 + $reach) + 0.6}]
+            lsort -real [list [expr {$x - $inward * 1.1}] [expr {$x + $inward * $extent}]]
+        } else {
+            list [expr {$x - 1.0}] [expr {$x + 1.0}]
+        }
+    }]]
+    foreach piece [dd::cut_box m3 [expr {$rx1 - $half}] $ya [expr {$rx2 + $half}] [expr {$rail_y + 0.5}] $cuts] {
+        lassign $piece a b
+        foreach layer {via2 via3} { dd::rect $layer [expr {$a + 0.15}] [expr {$ya + 0.15}] [expr {$b - 0.15}] [expr {$yb - 0.15}] }
+    }
+
+    # Trim the emitter capacitance of side 1 with met3 on vss under its line
+    # The widths were set from the extracted totals of e1 and e2, which must
+    # stay within 1 fF, because a difference moves the two chop states apart.
+    set le [lindex [dict get $pa e1] 1]
+    dd::rect m3 [expr {$cx - 15.4}] [expr {$le - 1.25}] [expr {$cx - 1.6}] [expr {$ya + 0.3}]
+    dd::rect m3 [expr {$cx + 1.6}] [expr {$le - 1.25}] [expr {$cx + 9.0}] [expr {$ya + 0.3}]
 
     # Label the ports
     foreach net {vdd vss vb out1 out2} { dd::label_track $sb sd $net }

@@ -664,13 +664,16 @@ proc dd::pnp_pair_plan {rows cx} {
 # top dummy row to verticals over the left dummy column, the down side through
 # the bottom dummy row to verticals over the right one, so no wire of one side
 # passes a device or a wire of the other. In its dummy row each side has a met2
-# base line next to the active row and a met4 emitter line beyond it. A
-# device's base strap and emitter via stack sit on the edge that faces its
-# lines, and met1 on the collector ring screens every device of the active row
-# from its neighbours and from the lines. The dummies are tied together in met1
-# and take the dummy net from two feeds on the bottom row's line.
+# base line next to the active row and a met4 emitter plate over the whole row.
+# A device's base strap sits on the edge that faces its lines, and its emitter
+# carries via arrays up to a met4 pad with a wide stub to the plate, because
+# the discharge current flows this way. Met1 on the collector ring screens
+# every device of the active row from its neighbours and from the lines. The
+# dummies are tied together in met1 and take the dummy net from two feeds on
+# the bottom row's line.
 # Returns the bbox and, for each side net and the feeds, {x y}: the x of its
-# met3 vertical and the y where the vertical meets its line.
+# met3 vertical and the y where the vertical meets its line. An emitter has a
+# third value, the y from which its vertical may be wider than 1 um.
 proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
     set pnp [dd::pnp_kit]
     set xstep [dict get $pnp xstep]
@@ -732,21 +735,32 @@ proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
                 continue
             }
 
-            # Strap the base and stack the emitter on the edge that faces the side's lines
+            # Strap the base on the edge that faces the side's lines
             set side [expr {$letter eq [lindex $up 0] ? "up" : "down"}]
             set strap [dict get $pnp [expr {$side eq "up" ? "base_top" : "base_bottom"}]]
             dd::pnp_strap $strap $x $y
             set xb [expr {$x + ($left ? $ex1 : $ex2)}]
             set yb [expr {$y + ([lindex $strap 1] + [lindex $strap 3]) / 2.0}]
             set xe [expr {$x + $xm}]
-            set ye [expr {$y + ($side eq "up" ? $ey2 - 0.35 : $ey1 + 0.35)}]
+            set ye [expr {$y + $ym}]
             dd::via1 $xb $yb h
             dd::rect m2 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] [dict get $lines $side b]
-            dd::via1 $xe $ye v
-            dd::via2 $xe $ye h
-            dd::crect m3 $xe $ye 0.5 0.5
-            dd::via3 $xe $ye
-            dd::rect m4 [expr {$xe - 0.2}] $ye [expr {$xe + 0.2}] [dict get $lines $side e]
+
+            # Stack via arrays on the emitter and leave it by a wide met4 stub
+            # The stack is a column 1.6 um wide, which keeps it away from the
+            # bottom plate verticals beside the inner devices.
+            set py1 [expr {$y + $ey1}]
+            set py2 [expr {$y + $ey2}]
+            foreach layer {m2 m3} { dd::rect $layer [expr {$xe - 0.8}] $py1 [expr {$xe + 0.8}] $py2 }
+            dd::rect via1 [expr {$xe - 0.7}] [expr {$py1 + 0.1}] [expr {$xe + 0.7}] [expr {$py2 - 0.1}]
+            dd::rect via2 [expr {$xe - 0.65}] [expr {$py1 + 0.15}] [expr {$xe + 0.65}] [expr {$py2 - 0.15}]
+            # Met4 and via3 cover only the half of the emitter that faces the
+            # stub, which keeps the stacks of the two sides further apart.
+            set v1 [expr {$side eq "up" ? $ye - 0.3 : $py1 + 0.15}]
+            set v2 [expr {$side eq "up" ? $py2 - 0.15 : $ye + 0.3}]
+            dd::rect m4 [expr {$xe - 0.8}] [expr {$v1 - 0.15}] [expr {$xe + 0.8}] [expr {$v2 + 0.15}]
+            dd::rect via3 [expr {$xe - 0.65}] $v1 [expr {$xe + 0.65}] $v2
+            dd::rect m4 [expr {$xe - 1.0}] $ye [expr {$xe + 1.0}] [dict get $lines $side e]
             dict lappend spans $side/b $xb
             dict lappend spans $side/e $xe
         }
@@ -767,6 +781,20 @@ proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
         dd::rect li [expr {$sx - 0.22}] [expr {$ya + 0.5}] [expr {$sx + 0.22}] [expr {$ya + $height - 0.5}]
         dd::rect mcon [expr {$sx - 0.085}] [expr {$ya + 1.0}] [expr {$sx + 0.085}] [expr {$ya + $height - 1.0}]
         dd::rect m1 [expr {$sx - 0.2}] [expr {$ya + $overlap}] [expr {$sx + 0.2}] [expr {$ya + $ystep + $overlap}]
+    }
+
+    # Screen each emitter stack from the other side's base line in met2 and met3
+    # The screens lie on the collector ring above and below the active row,
+    # open only where a base stub crosses, so that every device sees the same.
+    foreach sy [list [expr {$ya + $overlap}] [expr {$ya + $ystep + $overlap}]] side {down up} {
+        set stubs [lmap xb [dict get $spans $side/b] { list [expr {$xb - 0.6}] [expr {$xb + 0.6}] }]
+        set middle [list [expr {$cx - 1.35}] [expr {$cx + 1.35}]]
+        set lo [expr {$sx1 + 0.3}]
+        set hi [expr {$sx2 - 0.3}]
+        dd::cut_box m2 $lo [expr {$sy - 0.2}] $hi [expr {$sy + 0.2}] $stubs
+        dd::cut_box m3 $lo [expr {$sy - 0.2}] $hi [expr {$sy + 0.2}] [list $middle]
+        dd::cut_box via1 [expr {$lo + 0.1}] [expr {$sy - 0.13}] [expr {$hi - 0.1}] [expr {$sy + 0.13}] [concat $stubs [list $middle]]
+        dd::cut_box via2 [expr {$lo + 0.1}] [expr {$sy - 0.14}] [expr {$hi - 0.1}] [expr {$sy + 0.14}] [concat $stubs [list $middle]]
     }
 
     # Tie the dummies together in met1 round the active row
@@ -792,11 +820,22 @@ proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
         dd::rect m2 [expr {[tcl::mathfunc::min {*}$points] - 0.3}] [expr {$lb - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$points] + 0.3}] [expr {$lb + 0.15}]
         dd::via2 $xbv $lb h
+
+        # Draw the emitter line
         set points [concat [dict get $spans $side/e] $xev]
-        dd::rect m4 [expr {[tcl::mathfunc::min {*}$points] - 0.3}] [expr {$le - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$points] + 0.3}] [expr {$le + 0.2}]
-        dd::via3 $xev $le
-        dict set result $emitter [list $xev $le]
+        # The up side's line is wider, because its run to the capacitors is
+        # longer. Both narrow to 0.4 um where the bottom plate verticals cross.
+        set hw [expr {$side eq "up" ? 1.25 : 1.0}]
+        set neck 2.5
+        dd::cut_box m4 [expr {[tcl::mathfunc::min {*}$points] - 1.0}] [expr {$le - $hw}] \
+            [expr {[tcl::mathfunc::max {*}$points] + 1.0}] [expr {$le + $hw}] [list [list [expr {$cx - $neck}] [expr {$cx + $neck}]]]
+        dd::rect m4 [expr {$cx - $neck - 0.1}] [expr {$le - 0.2}] [expr {$cx + $neck + 0.1}] [expr {$le + 0.2}]
+        set inward [expr {$xev < $cx ? 1 : -1}]
+        lassign [lsort -real [list [expr {$xev - $inward * 0.5}] [expr {$xev + $inward * 1.5}]]] pad1 pad2
+        dd::rect m3 $pad1 [expr {$le - $hw}] $pad2 [expr {$le + $hw}]
+        dd::rect via3 [expr {$pad1 + 0.15}] [expr {$le - $hw + 0.15}] [expr {$pad2 - 0.15}] [expr {$le + $hw - 0.15}]
+        set wide [expr {$side eq "up" ? $le - $hw : $y0 + $ym + 0.6}]
+        dict set result $emitter [list $xev $le $wide]
         dict set result $base [list $xbv $lb]
     }
 
@@ -812,31 +851,46 @@ proc dd::pnp_pair {rows up down cx y0 {prefix Q}} {
 }
 
 # Draw a p+ substrate tap ring (psd, licon, li, mcon, met1) gap outside a box
-# Contacts stop short of the corners. Returns the outer box and the centre line.
-proc dd::guard_ring {x1 y1 x2 y2 {gap 0.8} {w 0.6}} {
-    set ax1 [expr {$x1 - $gap - $w}]
+# The upper and lower sides are w wide and the left and right ones side wide
+# (w if not given). A side wider than 0.6 um has contacts over its whole width,
+# so that the substrate current meets more licon cuts. Contacts stop short of
+# the corners. Returns the outer box, the centre lines and the width of the
+# met1 on the upper and lower sides and on the left and right ones.
+proc dd::guard_ring {x1 y1 x2 y2 {gap 0.8} {w 0.6} {side {}}} {
+    if {$side eq {}} { set side $w }
+    set ax1 [expr {$x1 - $gap - $side}]
     set ay1 [expr {$y1 - $gap - $w}]
-    set ax2 [expr {$x2 + $gap + $w}]
+    set ax2 [expr {$x2 + $gap + $side}]
     set ay2 [expr {$y2 + $gap + $w}]
-    set cx1 [expr {$ax1 + $w / 2.0}]
+    set cx1 [expr {$ax1 + $side / 2.0}]
     set cy1 [expr {$ay1 + $w / 2.0}]
-    set cx2 [expr {$ax2 - $w / 2.0}]
+    set cx2 [expr {$ax2 - $side / 2.0}]
     set cy2 [expr {$ay2 - $w / 2.0}]
-    foreach {layer h} [list psd $w li 0.33 m1 0.33] {
+
+    # Draw the upper and lower sides, then the left and right ones
+    set band [expr {max(0.17, $w - 0.43)}]
+    set side_band [expr {max(0.17, $side - 0.43)}]
+    foreach {layer h v} [list psd $w $side li [expr {$band + 0.16}] [expr {$side_band + 0.16}] \
+                             m1 [expr {$band + 0.16}] [expr {$side_band + 0.16}]] {
         set hh [expr {$h / 2.0}]
-        dd::rect $layer [expr {$cx1 - $hh}] [expr {$cy1 - $hh}] [expr {$cx2 + $hh}] [expr {$cy1 + $hh}]
-        dd::rect $layer [expr {$cx1 - $hh}] [expr {$cy2 - $hh}] [expr {$cx2 + $hh}] [expr {$cy2 + $hh}]
-        dd::rect $layer [expr {$cx1 - $hh}] [expr {$cy1 - $hh}] [expr {$cx1 + $hh}] [expr {$cy2 + $hh}]
-        dd::rect $layer [expr {$cx2 - $hh}] [expr {$cy1 - $hh}] [expr {$cx2 + $hh}] [expr {$cy2 + $hh}]
+        set hv [expr {$v / 2.0}]
+        dd::rect $layer [expr {$cx1 - $hv}] [expr {$cy1 - $hh}] [expr {$cx2 + $hv}] [expr {$cy1 + $hh}]
+        dd::rect $layer [expr {$cx1 - $hv}] [expr {$cy2 - $hh}] [expr {$cx2 + $hv}] [expr {$cy2 + $hh}]
+        dd::rect $layer [expr {$cx1 - $hv}] [expr {$cy1 - $hh}] [expr {$cx1 + $hv}] [expr {$cy2 + $hh}]
+        dd::rect $layer [expr {$cx2 - $hv}] [expr {$cy1 - $hh}] [expr {$cx2 + $hv}] [expr {$cy2 + $hh}]
     }
-    set e 0.5
+    set hb [expr {$band / 2.0}]
+    set vb [expr {$side_band / 2.0}]
+    set ex [expr {0.5 + ($side_band - 0.17) / 2.0}]
+    set ey [expr {0.5 + ($band - 0.17) / 2.0}]
     foreach layer {psc mcon} {
-        dd::rect $layer [expr {$cx1 + $e}] [expr {$cy1 - 0.085}] [expr {$cx2 - $e}] [expr {$cy1 + 0.085}]
-        dd::rect $layer [expr {$cx1 + $e}] [expr {$cy2 - 0.085}] [expr {$cx2 - $e}] [expr {$cy2 + 0.085}]
-        dd::rect $layer [expr {$cx1 - 0.085}] [expr {$cy1 + $e}] [expr {$cx1 + 0.085}] [expr {$cy2 - $e}]
-        dd::rect $layer [expr {$cx2 - 0.085}] [expr {$cy1 + $e}] [expr {$cx2 + 0.085}] [expr {$cy2 - $e}]
+        dd::rect $layer [expr {$cx1 + $ex}] [expr {$cy1 - $hb}] [expr {$cx2 - $ex}] [expr {$cy1 + $hb}]
+        dd::rect $layer [expr {$cx1 + $ex}] [expr {$cy2 - $hb}] [expr {$cx2 - $ex}] [expr {$cy2 + $hb}]
+        dd::rect $layer [expr {$cx1 - $vb}] [expr {$cy1 + $ey}] [expr {$cx1 + $vb}] [expr {$cy2 - $ey}]
+        dd::rect $layer [expr {$cx2 - $vb}] [expr {$cy1 + $ey}] [expr {$cx2 + $vb}] [expr {$cy2 - $ey}]
     }
-    return [dict create outer [list $ax1 $ay1 $ax2 $ay2] centre [list $cx1 $cy1 $cx2 $cy2]]
+    return [dict create outer [list $ax1 $ay1 $ax2 $ay2] centre [list $cx1 $cy1 $cx2 $cy2] \
+                strap [expr {$band + 0.16}] side_strap [expr {$side_band + 0.16}]]
 }
 
 # Join the ring's lower met1 side at x to a met3 vertical just below it
@@ -1104,11 +1158,21 @@ proc dd::cut_box {layer x1 y1 x2 y2 cuts} {
 }
 
 # Stack a via3 field at y and a via4 at y + 0.9 on one met4 pad
-proc dd::via34 {x y} {
-    dd::crect m3 $x $y 1.3 1.3
-    dd::crect via3 $x $y 1.18 1.18
-    dd::rect m4 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 1.55}]
-    dd::via4 $x [expr {$y + 0.9}]
+# A nonzero reach stretches the pad that far left (negative) or right, for more cuts.
+proc dd::via34 {x y {reach 0.0}} {
+    set x1 [expr {$x - 0.65 + min($reach, 0.0)}]
+    set x2 [expr {$x + 0.65 + max($reach, 0.0)}]
+    dd::rect m3 $x1 [expr {$y - 0.65}] $x2 [expr {$y + 0.65}]
+    dd::rect via3 [expr {$x1 + 0.06}] [expr {$y - 0.59}] [expr {$x2 - 0.06}] [expr {$y + 0.59}]
+    dd::rect m4 $x1 [expr {$y - 0.65}] $x2 [expr {$y + 1.55}]
+    dd::rect via4 [expr {$x1 + 0.06}] [expr {$y + 0.31}] [expr {$x2 - 0.06}] [expr {$y + 1.49}]
+    dd::rect m5 [expr {$x1 - 0.06}] [expr {$y + 0.1}] [expr {$x2 + 0.06}] [expr {$y + 1.7}]
+}
+
+# Give the sign of the inward direction at x and the signed reach of a feed pad there
+proc dd::pair_caps_inward {plan x} {
+    set inward [expr {$x < [dict get $plan cx] ? 1 : -1}]
+    return [list $inward [expr {$inward * [dict get $plan reach]}]]
 }
 
 # Check a pair's capacitor rows and plan its heights and columns
@@ -1208,7 +1272,9 @@ proc dd::pair_caps_blocks {plan verticals} {
         set bx [lindex $xs $first]
         set ex [expr {[lindex $xs [expr {$first + $n - 1}]] + $cw}]
         dd::rect m3 $bx [expr {$ya - 1.2}] $ex $yt
-        dd::cut_box m4 $bx [expr {$yb + 1.9}] $ex [expr {$ya - 0.4}] [list [list [expr {$slot - 1.1}] [expr {$slot + 1.1}]]]
+        lassign [dd::pair_caps_inward $plan $slot] inward reach
+        dd::cut_box m4 $bx [expr {$yb + 1.9}] $ex [expr {$ya - 0.4}] \
+            [list [lsort -real [list [expr {$slot - $inward * 1.1}] [expr {$slot + $inward * 1.1 + $reach}]]]]
         dd::rect via3 [expr {$bx + 0.3}] [expr {$ya - 0.9}] [expr {$ex - 0.3}] [expr {$ya - 0.5}]
         dd::rect m5 [expr {$bx - $bx1 + $mx1}] [expr {$ya - $by1 + $my1}] [expr {$ex - $cw - $bx1 + $mx2}] [expr {$yt - $ch - $by1 + $my2}]
         dict lappend middles $letter [expr {($bx + $ex) / 2.0}]
@@ -1256,13 +1322,17 @@ proc dd::pair_caps_banks {plan banks} {
 
 # Draw the rail from rx1 to rx2 under the banks
 # The met3 is open where the verticals pass and the met4 round the two feeds.
+# The openings for the top plate verticals and their feeds reach further
+# inwards when the plan widens them.
 # The inner feed's opening reaches the rail's lower edge. Returns the rail box.
 proc dd::pair_caps_rail {plan rx1 rx2 verticals} {
     lassign [dict get $plan nets] top_out bot_out top_in bot_in
     lassign [dict get $plan heights] y0 y1
-    set cuts [lmap net [list $top_out $bot_out $bot_in $top_in] {
+    set wide [expr {max([dict get $plan widen], [dict get $plan reach])}]
+    set cuts [lmap net [list $top_out $bot_out $bot_in $top_in] extra [list $wide 0.0 0.0 $wide] {
         set x [dict get $verticals $net]
-        list [expr {$x - 1.1}] [expr {$x + 1.1}]
+        lassign [dd::pair_caps_inward $plan $x] inward
+        lsort -real [list [expr {$x - $inward * 1.1}] [expr {$x + $inward * (1.1 + $extra)}]]
     }]
     foreach piece [dd::cut_box m3 $rx1 $y0 $rx2 $y1 $cuts] {
         lassign $piece a b
@@ -1272,8 +1342,12 @@ proc dd::pair_caps_rail {plan rx1 rx2 verticals} {
     set xi [dict get $verticals $top_in]
     set yo [dict get $plan feed_y $top_out]
     set yi [dict get $plan feed_y $top_in]
-    set holes [list [list [expr {$xo - 1.1}] [expr {$yo - 1.1}] [expr {$xo + 1.1}] [expr {$yo + 2.0}]] \
-                   [list [expr {$xi - 1.1}] $y0 [expr {$xi + 1.1}] [expr {$yi + 2.0}]]]
+    set holes {}
+    foreach x [list $xo $xi] ya_hole [list [expr {$yo - 1.1}] $y0] yb_hole [list [expr {$yo + 2.0}] [expr {$yi + 2.0}]] {
+        lassign [dd::pair_caps_inward $plan $x] inward reach
+        lassign [lsort -real [list [expr {$x - $inward * 1.1}] [expr {$x + $inward * 1.1 + $reach}]]] a b
+        lappend holes [list $a $ya_hole $b $yb_hole]
+    }
     set bands [list $y0 $y1]
     foreach hole $holes { lappend bands [lindex $hole 1] [lindex $hole 3] }
     set bands [lsort -real -unique $bands]
@@ -1300,7 +1374,8 @@ proc dd::pair_caps_tracks {plan middles verticals} {
     set tx1 [expr {[tcl::mathfunc::min {*}$middle] - 0.8}]
     set tx2 [expr {[tcl::mathfunc::max {*}$middle] + 0.8}]
     foreach net [list $top_out $top_in] {
-        dd::via34 [dict get $verticals $net] [dict get $plan feed_y $net]
+        set x [dict get $verticals $net]
+        dd::via34 $x [dict get $plan feed_y $net] [lindex [dd::pair_caps_inward $plan $x] 1]
         set ty [dict get $track_y $net]
         dd::rect m5 $tx1 [expr {$ty - $track / 2.0}] $tx2 [expr {$ty + $track / 2.0}]
     }
@@ -1334,7 +1409,7 @@ proc dd::pair_caps_feeds {plan outer_drains verticals} {
     dd::via3 [dict get $verticals $bot_out] [expr {$yb + 0.9}]
 
     # Feed the inner side up the middle
-    dd::via34 $xi [expr {$yb + 3.6}]
+    dd::via34 $xi [expr {$yb + 3.6}] [lindex [dd::pair_caps_inward $plan $xi] 1]
     dd::rect m5 [expr {$xi - 0.8}] [expr {$yb + 3.6}] [expr {$xi + 0.8}] [expr {[dict get $plan plate_y] + 1.0}]
     set stops [dict create $bot_out [expr {$yb + 0.9}] $top_in [expr {$yb + 3.6}] $bot_in [expr {$ya - 0.8}]]
     set narrow [dict create $top_in [list [expr {$yb - 0.6}] [expr {$yb + 2.6}]]]
@@ -1348,11 +1423,16 @@ proc dd::pair_caps_feeds {plan outer_drains verticals} {
 # drops onto a met3 and met4 rail. The outer side's top plate reaches both of
 # its blocks by a met5 track over the rail, and its bottom plate by a met4 run
 # over the banks. The inner side is fed straight up the middle. verticals
-# gives the x of the met3 verticals arriving from below for the four nets.
-# Returns the y at which each vertical must end, the span of the inner feed
-# that must stay narrow, the rail and the gate line.
-proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
+# gives the x of the met3 verticals arriving from below for the four nets, and
+# widen how far the two top plate verticals grow inwards across the rail. A
+# nonzero widen also stretches their feed pads inwards for more via3 and via4
+# cuts. Returns the y at which each vertical must end, the span of the inner
+# feed that must stay narrow, the rail, the gate line and the feed pads' reach.
+proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C} {widen 0.0}} {
     set plan [dd::pair_caps_plan $rows $sides $w $l $bottom $cx $y0]
+    dict set plan cx $cx
+    dict set plan widen $widen
+    dict set plan reach [expr {$widen > 0 ? 1.6 : 0.0}]
     dd::pair_caps_units $plan $prefix
     set blocks [dd::pair_caps_blocks $plan $verticals]
     set banks [dd::pair_caps_banks $plan [dict get $blocks banks]]
@@ -1360,5 +1440,5 @@ proc dd::pair_caps {rows sides w l bottom cx y0 verticals {prefix C}} {
     set stops [dd::pair_caps_tracks $plan [dict get $blocks middles] $verticals]
     set feeds [dd::pair_caps_feeds $plan [dict get $banks outer_drains] $verticals]
     return [dict create stops [dict merge $stops [dict get $feeds stops]] narrow [dict get $feeds narrow] \
-                rail $rail gate [dict get $banks gate]]
+                rail $rail gate [dict get $banks gate] reach [dict get $plan reach]]
 }
