@@ -41,17 +41,17 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - medium
      - SKY130 with two base levels: the emitter waits at VDD with the base at VB, so each PNP conducts 48 nA to 1 µA at 27 °C (up to 2.3 µA in total, over the 2 µA limit) and 19 µA at 125 °C, and its base current pumps VB towards VDD.
      - Each base of ``cb_pair`` has three levels: a pfet to VDD (``base_vdd1_b``), an nfet to ground (``base_gnd1``) and a transmission gate to VB (``base_vb1``, ``base_vb1_b``). VB comes from ``vb_branch``, which is discharged for t1. The pfet to VDD is 1 µm by 0.5 µm, because at 0.15 µm its off-current from VDD into VB raised VB by 81 mV over a sample at ff (the first cell). For the same reason the transmission gate to VB is 24 µm by 0.5 µm, because the base that waits for t1 sits at VDD while VB is held (DR26). What remains of ``vb_drift_mv`` is charge shared with the two bases as they join VB and leakage over the 33 µs that VB is held.
-     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −28.0 mV (tt), −29.6 mV (ss), −30.2 mV (ff), −29.6 mV (sf) and −27.6 mV (fs). The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``). The supply testbench at 27 °C is not built yet.
+     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −28.6 mV (tt), −30.2 mV (ss), −30.8 mV (ff), −30.2 mV (sf) and −28.2 mV (fs). The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``). The supply testbench at 27 °C is not built yet.
    * - DR7
      - high
      - A base switch at minimum width: the first hand calculation counted only R_on·(I_B1 − I_B2), 0.02 % to 0.035 % on SKY130, and expected the planted fault to pass. DR20 showed that the start delay of the dump through the base dominates.
      - The design is not weakened. The fault ``base_switch_min_width`` sets the base-to-ground switch to 0.42 µm by 0.15 µm in one finger in the sizing file, and its build re-renders the netlists and redraws the layouts. The drawn switch is 50 µm (10 fingers of 5 µm), at most 0.38 ns of start delay (DR20).
-     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.211 % (tt), −0.331 % (ss), −0.096 % (ff), +0.774 % (sf) and −1.555 % (fs), against +0.151 % to +0.170 % unpatched, so the fault is caught at four corners.
+     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners.
    * - DR8
      - medium
      - A T-switch collapsed to one device: a single nfet_01v8 leaks 15 pA at ff where about 60 pA would be needed, a pfet_01v8 with L of 0.5 µm or more leaks under 1 pA, and leakage common to both branches cancels with the centred t1 window. SG13G2's minimum lv NMOS leaks 0.18 nA to 1.25 nA and may bite.
      - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
-     - signoff's fault run on the patched and extracted cells: +0.160 % (tt), +0.170 % (ss), +0.154 % (ff), +0.162 % (sf) and +0.151 % (fs), within 0.0002 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device``.
+     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device``.
    * - DR9
      - high
      - A best-corner fault that re-runs only ``render`` leaves the old sizing in the extraction, so ``cold_conversion`` still passes. Re-running the optimiser over 45 corner points a candidate does not fit CI, and Python's ``min`` over a list that holds NaN depends on the order.
@@ -81,7 +81,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 at 125 °C: a fixed C_S2/C_S1 of about 1.0045 lowers the ΔVBE error in one chop state, but chopping swaps t1 and t2 inside the pair, so in the other state the larger capacitor has t1 and the error grows. A discharge testbench that runs one chop state can pass while the chopped average gains nothing.
      - ``cb_pair`` keeps both sampling capacitors equal: the sizing file holds one unit count for the pair, and the common-centroid check refuses unequal sides. A capacitor correction, if one is used, must follow the t2 role (switched with the chop state). The discharge testbench must run both chop states and report the worse error.
-     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.005 % to 0.006 %, state 1 being the worse at every corner.
+     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.006 % to 0.008 %, state 1 being the worse at every corner. A difference of 3 fF between the sides' emitter capacitances or of 0.1 fF between their base-to-emitter couplings moves the two states apart by about 0.02 % and 0.01 % (DR28), so the layout keeps both matched.
    * - DR15
      - medium
      - SKY130 without clock boosters: the emitter switch of ``vb_branch`` has both ends near VBE, where neither an nfet_01v8 with its gate at 1.2 V nor a pfet_01v8 with its gate at ground conducts well below 27 °C. VB then stops above the PNP's VBE at the end of the t1 window.
@@ -96,12 +96,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 ``cb_pair`` as first built, 125 °C, t1 centred in t2: one nfet of 2 µm by 0.5 µm grounds the joined bottom plates of both sides, so it sits in both discharge loops. When the t1 side opens, its dump through that switch pulls ``bot`` below ground and kicks the t2 side's sampling node.
      - Each side has its own bottom-plate switch to ground, 240 µm by 0.15 µm in 48 fingers of 5 µm (0.38 ns to 0.53 ns of start delay, DR20), drawn in two banks directly under that side's capacitor columns with met3 straps several µm wide. A separate 1 µm by 0.5 µm switch joins the plates only during the transfer. While that switch is off both plates are grounded, and while it is on both bottom switches are off and their leakage is common to the two sides, so the bottom switches may use the short length. The capacitor rows were redrawn as AABBBBAA so that each side's bottom plate is one piece.
-     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``) ``kick_mv`` is 0.13 mV to 0.18 mV at the five corners, against the 1 mV the plan allows, from 0.15 fF e1-e2 and 0.5 fF e2-bot1 of wiring, and 0.0014 mV on its schematic.
+     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``, with wire resistance) ``kick_mv`` is 9.5 mV to 11.8 mV at the five corners, against the 1 mV the plan allows, for about a nanosecond while the t1 side's dump lifts the shared ground (DR28). With capacitance only it is 0.13 mV to 0.17 mV, and 0.0014 mV on the schematic.
    * - DR18
      - medium
      - The first pair with its bottom switch widened as a test held ΔVBE 0.69 % below its window-end value. This was first put down to unequal base steps and VB drift.
      - Almost all of it was conduction while the base floated (DR21). The testbench now prints the three parts apart: conduction after the window (``after_window_ns``), the step on each side (``step1_mv``, ``step2_mv``) and ``vb_drift_mv``.
-     - Discharge testbench on the extracted cell at ss (``signoff run``, worse chop state): window-end error +0.044 %, held error +0.170 %. The difference is mostly the step asymmetry (1.760 mV against 1.585 mV, +0.15 % of ΔVBE), while conduction after the window is 0.11 ns (−0.003 %).
+     - Discharge testbench on the extracted cell at ss (``signoff run``, worse chop state): window-end error +0.064 %, held error +0.199 %. The difference is mostly the step asymmetry (1.786 mV against 1.598 mV, +0.16 % of ΔVBE), while conduction after the window is 0.11 ns (−0.003 %).
    * - DR19
      - medium
      - The pending row and this table quoted the ideal-switch floor (+0.224 %) and the schematic-to-layout shift as the standing of ``dvbe_error``, while the transistor-level cell stood at +1.68 %.
@@ -111,12 +111,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - A series resistance in a discharge loop delays the start of the window, because C_S starts at VDD and the first nanoseconds carry milliamperes. The delay shortens t1 thirty-two times more than t2, and 1 ns of t1 moves ΔVBE by 0.029 %.
      - Every element in the loop is budgeted by its start delay, at most 0.7 ns, checked as the held-error shift against the same element shorted. Attempt 1 was the first cell. Attempt 2 kept 4 pF a side and gave each side a 120 µm bottom switch, a 25 µm base-to-ground switch, a 4 µm by 0.15 µm transmission gate to VB and a 0.5 µm pfet to VDD. Attempt 3, the drawn cell, has 8 pF a side, a 240 µm bottom switch, a 50 µm base switch and a 24 µm by 0.5 µm gate to VB, with VB discharged before the pair's windows (DR26). A study with 12 pF a side and switches grown in proportion gave +0.176 % to +0.197 % on the schematic (an earlier form of the testbench), because the higher current density raises the current ratio as much as the smaller step lowers the step term.
-     - ``study/element_shorted.py``, schematic, 125 °C: the bottom switches against a 1 Ω short add 0.38 ns to 0.53 ns (+0.011 % to +0.015 %), and the base switches 0.07 ns to 0.38 ns (−0.002 % to −0.011 %) over the five corners. ``study/run_discharge.sh``, worse chop state, held and window-end errors: attempt 1 +2.32 % and +1.81 % at tt, +2.49 % and +1.93 % at ss; attempt 2 +0.150 % and −0.050 % at tt, +0.166 % and −0.053 % at ff; attempt 3 +0.146 % and +0.031 % at tt, +0.158 % and +0.036 % at ss on the schematic, and +0.160 % and +0.040 % at tt, +0.170 % and +0.044 % at ss on the extracted layout (``signoff run``). A minimum base switch gives −0.21 % (tt) to −1.56 % (fs) on the extracted layout, DR7.
+     - ``study/element_shorted.py``, schematic, 125 °C: the bottom switches against a 1 Ω short add 0.38 ns to 0.53 ns (+0.011 % to +0.015 %), and the base switches 0.07 ns to 0.38 ns (−0.002 % to −0.011 %) over the five corners. ``study/run_discharge.sh``, worse chop state, held and window-end errors: attempt 1 +2.32 % and +1.81 % at tt, +2.49 % and +1.93 % at ss; attempt 2 +0.150 % and −0.050 % at tt, +0.166 % and −0.053 % at ff; attempt 3 +0.146 % and +0.031 % at tt, +0.158 % and +0.036 % at ss on the schematic, and on the extracted layout with wire resistance (``signoff run``) +0.186 % and +0.058 % at tt, +0.199 % and +0.067 % at sf. A minimum base switch gives −0.11 % (tt) to −1.43 % (fs) on the extracted layout, DR7.
    * - DR21
      - high
      - The window ends when conduction ends, not when the ground switch opens. With 20 ns between the ground switch opening and the VB switch closing, the base floats and the PNP keeps conducting.
      - The base is handed from ground to VB with no gap, and the testbench reports the conduction after the window end as an equivalent time at I1. With the 50 µm base switch a floating base is worse than in the first cell, because the switch's turn-off charge pulls the base below ground (DR27).
-     - Discharge testbench with ``-p gap=20n`` at tt: the first cell's schematic gives ``after_window_ns`` 28 ns and a held error of +1.49 % against +2.32 % with no gap, about −0.04 % a ns. The extracted present cell gives 160 ns and −4.3 %. With no gap it gives 0.11 ns to 0.15 ns at the five corners (``signoff run``), against the 0.7 ns the plan allows.
+     - Discharge testbench with ``-p gap=20n`` at tt: the first cell's schematic gives ``after_window_ns`` 28 ns and a held error of +1.49 % against +2.32 % with no gap, about −0.04 % a ns. The present cell, in the capacitance-only extraction of its layout before the redraw of DR28, gives 160 ns and −4.3 %. With no gap it gives 0.11 ns to 0.16 ns at the five corners (``signoff run``), against the 0.7 ns the plan allows.
    * - DR24
      - medium
      - DR18's split of the held-minus-window-end shift was wrong: most of it was conduction in the floating gap.
@@ -126,14 +126,14 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 ``cb_pair`` drawn with 8 pF a side, VB branch discharged together with the t1 side: the extracted cell reads +0.199 % to +0.209 % (chop state 1), above the row's limit at four corners. During the t1 window VB falls from VDD to VBE, and the T-switch middle nodes that VB holds (``pm1``, ``tm1``) follow it. Their 1.2 fF of wiring to each sampling node couples that swing into the t2 side halfway through its window, about −0.12 mV by hand, and the decay law leaves half of a disturbance made at that point in the held value.
      - The VB branch is discharged for t1 before the pair's windows open (from 2 µs, with t2 from 4 µs), so VB is still while either side samples. VB is then held for 33 µs instead of 16 µs, while the base that waits for t1 sits at VDD, so the gate to VB is long (DR6).
-     - Discharge testbench on the extracted cell (``study/run_discharge.sh build/extracted``), worse chop state: with ``-p vbon=19.5u`` (VB discharged with t1) +0.204 % (tt), +0.204 % (ss), +0.209 % (ff), +0.202 % (sf) and +0.199 % (fs). As drawn, ``signoff run`` gives +0.160 %, +0.170 %, +0.154 %, +0.162 % and +0.151 %. Runs that drop groups of extracted capacitances located the shift in the couplings to nodes that VB drives.
+     - Discharge testbench on the capacitance-only extraction of the layout before the redraw of DR28 (``study/run_discharge.sh build/extracted``), worse chop state: with ``-p vbon=19.5u`` (VB discharged with t1) +0.204 % (tt), +0.204 % (ss), +0.209 % (ff), +0.202 % (sf) and +0.199 % (fs). With VB discharged first, ``signoff run`` gave +0.160 %, +0.170 %, +0.154 %, +0.162 % and +0.151 % on that extraction. Runs that drop groups of extracted capacitances located the shift in the couplings to nodes that VB drives.
    * - DR27
      - high
      - SKY130 ``cb_pair`` with the 50 µm base-to-ground switch: if the ground switch opens before the VB switch closes, its channel charge (about 50 fC by hand) pulls the floating base below ground, and the PNP then conducts at many times I1 until the base reaches VB.
      - The clock generator must close the VB switch no later than it opens the ground switch. A make-before-break overlap is harmless to the held error but pulls VB down through both switches, by 26 mV more for 0.2 ns and 190 mV more for 1 ns, so it must stay short. The README states the rule.
-     - Discharge testbench on the extracted cell at ss with ``-p gap=``: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
+     - Discharge testbench at ss with ``-p gap=``, on the capacitance-only extraction of the layout before the redraw of DR28: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
    * - DR28
      - high
-     - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``): the discharge testbench reads +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), so the row is missed at three corners, and the t2 side is kicked by 11 mV to 12 mV for a few nanoseconds when the t1 side opens. The loops carry milliamperes at the start of each window. The emitter wiring measures 25 Ω and 26 Ω a side, the collector return 8.3 Ω, the bottom plates 0.8 Ω, the base wiring 37 Ω and its return 12 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which the PNP model's own emitter resistance also carries.
-     - Open. The row is signed off on signoff's default extraction, which carries capacitance only, and this case is listed in ``signoff/pending``. One redraw put via arrays on every emitter, 2.4 µm emitter verticals and a guard ring with contacts over its whole sides. It cut the emitter wiring to 14 Ω and the collector return to 1.6 Ω, but it moved the figures with wire resistance only to +0.198 % to +0.226 %, and with capacitance only it opened a gap of 0.04 % between the two chop states (+0.201 % at ss), so it was backed out.
-     - ``signoff run signoff/frontend_sky130.toml --only spec`` with ``[[cell]] name = "cb_pair" parasitics = "rc"`` added to a copy of the configuration, and ``study/loop_resistance.py`` on the netlist that ``signoff extract`` writes with the same setting.
+     - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``), as first drawn: the discharge testbench read +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), over the limit at three corners, against +0.151 % to +0.170 % with capacitance only. The loops carry milliamperes at the start of each window, and the emitter wiring measured 25 Ω and 26 Ω a side and the collector return 8.3 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which cannot be drawn away.
+     - signoff now extracts ``cb_pair`` with wire resistance. The pair was redrawn twice. The first redraw put via arrays on every emitter, 2.4 µm emitter verticals and a guard ring contacted and strapped over its sides, which cut the emitter wiring to 14 Ω and the collector return to 1.6 Ω, but it made the sides' base-to-emitter couplings differ by 0.18 fF and their emitter capacitances by 4 fF, which split the chop states by 0.04 % (+0.201 % at ss with capacitance only), so it was backed out. The second keeps the resistance cut, screens the two sides' emitter stacks from each other, mirrors everything that couples to a base or an emitter, and trims side 1's emitter capacitance with a plate on ground. It is drawn. Swapping single extracted capacitances showed the sensitivities: 3 fF more on one emitter splits the chop states by 0.02 %, 0.1 fF of base-to-emitter coupling by 0.01 %, and 0.1 fF between the emitters raises both by 0.0035 %. The kick of 9.5 mV to 11.8 mV that the t1 side's dump puts on the other side through the shared ground stays open.
+     - ``signoff run signoff/frontend_sky130.toml`` with wire resistance, worse chop state: +0.186 % (tt), +0.199 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.171 % (fs); with capacitance only (the same run without the ``[[cell]]`` entry) +0.164 %, +0.175 %, +0.157 %, +0.165 % and +0.154 %. ``study/loop_resistance.py`` on the resistive extraction: emitter 14.1 Ω and 14.7 Ω, collector 1.67 Ω and 1.61 Ω, bottom plates 0.78 Ω and 0.77 Ω. The first layout's figures come from the same run on its generator at commit 3f8ee26.

@@ -11,7 +11,7 @@ You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngs
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes under a minute on 8 cores. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
 
 ## Sign-off
 
@@ -54,21 +54,19 @@ The base of each side must be held at exactly one level at a time: VDD during pr
 
 The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same PNPs at I1 and I1/32. It runs both chop states and reports the worse. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
 
-These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells, worse chop state (state 1 at every corner). The row's limit is ±0.2 %.
+These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells, worse chop state (state 1 at every corner). signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %.
 
-| corner | held error | window-end error | conduction after the window | kick on the t2 side | VB drift |
+| corner | held error | window-end error | conduction after the window | VB drift | held error, capacitance only |
 |---|---|---|---|---|---|
-| tt | +0.160 % | +0.040 % | 0.11 ns | 0.15 mV | −28.0 mV |
-| ss | +0.170 % | +0.044 % | 0.11 ns | 0.17 mV | −29.6 mV |
-| ff | +0.154 % | +0.038 % | 0.15 ns | 0.14 mV | −30.2 mV |
-| sf | +0.162 % | +0.037 % | 0.11 ns | 0.13 mV | −29.6 mV |
-| fs | +0.151 % | +0.039 % | 0.12 ns | 0.17 mV | −27.6 mV |
+| tt | +0.186 % | +0.058 % | 0.11 ns | −28.6 mV | +0.164 % |
+| ss | +0.199 % | +0.064 % | 0.11 ns | −30.2 mV | +0.175 % |
+| ff | +0.177 % | +0.054 % | 0.16 ns | −30.8 mV | +0.157 % |
+| sf | +0.199 % | +0.067 % | 0.12 ns | −30.2 mV | +0.165 % |
+| fs | +0.171 % | +0.052 % | 0.12 ns | −28.2 mV | +0.154 % |
 
-The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20) gives the analysis and the three recorded attempts.
+The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20, DR28) gives the analysis and the recorded attempts. When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 9.5 mV to 11.8 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
 
-signoff extracts the cells with capacitance only. With wire resistance in the extraction the row reads +0.198 % to +0.227 % and is missed at three corners, which stays open on the layout row of `signoff/pending` (design review DR28).
-
-Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at tt, ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by less than 0.001 %, so it is a listed miss in `signoff/pending`.
+Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.0011 %, so it is a listed miss in `signoff/pending`.
 
 ## Layout
 

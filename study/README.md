@@ -28,4 +28,4 @@ To run the discharge testbench on the extracted layout, extract the cells first:
     signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
     study/run_discharge.sh build/extracted build/study/extracted_ss ss
 
-`loop_resistance.py` needs an extraction with wire resistance. The signoff configuration extracts capacitance only, so you add `[[cell]] name = "cb_pair" parasitics = "rc"` to a copy of `signoff/frontend_sky130.toml` and run `signoff extract` on that copy.
+`loop_resistance.py` needs an extraction with wire resistance, which is what `signoff extract signoff/frontend_sky130.toml cb_pair` writes, because the configuration extracts `cb_pair` with `parasitics = "rc"`.
