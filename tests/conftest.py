@@ -1,5 +1,6 @@
 """Shared fixtures"""
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -29,3 +30,14 @@ def write_sizing(tmp_path, sizing_text):
         path.write_text(body)
         return path
     return write
+
+
+@pytest.fixture
+def study_module():
+    """Load a script of study/ as a module."""
+    def load(name):
+        spec = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return load

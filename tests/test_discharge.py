@@ -1,6 +1,5 @@
 """Discharge testbench"""
 
-import importlib.util
 import math
 import os
 import re
@@ -99,14 +98,7 @@ def test_bad_parameter_override_fails(root, tmp_path):
     assert "expected NAME=VALUE" in result.stderr
 
 
-def study_module(root):
-    spec = importlib.util.spec_from_file_location("element_shorted", root / "study" / "element_shorted.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_longer_t1_against_the_start_delay_scale(root, tmp_path):
+def test_longer_t1_against_the_start_delay_scale(root, tmp_path, study_module):
     # A second simulation for the ns scale of the start delays: 10 ns more of
     # t1 on ideal switches must move the held error by 10 times that scale.
     render_all(load_sizing(root / "sizing" / "sky130.toml"), "test", tmp_path / "net", ideal_switches=True)
@@ -116,12 +108,12 @@ def test_longer_t1_against_the_start_delay_scale(root, tmp_path):
                                  str(tmp_path / "net"), str(tmp_path / name)], capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
         errors.append(figures(result.stdout)["dvbe_error_pct"])
-    scale = study_module(root).PERCENT_PER_NS
+    scale = study_module("element_shorted").PERCENT_PER_NS
     print(f"held error {errors[0]:.4f} % and {errors[1]:.4f} % for t1 of 1 us and 1.01 us, scale {scale:.5f} %/ns")
     assert errors[1] - errors[0] == pytest.approx(-10 * scale, rel=0.05)
 
 
-def test_shorting_keeps_one_device_per_switch(root):
+def test_shorting_keeps_one_device_per_switch(study_module):
     netlist = "\n".join([
         ".subckt cb_pair vdd vss b1 bot1 base_gnd1 bot_gnd base_vdd1_b",
         "XMBOT1_0 bot1 bot_gnd vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1",
@@ -129,7 +121,7 @@ def test_shorting_keeps_one_device_per_switch(root):
         "XMBG1 b1 base_gnd1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1",
         "XMBV1 b1 base_vdd1_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1",
         ".ends cb_pair"])
-    lines = study_module(root).short_devices(netlist, {"MBOT1", "MBV1"}).splitlines()
+    lines = study_module("element_shorted").short_devices(netlist, {"MBOT1", "MBV1"}).splitlines()
     assert [l.split()[0] for l in lines[1:-1]] == ["BMBOT1", "XMBG1", "BMBV1"]
     assert lines[1].startswith("BMBOT1 bot1 vss I=v(bot1,vss)/(1+exp(-(v(bot_gnd)-0.6)/0.02))")
     assert "(v(vdd)-v(base_vdd1_b))" in lines[3]

@@ -1,16 +1,11 @@
 """Loop resistance study"""
 
-import importlib.util
-
 import pytest
 
 
 @pytest.fixture
-def study(root):
-    spec = importlib.util.spec_from_file_location("loop_resistance", root / "study" / "loop_resistance.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(study_module):
+    return study_module("loop_resistance")
 
 
 def side(k, emitter_ohms):
