@@ -39,6 +39,10 @@ def read(netlist):
     return resistors, devices
 
 
+def net(node):
+    return node.split("__")[0]
+
+
 def resistance(resistors, start, end, prefix):
     """Effective resistance from the node set start to the node set end, each
     set shorted together, through the resistors between nodes of one net."""
@@ -46,7 +50,7 @@ def resistance(resistors, start, end, prefix):
         raise ExtractionError(f"no terminals on net {prefix}")
     if start & end:
         return 0.0
-    nodes = sorted({n for a, b, _ in resistors for n in (a, b) if n.split("__")[0] == prefix} | start | end)
+    nodes = sorted({n for a, b, _ in resistors for n in (a, b) if net(n) == prefix} | start | end)
     index = {n: i for i, n in enumerate(nodes)}
 
     # Refuse sets that no resistor path joins, which the solver would not notice
@@ -86,10 +90,6 @@ def resistance(resistors, start, end, prefix):
     current[keep.index(first)] = 1.0
     voltages = np.linalg.lstsq(conductance[np.ix_(keep, keep)], current, rcond=None)[0]
     return float(voltages[keep.index(first)])
-
-
-def net(node):
-    return node.split("__")[0]
 
 
 def loop_parts(netlist):
