@@ -1,12 +1,14 @@
 * discharge: held dVBE of the CB pair against m*VT*ln(32) at 125 C
 
 * Sample timing (s)
-* t2 runs for 32 us from t2on, t1 for 1 us centred in it, and the pair is read
-* 0.5 us after t2 ends, just before its transfer would start. The VB branch is
-* discharged for t1 before t2 opens, because its swing from vdd to VBE reaches
-* the sampling nodes through the T-switch middle nodes that it holds.
-.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u
-.param tpre=4u t2on={tpre} t2off={tpre+32u} t1on={tpre+16u-t1len/2} t1off={tpre+16u+t1len/2}
+* t2 runs for 32 us from t2on, t1 for 1 us centred in it (or from t2on with
+* t1start=1), and the pair is read 0.5 us after t2 ends, just before its
+* transfer would start. The VB branch is discharged for t1 before t2 opens,
+* because its swing from vdd to VBE reaches the sampling nodes through the
+* T-switch middle nodes that it holds.
+.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u t1start=0
+.param tpre=4u t2on={tpre} t2off={tpre+32u}
+.param t1on={t1start ? t2on : tpre+16u-t1len/2} t1off={t1start ? t2on+t1len : tpre+16u+t1len/2}
 .param tread={t2off+0.5u} vbon={tpre-2u}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
@@ -30,11 +32,12 @@ Vp2 prech2 0 PWL(0 {vd} 1.9u {vd} {1.9u+edge} 0)
 Vp2b prech2_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
 Vvp vb_prech_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
 
-* Release each base from vdd 2 ns before its window opens
+* Release each base from vdd 2 ns before its window opens (SKY130)
 Vbv1 base_vdd1_b 0 PWL(0 0 {on1-2n-edge} 0 {on1-2n} {vd})
 Vbv2 base_vdd2_b 0 PWL(0 0 {on2-2n-edge} 0 {on2-2n} {vd})
 
-* Ground each base for its window, then hand it to VB (gap is for studies)
+* Open each side's window, then hand its base to the hold level (VB on
+* SKY130, ground on SG13G2; gap is for studies)
 Vbg1 base_gnd1 0 PWL(0 0 {on1} 0 {on1+edge} {vd} {off1} {vd} {off1+edge} 0)
 Vbg2 base_gnd2 0 PWL(0 0 {on2} 0 {on2+edge} {vd} {off2} {vd} {off2+edge} 0)
 Vbb1 base_vb1 0 PWL(0 0 {off1+gap} 0 {off1+gap+edge} {vd})
@@ -53,18 +56,18 @@ Vbot bot_gnd 0 {vd}
 Vo1 out1 0 {vd/2}
 Vo2 out2 0 {vd/2}
 
+* The kit's adapter brings out each side's sampling node and junction voltage
 Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
 + base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
 Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
 
-* Reference PNPs, two in parallel as on each side, substrate junction at zero bias
-* Their currents are set to I1 and I1/32 after each transient.
+* Reference devices, as many in parallel as on each side, with the substrate
+* junction at zero bias. Their currents are set to I1 and I1/32 after each
+* transient.
 Iref1 0 r1 100n
-XR1a 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XR1b 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR1 r1 0 pair_reference
 Iref2 0 r2 3.125n
-XR2a 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XR2b 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR2 r2 0 pair_reference
 
 * Simulation temperature as a node voltage, for VT
 Btemp celsius 0 V=temper
@@ -90,10 +93,10 @@ foreach state 0 1
 
   * pick the t1 and t2 sides of this chop state
   let c = $state
-  let et1 = v(xpair.e1)*(1-c) + v(xpair.e2)*c
-  let et2 = v(xpair.e2)*(1-c) + v(xpair.e1)*c
-  let bt1 = v(xpair.b1)*(1-c) + v(xpair.b2)*c
-  let bt2 = v(xpair.b2)*(1-c) + v(xpair.b1)*c
+  let et1 = v(samp1)*(1-c) + v(samp2)*c
+  let et2 = v(samp2)*(1-c) + v(samp1)*c
+  let jt1 = v(junc1)*(1-c) + v(junc2)*c
+  let jt2 = v(junc2)*(1-c) + v(junc1)*c
 
   * held and window-end values
   meas tran vbe1 find et1 at=$&const.tread
@@ -103,13 +106,11 @@ foreach state 0 1
   meas tran vb_end find v(vb) at=$&const.vboff
   meas tran vb_read find v(vb) at=$&const.tread
 
-  * Emitter-base voltage of each side just before its window closes
+  * Junction voltage of each side just before its window closes
   let ta = const.t1off - 1n
   let tb = const.t2off - 1n
-  let veb1 = et1 - bt1
-  let veb2 = et2 - bt2
-  meas tran veb1_end find veb1 at=$&ta
-  meas tran veb2_end find veb2 at=$&tb
+  meas tran veb1_end find jt1 at=$&ta
+  meas tran veb2_end find jt2 at=$&tb
 
   * First guess of I1 from the slope 30 ns before the window end, carried to
   * the end by the decay law (I falls as 1/t), with the nominal C_S
@@ -133,14 +134,14 @@ foreach state 0 1
     let kick = max(kick, kick_edge)
   end
 
-  * Emitter 200 ns after each window end, for the step coupling
+  * Sampling nodes 200 ns after each window end, for the step coupling
   let ta = const.t1off + 200n
   let tb = const.t2off + 200n
   meas tran s1 find et1 at=$&ta
   meas tran s2 find et2 at=$&tb
 
   * Reference from DC points at I1 and I1/32. I1 is the current at which the
-  * reference PNPs take the side's own emitter-base voltage, found by two
+  * reference devices take the side's own junction voltage, found by three
   * Newton steps on the exponential law from the first guess.
   let const.i1ref[0] = i1
   foreach step 1 2 3
@@ -160,12 +161,12 @@ foreach state 0 1
   let ratio = 32*exp((v(r2) - {$tranplot}.veb2_end)/(m*vt))
 
   * Conduction after each window end, as the time at the window-end current
-  * that draws the same charge, from the PNP's law between the DC points
+  * that draws the same charge, from the junction's law between the DC points
   setplot $tranplot
   let mvt = {$opplot}.m*{$opplot}.vt
   let g0 = exp(-{$opplot}.vr1/mvt)
-  let g1 = exp((et1 - bt1 - {$opplot}.vr1)/mvt) - g0
-  let g2 = (exp((et2 - bt2 - {$opplot}.vr1)/mvt) - g0)*32
+  let g1 = exp((jt1 - {$opplot}.vr1)/mvt) - g0
+  let g2 = (exp((jt2 - {$opplot}.vr1)/mvt) - g0)*32
   meas tran aw1 integ g1 from=$&const.t1off to=$&const.tread
   meas tran aw1s integ g1 from=$&const.t1off to=$&ta
   meas tran aw2s integ g2 from=$&const.t2off to=$&tb

@@ -1,17 +1,25 @@
 #!/usr/bin/env bash
 # Run the discharge testbench outside signoff on one pair of netlists
 set -euo pipefail
-# Take -p NAME=VALUE overrides of the bench's parameters first
+# Take the kit and -p NAME=VALUE overrides of the bench's parameters first
+kit=sky130
 overrides=()
-while [ $# -gt 0 ] && [ "$1" = "-p" ]; do
-    [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
-    overrides+=("$2")
-    shift 2
+while [ $# -gt 0 ]; do
+    case "$1" in
+        -k) kit=${2:-}; shift 2 ;;
+        -p) [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
+            overrides+=("$2"); shift 2 ;;
+        *) break ;;
+    esac
 done
 if [ $# -lt 2 ] || [ $# -gt 3 ]; then
-    echo "usage: study/run_discharge.sh [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
+    echo "usage: study/run_discharge.sh [-k sky130|sg13g2] [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
     exit 2
 fi
+case "$kit" in
+    sky130|sg13g2) ;;
+    *) echo "unknown kit '$kit': kits are sky130 sg13g2" >&2; exit 2 ;;
+esac
 corner=${3:-tt}
 case "$corner" in
     tt|ss|ff|sf|fs) ;;
@@ -26,27 +34,53 @@ for cell in cb_pair vb_branch; do
     [ -f "$netlists/$cell.spice" ] || { echo "no $netlists/$cell.spice" >&2; exit 1; }
 done
 
-# Take the resistor and capacitor corners that the specification gives each corner
-case "$corner" in
-    ss) rescap=high; rc=high ;;
-    ff) rescap=low; rc=low ;;
-    *) rescap=typical; rc=nom ;;
-esac
-models=$pdk/sky130A/libs.tech/combined
+# Write the kit's models for the corner, with the resistor, capacitor and
+# bipolar corners that the specification gives it
+models() {
+    if [ "$kit" = sky130 ]; then
+        local rescap=typical rc=nom
+        case "$corner" in
+            ss) rescap=high; rc=high ;;
+            ff) rescap=low; rc=low ;;
+        esac
+        local folder=$pdk/sky130A/libs.tech/combined
+        for name in MC_MM_SWITCH MC_PR_SWITCH; do echo ".param $name=0"; done
+        for name in corner_factor process_mc_factor mismatch_factor; do echo ".param $name=1"; done
+        for file in continuous/parameters_fet_$corner continuous/parameters_res_$rc continuous/parameters_cap_$rc \
+                    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+                    continuous/models_resistors continuous/models_capacitors corners/$corner corners/$corner/specialized_cells \
+                    rescap/res_${rescap}__cap_$rescap rescap/res_${rescap}__cap_${rescap}__lin; do
+            echo ".include $folder/$file.spice"
+        done
+        echo ".param vdd=1.2"
+    else
+        local extreme=typ
+        case "$corner" in
+            ss) extreme=wcs ;;
+            ff) extreme=bcs ;;
+        esac
+        local folder=$pdk/ihp-sg13g2/libs.tech/ngspice/models
+        echo ".lib $folder/cornerMOSlv.lib mos_$corner"
+        echo ".lib $folder/cornerHBT.lib hbt_$extreme"
+        echo ".lib $folder/cornerRES.lib res_$extreme"
+        echo ".lib $folder/cornerCAP.lib cap_$extreme"
+        echo ".param vdd=1.0"
+    fi
+}
 
-# Put the models, temperature, supply and cells under the bench's title line
+# The kit's OSDI models load from the run folder's .spiceinit
+if [ "$kit" = sg13g2 ]; then
+    for model in psp103 psp103_nqs r3_cmc mosvar; do
+        echo "osdi '$pdk/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    done > "$run/.spiceinit"
+fi
+
+# Put the models, temperature, supply, adapter and cells under the bench's title line
 {
     head -n 1 "$root/benches/discharge.sp"
-    for name in MC_MM_SWITCH MC_PR_SWITCH; do echo ".param $name=0"; done
-    for name in corner_factor process_mc_factor mismatch_factor; do echo ".param $name=1"; done
-    for file in continuous/parameters_fet_$corner continuous/parameters_res_$rc continuous/parameters_cap_$rc \
-                continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
-                continuous/models_resistors continuous/models_capacitors corners/$corner corners/$corner/specialized_cells \
-                rescap/res_${rescap}__cap_$rescap rescap/res_${rescap}__cap_${rescap}__lin; do
-        echo ".include $models/$file.spice"
-    done
+    models
     echo ".temp 125"
-    echo ".param vdd=1.2"
+    echo ".include $root/benches/kits/$kit.sp"
     echo ".include $netlists/cb_pair.spice"
     echo ".include $netlists/vb_branch.spice"
     tail -n +2 "$root/benches/discharge.sp" | while IFS= read -r line; do

@@ -129,3 +129,59 @@ def test_each_base_has_three_levels(sizing):
             if base in (drain, source):
                 levels.add((mos[5].rsplit("__", 1)[1], source if drain == base else drain))
         assert levels == {("pfet_01v8", "vdd"), ("nfet_01v8", "vss"), ("nfet_01v8", "vb"), ("pfet_01v8", "vb")}
+
+
+@pytest.fixture
+def sg13g2(root):
+    return load_sizing(root / "sizing" / "sg13g2.toml")
+
+
+def sg13g2_mos(netlist):
+    return [m for m in devices(netlist, "sg13_lv_") if len(m) >= 6]
+
+
+def test_sg13g2_pair_keeps_the_sky130_ports(sg13g2):
+    netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
+    assert f".subckt cb_pair {PAIR_PORTS}" in netlist
+    assert "W=8u L=0.13u ng=1" in netlist
+
+
+def test_sg13g2_npn_has_collector_on_the_capacitor(sg13g2):
+    netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
+    capacitors = devices(netlist, "cap_cmim")
+    assert sorted((c[1], c[2]) for c in capacitors) == [("c1", "bot1")] * 8 + [("c2", "bot2")] * 8
+    npns = [n[1:5] for n in devices(netlist, "npn13G2")]
+    assert npns.count(["c1", "b1", "vss", "vss"]) == 1
+    assert npns.count(["c2", "b2", "vss", "vss"]) == 1
+    assert npns.count(["vss", "vss", "vss", "vss"]) == 10
+
+
+def test_sg13g2_every_switch_on_a_held_node_is_a_t_switch(sg13g2):
+    # Through the window the base carries the collector's voltage, so it is
+    # held like the collector
+    netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
+    allowed = {"c": r"(pm|tm|bm)", "b": r"(bm|gm)"}
+    for mos in sg13g2_mos(netlist):
+        drain, source = mos[1], mos[3]
+        for k in (1, 2):
+            for node, pattern in allowed.items():
+                if f"{node}{k}" in (drain, source):
+                    other = source if drain == f"{node}{k}" else drain
+                    assert re.fullmatch(pattern + str(k), other), f"{mos[0]} joins {node}{k} to {other}"
+
+
+def test_sg13g2_base_window_gates_are_complementary(sg13g2):
+    netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
+    gates = {m[0]: m[2] for m in sg13g2_mos(netlist)}
+    assert gates["XMWD1n"] == gates["XMWD1p"] == "base_gnd1"
+    assert (gates["XMBCA1n"], gates["XMBCA1p"]) == ("base_gnd1", "win1_b")
+    assert (gates["XMBCM1n"], gates["XMBCM1p"]) == ("win1_b", "base_gnd1")
+    assert gates["XMBGA1"] == gates["XMBGB1"] == "win1_b"
+
+
+def test_sg13g2_branch_is_a_diode_connected_npn(sg13g2):
+    netlist = render_cell("vb_branch", sg13g2, "sizing/sg13g2.toml")
+    assert ".subckt vb_branch vdd vss vb vb_prech_b vb_dis vb_dis_b" in netlist
+    npns = [n[1:5] for n in devices(netlist, "npn13G2")]
+    assert npns.count(["ca", "ca", "vss", "vss"]) == 2
+    assert all(c[-2:] == ["W=25.8u", "L=25.8u"] for c in devices(netlist, "cap_cmim"))

@@ -141,6 +141,18 @@ def test_bjt_rows_off_centroid_fail(write_sizing):
         load_sizing(path)
 
 
+@pytest.mark.parametrize("row", ["AB", "BA"])
+def test_bjt_one_device_a_side_passes(write_sizing, row):
+    sizing = load_sizing(write_sizing('rows = ["ABBA"]', f'rows = ["{row}"]'))
+    assert sizing["bjt"]["per_side"] == 1
+
+
+def test_bjt_one_device_a_side_with_a_third_fails(write_sizing):
+    path = write_sizing('rows = ["ABBA"]', 'rows = ["ABA"]')
+    with pytest.raises(SizingError, match="2 A units against 1 B units"):
+        load_sizing(path)
+
+
 def test_bjt_rows_unequal_counts_fail(write_sizing):
     path = write_sizing('rows = ["ABBA"]', 'rows = ["AAB"]')
     with pytest.raises(SizingError, match="2 A units against 1 B units"):

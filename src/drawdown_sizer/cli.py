@@ -12,7 +12,7 @@ from .sizing import SizingError, load_sizing
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drawdown-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("render", "write the cell netlists"), ("layout", "draw the cell layouts with Magic")):
+    for name, text in (("render", "write the cell netlists"), ("layout", "draw the cell layouts with Magic or KLayout")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", default="sky130")
         command.add_argument("--sizing", help="sizing file (default: sizing/KIT.toml)")

@@ -1,5 +1,6 @@
-"""Layout runs: the sizing file as Tcl, then Magic on each cell's generator"""
+"""Layout runs: the sizing as Tcl or JSON, then each cell's generator in Magic or KLayout"""
 
+import json
 import os
 import shutil
 import subprocess
@@ -56,7 +57,34 @@ def magic_command(pdk_root):
     return [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc)]
 
 
+def sizing_json(sizing, source):
+    """The sizing as JSON for the KLayout generators."""
+    rows = lambda grid: ["".join(row) for row in grid]
+    data = {
+        "source": source,
+        "kit": sizing["kit"],
+        "capacitor": {**sizing["capacitor"], "rows": rows(sizing["capacitor"]["rows"])},
+        "bjt_array": rows(sizing["bjt"]["array"]),
+        "vb_capacitor_rows": rows(sizing["vb_branch"]["capacitor_rows"]),
+        "vb_bjt_array": rows(sizing["vb_branch"]["bjt_array"]),
+        "switch": sizing["switch"],
+    }
+    return json.dumps(data, indent=1) + "\n"
+
+
+def klayout_command():
+    """A Python with the klayout module, from PYTHON_EXE."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise LayoutError("PYTHON_EXE is not set: it must name a Python with the klayout module")
+    if shutil.which(python) is None:
+        raise LayoutError(f"PYTHON_EXE names {python}, which is not an executable")
+    return [python]
+
+
 def build_layouts(sizing, source, root, out, cells=CELLS, pdk_root=None):
+    if sizing["kit"]["name"] == "sg13g2":
+        return build_klayout(sizing, source, root, out, cells, pdk_root)
     root, out = Path(root).resolve(), Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.tcl").write_text(sizing_tcl(sizing, source))
@@ -75,5 +103,30 @@ def build_layouts(sizing, source, root, out, cells=CELLS, pdk_root=None):
         gds = out / f"{cell}.gds"
         if result.returncode != 0 or not gds.is_file():
             raise LayoutError(f"{cell}: Magic exited with {result.returncode}; see {log}")
+        built.append(gds)
+    return built
+
+
+def build_klayout(sizing, source, root, out, cells=CELLS, pdk_root=None):
+    root, out = Path(root).resolve(), Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sizing.json").write_text(sizing_json(sizing, source))
+    command = klayout_command()
+    sources = root / "layout" / "sg13g2"
+    environment = {**os.environ, "LAYOUT_OUT": str(out), "LAYOUT_SRC": str(sources),
+                   "PDK_ROOT": str(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))}
+    built = []
+    for cell in cells:
+        generator = sources / f"{cell}.py"
+        if not generator.is_file():
+            raise LayoutError(f"no layout generator {generator}")
+        log = out / f"{cell}.klayout.log"
+        gds = out / f"{cell}.gds"
+        gds.unlink(missing_ok=True)
+        with open(log, "w") as handle:
+            result = subprocess.run(command + [str(generator)], cwd=out, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
+        if result.returncode != 0 or not gds.is_file():
+            raise LayoutError(f"{cell}: the KLayout generator exited with {result.returncode}; see {log}")
         built.append(gds)
     return built

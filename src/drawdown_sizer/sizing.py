@@ -4,12 +4,8 @@ import tomllib
 from importlib import resources
 from pathlib import Path
 
-KITS = ("sky130",)
-SWITCH_TYPES = ("nfet", "pfet", "tgate")
-SWITCHES = (
-    "base_gnd", "base_vdd", "base_vb", "precharge", "precharge_mid",
-    "transfer", "transfer_mid", "bottom", "bottom_join", "vb_precharge", "vb_emitter",
-)
+KITS = ("sky130", "sg13g2")
+SWITCH_TYPES = ("nfet", "pfet", "tgate", "inverter")
 
 
 class SizingError(ValueError):
@@ -77,7 +73,7 @@ def _switch(name, table, kit):
     kind = table.get("type")
     if kind not in SWITCH_TYPES:
         raise SizingError(f"{where}: type must be one of {', '.join(SWITCH_TYPES)}, not {kind!r}")
-    widths = ("w_um",) if kind != "tgate" else ("wn_um", "wp_um")
+    widths = ("wn_um", "wp_um") if kind in ("tgate", "inverter") else ("w_um",)
     switch = {"type": kind, "l_um": _number(table, "l_um", where)}
     for key in widths:
         switch[key] = _number(table, key, where)
@@ -144,7 +140,10 @@ def _check(data):
     bjt = _pattern(data["bjt"].get("rows"), "AB", "bjt.rows")
     if len(bjt) != 1:
         raise SizingError(f"bjt.rows: the pair's layout takes exactly one active row, not {len(bjt)}")
-    check_common_centroid(bjt, "bjt.rows")
+    # One device a side is allowed side by side: chopping removes their
+    # mismatch, and a second device a side would double the substrate leakage
+    if sorted(bjt[0]) != ["A", "B"]:
+        check_common_centroid(bjt, "bjt.rows")
     sizing["bjt"] = {"rows": bjt, "array": with_dummy_ring(bjt), "per_side": count(bjt, "A")}
 
     branch = data["vb_branch"]
@@ -160,13 +159,14 @@ def _check(data):
         "bjt_count": count(vb_bjt, "A"),
     }
 
-    missing = [name for name in SWITCHES if name not in data["switch"]]
+    switches = kit["switches"]
+    missing = [name for name in switches if name not in data["switch"]]
     if missing:
         raise SizingError(f"missing switch tables {', '.join(missing)}")
-    unknown = sorted(set(data["switch"]) - set(SWITCHES))
+    unknown = sorted(set(data["switch"]) - set(switches))
     if unknown:
-        raise SizingError(f"unknown switch tables {', '.join(unknown)}")
-    for name in SWITCHES:
+        raise SizingError(f"unknown switch tables {', '.join(unknown)} for kit {kit['name']}")
+    for name in switches:
         sizing["switch"][name] = _switch(name, data["switch"][name], kit)
     return sizing
 

@@ -4,14 +4,14 @@
 S{{ name }} {{ d }} {{ s }} {{ g if model == kit.nfet else "vdd" }} {{ "vss" if model == kit.nfet else g }} ideal_switch
 {%- else -%}
 {%- for i in range(fingers) -%}
-X{{ name }}{{ "_%d"|format(i) if fingers > 1 else "" }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} W={{ "%g"|format(w / fingers) }} L={{ "%g"|format(l) }} nf=1{{ "\n" if not loop.last else "" }}
+X{{ name }}{{ "_%d"|format(i) if fingers > 1 else "" }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} W={{ "%g"|format(w / fingers) }}{{ kit.length_unit }} L={{ "%g"|format(l) }}{{ kit.length_unit }} {{ kit.fingers_key }}=1{{ "\n" if not loop.last else "" }}
 {%- endfor -%}
 {%- endif -%}
 {%- endmacro %}
 {% macro ideal_switch_model() -%}
 {% if ideal_switches -%}
 * ideal switches for a test deck, never for sign-off
-.model ideal_switch sw vt={{ "%g"|format(kit.vdd / 2) }} vh=0 ron=0.01 roff=1e15
+.model ideal_switch sw vt={{ "%g"|format(kit.vdd / 2) }} vh={{ "%g"|format(kit.vdd / 100) }} ron=0.01 roff=1e15
 {% endif -%}
 {%- endmacro %}
 {% macro nfet(name, d, g, s, b, w, l, fingers=1) -%}
@@ -24,13 +24,17 @@ X{{ name }}{{ "_%d"|format(i) if fingers > 1 else "" }} {{ d }} {{ g }} {{ s }} 
 {{ nfet(name ~ "n", a, on, b, "vss", sw.wn_um, sw.l_um, sw.fingers) }}
 {{ pfet(name ~ "p", a, on_b, b, "vdd", sw.wp_um, sw.l_um, sw.fingers) }}
 {%- endmacro %}
+{% macro inverter(name, out, input, sw) -%}
+{{ nfet(name ~ "n", out, input, "vss", "vss", sw.wn_um, sw.l_um, sw.fingers) }}
+{{ pfet(name ~ "p", out, input, "vdd", "vdd", sw.wp_um, sw.l_um, sw.fingers) }}
+{%- endmacro %}
 {% macro capacitors(name, top, bottom, units, cap) -%}
 {% for i in range(units) -%}
-X{{ name }}_{{ i }} {{ top }} {{ bottom }} {{ kit.capacitor }} W={{ "%g"|format(cap.unit_w_um) }} L={{ "%g"|format(cap.unit_l_um) }}
+X{{ name }}_{{ i }} {{ top }} {{ bottom }} {{ kit.capacitor }} W={{ "%g"|format(cap.unit_w_um) }}{{ kit.length_unit }} L={{ "%g"|format(cap.unit_l_um) }}{{ kit.length_unit }}
 {% endfor -%}
 {%- endmacro %}
 {% macro bjts(name, collector, base, emitter, number) -%}
 {% for i in range(number) -%}
-X{{ name }}_{{ i }} {{ collector }} {{ base }} {{ emitter }} {{ kit.bjt }}
+X{{ name }}_{{ i }} {{ collector }} {{ base }} {{ emitter }}{{ " vss" if kit.bjt_substrate else "" }} {{ kit.bjt }}
 {% endfor -%}
 {%- endmacro %}
