@@ -137,3 +137,23 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``), as first drawn: the discharge testbench read +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), over the limit at three corners, against +0.151 % to +0.170 % with capacitance only. The loops carry milliamperes at the start of each window, and the emitter wiring measured 25 Ω and 26 Ω a side and the collector return 8.3 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which cannot be drawn away.
      - signoff now extracts ``cb_pair`` with wire resistance. The pair was redrawn twice. The first redraw put via arrays on every emitter, 2.4 µm emitter verticals and a guard ring contacted and strapped over its sides, which cut the emitter wiring to 14 Ω and the collector return to 1.6 Ω, but it made the sides' base-to-emitter couplings differ by 0.18 fF and their emitter capacitances by 4 fF, which split the chop states by 0.04 % (+0.201 % at ss with capacitance only), so it was backed out. The second keeps the resistance cut, screens the two sides' emitter stacks from each other, mirrors everything that couples to a base or an emitter, and trims side 1's emitter capacitance with a plate on ground. It is drawn. Swapping single extracted capacitances showed the sensitivities: 3 fF more on one emitter splits the chop states by 0.02 %, 0.1 fF of base-to-emitter coupling by 0.01 %, and 0.1 fF between the emitters raises both by 0.0035 %. The kick of 9.5 mV to 11.8 mV that the t1 side's dump puts on the other side through the shared ground stays open.
      - ``signoff run signoff/frontend_sky130.toml`` with wire resistance, worse chop state: +0.186 % (tt), +0.199 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.171 % (fs); with capacitance only (the same run without the ``[[cell]]`` entry) +0.164 %, +0.175 %, +0.157 %, +0.165 % and +0.154 %. ``study/loop_resistance.py`` on the resistive extraction: emitter 14.1 Ω and 14.7 Ω, collector 1.67 Ω and 1.61 Ω, bottom plates 0.78 Ω and 0.77 Ω. The first layout's figures come from the same run on its generator at commit 3f8ee26.
+   * - DR29
+     - high
+     - SG13G2 at 125 °C: an sg13_lv_nmos with its gate at its source leaks nanoamperes, and a longer one leaks more (1 µm wide, 0.4 V across, tt: 0.8 nA at L = 0.13 µm, 7.8 nA at 0.5 µm and 6.6 nA at 2 µm), so a length fixed against leakage, as on SKY130, makes it worse. The pair's first form grounded the NPN's base through one nfet, which sits through the window with the collector's voltage on its drain. Its leakage drew from the t2 side (``vbe2_mv`` 295 mV against 329 mV with ideal switches) and the schematic read +26 % at tt.
+     - Every switch that touches a held node is a T-switch whose middle node is held at VB while it is off, so both its inner devices sit with their gates at least VBE beyond both ends. Through the window the base carries the collector's voltage, so the base-to-ground switch is a T-switch too (``MBGA``, ``MBGB`` and the tie ``MBGM``). The kit file sets the shortest length on a held node to the kit's least length. The base switches are driven by a local inverter (``MWD``) from ``base_gnd``, because the pair keeps the SKY130 pair's ports (DR32).
+     - ``study/run_discharge.sh -k sg13g2`` on the schematic at tt (runs of this session's design). ``tests/test_render.py`` checks that every MOS on a sampling node or a base reaches only a T-switch middle node.
+   * - DR30
+     - high
+     - SG13G2: the base of each side is joined to its collector through two transmission gates in series. Their pfets' drain junctions to the n-well feed the sampling node of the t2 side through its window, where its discharge current falls to about 9 nA, and the leakage that the window adds is not cancelled by the centred t1 window. With 4 µm pfets the schematic read −1.5 % at tt. At the start of the window the collector is near VDD, where only the pfet conducts, so a narrow gate delays the window at ss (+0.52 % with an 1 µm nfet and a 0.15 µm pfet).
+     - The nfets are 8 µm and the pfets 0.3 µm wide (``switch.base_col``). Wider nfets did not help (16 µm gave −14.8 % at ff, where their turn-off pulled the held node), nor did a narrower second half (2 µm gave −0.22 % at ff and +0.20 % at ss).
+     - ``study/run_discharge.sh -k sg13g2`` on the schematic, worse chop state, pfet and nfet widths swept at tt, ss and ff (this session's runs); the chosen sizes give −0.036 % (tt), +0.094 % (ss), −0.189 % (ff), −0.054 % (sf) and −0.025 % (fs) on the schematic.
+   * - DR31
+     - high
+     - SG13G2 with two npn13G2 a side (ABBA): each leaks about 88 pA from its collector to the substrate at 125 °C (``leak_bjt_pa``), and the held error sat at −0.20 % at ff even with ideal switches (−0.19 % at tt, where a 16 pF capacitor or one device a side gave −0.13 %). With the real switches it read −0.28 % at ff.
+     - One npn13G2 a side, side by side in a ring of dummies. The sizing file allows that pattern (``AB``) besides a common centroid, because chopping removes the two devices' mismatch. A larger C_S was tried instead: 12 pF a side gave −0.13 % at ff but +0.26 % at ss, where the start of the window is slower.
+     - ``study/run_discharge.sh -k sg13g2`` on ideal and real switches at tt, ss and ff (this session's runs).
+   * - DR32
+     - medium
+     - The SG13G2 base has two levels (joined to the collector for the window, grounded otherwise) and needs the window in both senses, while the SKY130 pair's ports carry three levels. ngspice expands subcircuits before it reads ``.if``, so one testbench cannot switch between two port lists.
+     - The SG13G2 pair keeps the SKY130 pair's ports. ``base_gnd`` opens the window and a local inverter makes its complement. ``base_vdd1_b``, ``base_vb1``, ``base_vb1_b`` and their side 2 twins reach no device on SG13G2. Each kit has a testbench adapter (``benches/kits/``, included by signoff for every simulation) that brings out the sampling nodes and junction voltages and gives the reference devices. The SG13G2 adapter also sets a shunt of 1e14 Ω on every node and a gmin of 1e-13 S, without which the operating points of the dummies (every terminal at vss) stopped the runs at tt or ss.
+     - ``tests/test_render.py`` (ports and gates). The SKY130 discharge figures are unchanged by the adapter (``signoff sim signoff/frontend_sky130.toml discharge --corner tt --schematic``: 0.146427 % before and after).

@@ -1,13 +1,8 @@
 * Testbench adapter for SKY130
 
-* Sampling nodes of the pair. Each is brought out through a zero-volt source,
-* so that a bench can either read samp1 and samp2 or drive them and read the
-* source's current. A VCVS probe plus a separate source would add unknowns and
-* move the discharge figures in their sixth digit.
-Vsamp1 samp1 xpair.e1 0
-Vsamp2 samp2 xpair.e2 0
-
-* Emitter-base voltages of the pair, as probes
+* Sampling nodes and emitter-base voltages of the pair, as probes
+Esamp1 samp1 0 xpair.e1 0 1
+Esamp2 samp2 0 xpair.e2 0 1
 Ejunc1 junc1 0 xpair.e1 xpair.b1 1
 Ejunc2 junc2 0 xpair.e2 xpair.b2 1
 
@@ -24,3 +19,14 @@ XQ2 cathode cathode anode sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1 0 vb sample sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2 0 vb sample sky130_fd_pr__pnp_05v5_W3p40L3p40
 .ends hold_reference
+
+* Hold points of the sampling nodes for the leakage bench, which instantiates
+* hold_points and drives hold1 and hold2. The sampling nodes are made global
+* so that the subcircuit reaches them. A hold source placed at the top level
+* would be in every bench, and its two extra unknowns move the discharge
+* figures at the level of the solver's tolerance.
+.global xpair.e1 xpair.e2
+.subckt hold_points hold1 hold2
+Vhold1 hold1 xpair.e1 0
+Vhold2 hold2 xpair.e2 0
+.ends hold_points

@@ -1,0 +1,107 @@
+"""SG13G2 layout generators"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from drawdown_sizer.layout import sizing_json
+from drawdown_sizer.render import render_cell
+from drawdown_sizer.sizing import load_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ROOT / "layout" / "sg13g2"
+PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+CELLS = ["vb_branch", "cb_pair"]
+
+needs_klayout = pytest.mark.skipif(shutil.which(PYTHON) is None, reason=f"no KLayout Python at {PYTHON}")
+
+
+def generate(cell, folder):
+    environment = {**os.environ, "LAYOUT_OUT": str(folder), "LAYOUT_SRC": str(SOURCES)}
+    return subprocess.run([PYTHON, str(SOURCES / f"{cell}.py")], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def gds_labels(path, cell):
+    """(text, layer, datatype) of every label in one structure of a GDS file."""
+    data = path.read_bytes()
+    labels, offset, structure, layer, texttype, in_text = [], 0, None, None, None, False
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        kind, body = data[offset + 2], data[offset + 4:offset + length]
+        if kind == 0x06:
+            structure = body.rstrip(b"\0").decode()
+        elif kind == 0x0C:
+            in_text, layer, texttype = True, None, None
+        elif kind == 0x0D and in_text:
+            layer = int.from_bytes(body[:2], "big")
+        elif kind == 0x16 and in_text:
+            texttype = int.from_bytes(body[:2], "big")
+        elif kind == 0x19 and in_text and structure == cell:
+            labels.append((body.rstrip(b"\0").decode(), layer, texttype))
+        elif kind == 0x11:
+            in_text = False
+        offset += length
+    return labels
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2")
+    sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
+    (folder / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
+    for cell in CELLS:
+        print(f"drawing {cell}")
+        result = generate(cell, folder)
+        assert result.returncode == 0, result.stderr
+    return folder, sizing
+
+
+@needs_klayout
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_sizing_fails_clearly(cell, tmp_path):
+    result = generate(cell, tmp_path)
+    assert result.returncode != 0
+    assert "no sizing at" in result.stderr
+    assert not (tmp_path / f"{cell}.gds").exists()
+
+
+@needs_klayout
+@pytest.mark.parametrize("cell", CELLS)
+def test_garbled_sizing_fails_clearly(cell, tmp_path):
+    (tmp_path / "sizing.json").write_text('{"kit": {"name": "sg13g2"}, "capacitor": ')
+    result = generate(cell, tmp_path)
+    assert result.returncode != 0
+    assert "not readable JSON" in result.stderr
+    assert not (tmp_path / f"{cell}.gds").exists()
+
+
+@needs_klayout
+def test_sizing_without_a_key_fails_clearly(tmp_path):
+    (tmp_path / "sizing.json").write_text('{"kit": {"name": "sg13g2"}}')
+    result = generate("cb_pair", tmp_path)
+    assert result.returncode != 0
+    assert "has no 'capacitor'" in result.stderr
+
+
+@needs_klayout
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_port_is_labelled_on_a_pin(cell, built):
+    folder, sizing = built
+    netlist = render_cell(cell, sizing, "sizing/sg13g2.toml")
+    header = next(line for line in netlist.splitlines() if line.startswith(".subckt"))
+    ports = header.split()[2:]
+    pins = {text for text, layer, datatype in gds_labels(folder / f"{cell}.gds", cell) if datatype == 2}
+    assert set(ports) - pins == set()
+
+
+@needs_klayout
+def test_pair_labels_its_probed_nets(built):
+    folder, _ = built
+    texts = {text for text, _, _ in gds_labels(folder / "cb_pair.gds", "cb_pair")}
+    assert {"c1", "c2", "b1", "b2"} <= texts

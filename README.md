@@ -1,17 +1,17 @@
 # drawdown-sizer
 
-drawdown-sizer sizes, lays out and checks the front end of a capacitively biased BJT temperature sensor on two open PDKs, SKY130 at 1.2 V and IHP SG13G2 at 1.0 V. The front end is the one of "A Sub-1 V Capacitively Biased BJT-Based Temperature Sensor With an Inaccuracy of ±0.15 °C (3σ) From −55 °C to 125 °C" (Sections II and IV): CB pairs whose PNPs are switched at the base, an auxiliary branch that holds the cut-off level VB, T-switches on every sampling node, and an auto-zeroed inverter-based first integrator of a charge-balancing ΔΣ modulator.
+drawdown-sizer sizes, lays out and checks the front end of a capacitively biased BJT temperature sensor on two open PDKs, SKY130 at 1.2 V and IHP SG13G2 at 1.0 V. The front end is the one of "A Sub-1 V Capacitively Biased BJT-Based Temperature Sensor With an Inaccuracy of ±0.15 °C (3σ) From −55 °C to 125 °C" (Sections II and IV): CB pairs whose BJTs are switched at the base, an auxiliary branch that holds the level VB, T-switches on every sampling node, and an auto-zeroed inverter-based first integrator of a charge-balancing ΔΣ modulator.
 
-One sizing file per kit drives both views of each cell. The netlists are rendered from Jinja2 templates, and the layouts are drawn by Magic Tcl generators that read the same sizes, so a changed size changes both.
+One sizing file per kit drives both views of each cell. The netlists are rendered from Jinja2 templates, and the layouts are drawn by generators that read the same sizes (Magic Tcl on SKY130, KLayout Python with the kit's PCells on SG13G2), so a changed size changes both.
 
 ## Set-up
 
-You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngspice, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on your `PATH`. On a fresh machine two commands do all the set-up:
+You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngspice, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, a Python with the `klayout` module named by `$PYTHON_EXE`, and the `signoff` command on your `PATH`. On a fresh machine two commands do all the set-up:
 
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. `make KIT=sg13g2` does the same for SG13G2. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
 
 ## Sign-off
 
@@ -21,25 +21,38 @@ The project is signed off by the machine's `signoff` command, which runs DRC, LV
 
 | cell | contents |
 |---|---|
-| `cb_pair` | two CB branches (sides 1 and 2), each with an 8 pF sampling capacitor of MIM units placed common-centroid across the pair, two PNPs in one array with a dummy ring and a guard ring, base switches to VDD, ground and VB, a precharge T-switch from VDD, a transfer T-switch to its output and a bottom-plate switch to ground, and a switch that joins the two bottom plates during the transfer |
-| `vb_branch` | the emitter-switched auxiliary branch, discharged for t1, that holds VB on its own 8 pF capacitor |
+| `cb_pair` | two CB branches (sides 1 and 2), each with an 8 pF sampling capacitor of MIM units placed common-centroid across the pair, its BJTs in one array with a dummy ring and a guard ring, the base switches, a precharge T-switch from VDD, a transfer T-switch to its output and a bottom-plate switch to ground, and a switch that joins the two bottom plates during the transfer |
+| `vb_branch` | the auxiliary branch, discharged for t1 through a switch in series with its BJT, that holds VB on its own 8 pF capacitor |
+
+The two kits differ in the BJT and the base switching:
+
+| item | SKY130 | SG13G2 |
+|---|---|---|
+| supply | 1.2 V | 1.0 V |
+| BJT a side | two sky130_fd_pr__pnp_05v5_W3p40L3p40, emitter on C_S | one npn13G2, collector on C_S, emitter and substrate at ground |
+| base through the window | ground | joined to the collector by two transmission gates in series |
+| base outside the window | VDD until 2 ns before the window, VB after it | ground, through a T-switch |
+| capacitor unit | cap_mim_m3_1, 22.2 µm square | cap_cmim, 25.8 µm square |
+| layout generators | Magic Tcl, `layout/sky130/` | KLayout Python with the kit's PCells, `layout/sg13g2/` |
 
 ### cb_pair ports
 
 | port | direction | function |
 |---|---|---|
-| `vdd`, `vss` | supply | 1.2 V analog supply and ground (the PNP collectors are the substrate) |
-| `vb` | input | cut-off level from `vb_branch`, also the middle node of every T-switch while it is off |
+| `vdd`, `vss` | supply | analog supply (1.2 V on SKY130, 1.0 V on SG13G2) and ground |
+| `vb` | input | level from `vb_branch`: the SKY130 base's cut-off level, and on both kits the middle node of every T-switch while it is off |
 | `out1`, `out2` | output | the two sides' sampling nodes, through the transfer T-switches |
 | `prech1`, `prech1_b` | input | precharge of side 1 to VDD (asserted high, with its complement) |
-| `base_vdd1_b` | input | side 1 base to VDD (asserted low) |
-| `base_gnd1` | input | side 1 base to ground, the discharge window |
-| `base_vb1`, `base_vb1_b` | input | side 1 base to VB |
+| `base_vdd1_b` | input | SKY130: side 1 base to VDD (asserted low) |
+| `base_gnd1` | input | side 1 discharge window: on SKY130 the base to ground, on SG13G2 the base to the collector |
+| `base_vb1`, `base_vb1_b` | input | SKY130: side 1 base to VB |
 | `prech2` ... `base_vb2_b` | input | the same for side 2 |
 | `xfer`, `xfer_b` | input | transfer of both sides to the outputs, with the two bottom plates joined |
 | `bot_gnd` | input | each side's bottom plate to ground through its own switch, released during the transfer |
 
-The base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. The base must reach VB no later than the ground switch opens (`base_vb1` rising no later than `base_gnd1` falling). If the base floats even briefly, the turn-off charge of the 50 µm ground switch pulls it below ground and the PNP goes on conducting at many times I1. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates joined and floating, so only the differential charge is passed on.
+The SG13G2 pair keeps these ports, so that one testbench drives both kits. On SG13G2 `base_gnd1` alone sets the base (a local inverter makes its complement), and `base_vdd1_b`, `base_vb1`, `base_vb1_b` and their side 2 twins reach no device.
+
+On SKY130 the base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. The base must reach VB no later than the ground switch opens (`base_vb1` rising no later than `base_gnd1` falling). If the base floats even briefly, the turn-off charge of the 50 µm ground switch pulls it below ground and the PNP goes on conducting at many times I1. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates joined and floating, so only the differential charge is passed on.
 
 ### vb_branch ports
 
@@ -48,11 +61,13 @@ The base of each side must be held at exactly one level at a time: VDD during pr
 | `vdd`, `vss` | supply | as above |
 | `vb` | output | the held cut-off level |
 | `vb_prech_b` | input | precharge of the holding capacitor (asserted low) |
-| `vb_dis`, `vb_dis_b` | input | emitter switch, closed for the t1 window |
+| `vb_dis`, `vb_dis_b` | input | switch in series with the BJT (to the PNP's emitter on SKY130, the NPN's collector on SG13G2), closed for the t1 window |
 
 ## Testbenches
 
-The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same PNPs at I1 and I1/32. It runs both chop states and reports the worse. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same BJTs at I1 and I1/32. It runs both chop states and reports the worse. It is one deck for both kits: each kit's adapter in `benches/kits/` brings out the sampling nodes and junction voltages and gives the reference devices. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+
+### SKY130
 
 These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells, worse chop state (state 1 at every corner). signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %.
 
@@ -70,7 +85,9 @@ Two planted faults guard the switches. `base_switch_min_width` (the base-to-grou
 
 ## Layout
 
-The generators in `layout/sky130/` are run by `drawdown-sizer layout`, which writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. Devices come from the PDK's device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
+The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
+
+The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of side 2 in the middle of the array, and capacitor rows with side 1 at both ends. It refuses other patterns. Side 1's outer capacitor units are reached round the top of the array, and a plate on side 2's collector (`TRIM_HEIGHT` in `layout/sg13g2/cb_pair.py`) evens the two collectors' capacitance. It was set from extractions of this layout and must be set again when the routing or the unit size changes.
 
 ## Documents
 

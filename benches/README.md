@@ -6,13 +6,15 @@ The testbenches that signoff runs on the extracted cells are kept here as plain 
 
 `discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The VB branch discharges for 1 µs from 2 µs, the t2 side for 32 µs from 4 µs and the t1 side for 1 µs centred in the t2 window. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends, where the transfer would start. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
 
-The reference is m·VT·ln 32 from two operating points of two PNPs in parallel, as on each side, biased by ideal currents I1 and I1/32 with base and collector at ground. I1 is the current at which these PNPs take the t1 side's own emitter-base voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the emitter's slope. VT is kT/q at the simulated temperature.
+The reference is m·VT·ln 32 from two operating points of the kit's reference devices (`pair_reference`, as many BJTs in parallel as on each side), biased by ideal currents I1 and I1/32 with the substrate junction at zero bias. I1 is the current at which these devices take the t1 side's own junction voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the sampling node's slope. VT is kT/q at the simulated temperature.
+
+The deck is the same on both kits. The pair keeps one port list, and each kit's adapter in `kits/` (which signoff includes in every simulation through `[spice] include`) brings out the sampling nodes (`samp1`, `samp2`: the PNP emitters on SKY130, the NPN collectors on SG13G2) and the junction voltages (`junc1`, `junc2`), and gives `pair_reference`. On SG13G2 the adapter also sets the shunt and gmin that let the operating points converge.
 
 | figure | unit | meaning |
 |---|---|---|
 | `dvbe_error_pct` | % | held ΔVBE against the reference (the dvbe_error row) |
 | `window_error_pct` | % | ΔVBE of the two emitters at their window ends against the reference |
-| `after_window_ns` | ns | charge drawn by the t1 side's PNP after its window end, as time at I1, from the exponential law between the reference points |
+| `after_window_ns` | ns | charge drawn by the t1 side's BJT after its window end, as time at I1, from the exponential law between the reference points |
 | `kick_mv` | mV | largest departure of the t2 side from its own straight line while the t1 side opens and closes |
 | `step1_mv`, `step2_mv` | mV | rise of each side's emitter over 200 ns after its window end, with the conduction after the window added back |
 | `vb_drift_mv` | mV | change of VB from the end of its own window to the read |
@@ -27,11 +29,40 @@ To run the bench outside signoff, on any pair of netlists and at one corner, use
 
     study/run_discharge.sh build/netlists/sky130 build/study/discharge ss
     study/run_discharge.sh -p gap=1n build/netlists/sky130 build/study/gap ss
+    study/run_discharge.sh -k sg13g2 -p t1start=1 build/netlists/sg13g2 build/study/start tt
 
-The `-p` option overrides a parameter of the deck. The studies use these:
+The `-k` option names the kit (`sky130` by default), and the `-p` option overrides a parameter of the deck. The studies use these:
 
 | parameter | default | meaning |
 |---|---|---|
 | `gap` | 0 | delay of the VB switch closing after the ground switch opens, negative for an overlap |
 | `vbon` | 2 µs | start of the VB branch's window |
 | `t1len` | 1 µs | length of the t1 window and of the VB branch's window |
+| `t1start` | 0 | 1 opens the t1 window together with the t2 window instead of centring it |
+
+## leakage
+
+`leakage.sp` puts `cb_pair` and `vb_branch` in the hold state at 125 °C and reads the DC current that each held node draws. Precharge, transfer and the VB branch are off, each base is at its hold level (VB on SKY130, ground on SG13G2), the bottom plates are grounded and the outputs sit at vdd/2. The t1 side's sampling node is held at VBE1, the t2 side's at VBE2 and VB at VBE1. VBE1 and VBE2 come from the reference devices (`pair_reference`) biased at I1 = VT·C_S/t1, with C_S = 8 pF and t1 = 1 µs, and at I1/32. A separate copy of one side's BJTs (`hold_reference` in the kit's adapter) is held at VBE1 in the same bias, so the device's own share can be told apart from the switches. The deck solves one operating point for each chop state and prints the raw voltages and currents, and `leakage.py` turns them into figures.
+
+The sampling nodes are held through `hold_points`, a subcircuit of the kit's adapter that reaches them as global nodes, so other benches that include the adapter are not changed. A current is positive where it leaves the held node, which is where the leakage would discharge the node if it were not held. Each figure carries the chop state of larger magnitude, and the `chop0_` and `chop1_` figures give both states.
+
+| figure | unit | meaning |
+|---|---|---|
+| `leak_t1_pa` | pA | current drawn from the t1 side's sampling node at VBE1 |
+| `leak_t2_pa` | pA | current drawn from the t2 side's sampling node at VBE2 |
+| `leak_bjt_pa` | pA | current drawn by one side's BJTs alone at VBE1 (on SG13G2, mostly the npn13G2's collector-substrate junction) |
+| `leak_vb_pa` | pA | current drawn from VB at VBE1 by the VB branch, every T-switch middle node and, on SKY130, both bases |
+| `leak_t1_chop`, `leak_t2_chop`, `leak_bjt_chop`, `leak_vb_chop` | | chop state of each figure |
+| `vbe1_mv`, `vbe2_mv` | mV | held values from the reference devices |
+
+The post script refuses a run, with exit status 1 and no figure printed, when a raw value is missing, printed twice or not a finite number, when the log holds an ngspice error, when a held node is more than 1 mV from its target, or unless VBE1 > VBE2 > 0.
+
+You run the bench through signoff. Note that the tt, ss and fs corners are defined at other temperatures, so give 125 °C explicitly:
+
+    signoff sim signoff/frontend_sg13g2.toml leakage --corner tt --schematic --at temp=125
+
+On SG13G2 the hand value of `leak_bjt_pa` comes from the npn13G2 model card:
+
+    python3 study/leak_bjt_hand.py --volts 0.451 --devices 1 --gmin 1e-13
+
+The script sums the VBIC reverse junction currents on the collector with the card's temperature scaling, and adds the gmin that ngspice places across each of the three junctions on the collector (0.14 pA of 87 pA at tt with the adapter's gmin of 0.1 pS). `tests/test_leakage.py` runs the bench at tt, takes the device count and gmin from the adapter, and holds the two within 1 %.
