@@ -16,7 +16,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SG13G2 at 125 °C: the npn13G2's collector-to-substrate junction leaks 85 pA to 87 pA onto the sampling node, twelve times the leakage budget, and moves ΔVBE by −0.25 % to +0.28 % with the window placement and the reference.
      - The t1 window is centred in the t2 window so that leakage common to both branches cancels to first order. The ideal reference is taken from DC points with the substrate junction at zero bias. C_S is sized per kit.
-     - Not built yet. The SG13G2 leakage testbench (``leak_bjt_pa``) and the SG13G2 discharge testbench at 125 °C, run once with the centred window and once with the t1 window at the start of t2, will cover it.
+     - Leakage testbench (``signoff sim signoff/frontend_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 87.3 pA a device at every corner, against 87.27 pA by hand from the model card (``study/leak_bjt_hand.py``, 97 % of it the collector-substrate junction). Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) −0.141 % (tt), −0.092 % (ss), −0.120 % (ff), −0.221 % (sf) and −0.058 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.585 %, −0.495 %, −0.692 %, −0.639 % and −0.539 %. The centred window removes 0.40 % to 0.57 %. The miss at sf is open in ``signoff/pending``.
    * - DR2
      - high
      - SKY130 at 125 °C with ideal switches: the plan put the floor of ΔVBE against m·VT·ln 32 at +0.19 % to +0.23 % for C_S from 2 pF to 8 pF, from a current ratio near 32.2 and the base step through the emitter-base junction.
@@ -46,12 +46,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - A base switch at minimum width: the first hand calculation counted only R_on·(I_B1 − I_B2), 0.02 % to 0.035 % on SKY130, and expected the planted fault to pass. DR20 showed that the start delay of the dump through the base dominates.
      - The design is not weakened. The fault ``base_switch_min_width`` sets the base-to-ground switch to 0.42 µm by 0.15 µm in one finger in the sizing file, and its build re-renders the netlists and redraws the layouts. The drawn switch is 50 µm (10 fingers of 5 µm), at most 0.38 ns of start delay (DR20).
-     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners.
+     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm, and the schematic reads +1.13 % at ss and +0.03 % at tt (``study/run_discharge.sh -k sg13g2``).
    * - DR8
      - medium
      - A T-switch collapsed to one device: a single nfet_01v8 leaks 15 pA at ff where about 60 pA would be needed, a pfet_01v8 with L of 0.5 µm or more leaks under 1 pA, and leakage common to both branches cancels with the centred t1 window. SG13G2's minimum lv NMOS leaks 0.18 nA to 1.25 nA and may bite.
      - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
-     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device``.
+     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. On the schematic the held error moves from −0.036 % to −0.033 % at tt and from −0.189 % to −0.182 % at ff (``study/run_discharge.sh -k sg13g2``), while the window-end error moves from −0.30 % to −0.92 % and from −0.55 % to −2.89 %. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
    * - DR9
      - high
      - A best-corner fault that re-runs only ``render`` leaves the old sizing in the extraction, so ``cold_conversion`` still passes. Re-running the optimiser over 45 corner points a candidate does not fit CI, and Python's ``min`` over a list that holds NaN depends on the order.

@@ -83,6 +83,22 @@ The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt
 
 Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.0011 %, so it is a listed miss in `signoff/pending`.
 
+### SG13G2
+
+These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance. Chop state 0 is the worse at every corner. The second column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`).
+
+| corner | held error, centred t1 | held error, t1 at the start of t2 | window-end error | kick on the idle side | VB drift |
+|---|---|---|---|---|---|
+| tt | −0.141 % | −0.585 % | −0.002 % | 0.65 mV | −52.8 mV |
+| ss | −0.092 % | −0.495 % | +0.064 % | 0.58 mV | −11.5 mV |
+| ff | −0.120 % | −0.692 % | +0.074 % | 0.71 mV | −181 mV |
+| sf | −0.221 % | −0.639 % | −0.087 % | 0.64 mV | −9.9 mV |
+| fs | −0.058 % | −0.539 % | +0.087 % | 0.65 mV | −108 mV |
+
+The row is missed at sf, which stays open in `signoff/pending`. The schematic gives −0.036 % to +0.094 % at the same corners, and the move to the layout has not been analysed yet. The centred window removes 0.40 % to 0.57 % of error that leakage common to both sides would otherwise leave, most of it the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 87.3 pA a device at 125 °C (`leak_bjt_pa`, tt), against 87.27 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 181 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does.
+
+The base switch at the kit's least width (`base_switch_min_width`) gives +1.13 % at ss on the schematic. The collapsed T-switches (`tswitch_single_device`) move the held error by at most 0.01 % on the schematic: they leak about 1 nA into both sampling nodes, which the centred window cancels. That fault is a listed miss.
+
 ## Layout
 
 The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
