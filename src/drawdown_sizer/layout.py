@@ -82,6 +82,21 @@ def klayout_command():
     return [python]
 
 
+def run_generator(tool, arguments, generator, cell, out, environment):
+    """Run one cell's generator in the output folder; it must leave CELL.gds there."""
+    if not generator.is_file():
+        raise LayoutError(f"no layout generator {generator}")
+    log = out / f"{cell}.{tool.lower()}.log"
+    gds = out / f"{cell}.gds"
+    gds.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(arguments, cwd=out, env=environment,
+                                stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not gds.is_file():
+        raise LayoutError(f"{cell}: {tool} exited with {result.returncode}; see {log}")
+    return gds
+
+
 def build_layouts(sizing, source, root, out, cells=CELLS, pdk_root=None):
     if sizing["kit"]["name"] == "sg13g2":
         return build_klayout(sizing, source, root, out, cells, pdk_root)
@@ -92,18 +107,9 @@ def build_layouts(sizing, source, root, out, cells=CELLS, pdk_root=None):
     sources = root / "layout" / "sky130"
     built = []
     for cell in cells:
-        generator = sources / f"{cell}.tcl"
-        if not generator.is_file():
-            raise LayoutError(f"no layout generator {generator}")
-        log = out / f"{cell}.magic.log"
         environment = {**os.environ, "LAYOUT_OUT": str(out), "LAYOUT_SRC": str(sources), "LAYOUT_CELL": cell}
-        with open(log, "w") as handle:
-            result = subprocess.run(command + [str(sources / "build.tcl")], cwd=out, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-        gds = out / f"{cell}.gds"
-        if result.returncode != 0 or not gds.is_file():
-            raise LayoutError(f"{cell}: Magic exited with {result.returncode}; see {log}")
-        built.append(gds)
+        built.append(run_generator("Magic", command + [str(sources / "build.tcl")], sources / f"{cell}.tcl",
+                                   cell, out, environment))
     return built
 
 
@@ -115,18 +121,5 @@ def build_klayout(sizing, source, root, out, cells=CELLS, pdk_root=None):
     sources = root / "layout" / "sg13g2"
     environment = {**os.environ, "LAYOUT_OUT": str(out), "LAYOUT_SRC": str(sources),
                    "PDK_ROOT": str(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))}
-    built = []
-    for cell in cells:
-        generator = sources / f"{cell}.py"
-        if not generator.is_file():
-            raise LayoutError(f"no layout generator {generator}")
-        log = out / f"{cell}.klayout.log"
-        gds = out / f"{cell}.gds"
-        gds.unlink(missing_ok=True)
-        with open(log, "w") as handle:
-            result = subprocess.run(command + [str(generator)], cwd=out, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0 or not gds.is_file():
-            raise LayoutError(f"{cell}: the KLayout generator exited with {result.returncode}; see {log}")
-        built.append(gds)
-    return built
+    return [run_generator("KLayout", command + [str(sources / f"{cell}.py")], sources / f"{cell}.py",
+                          cell, out, environment) for cell in cells]
