@@ -16,12 +16,10 @@ SOURCES = ROOT / "layout" / "sg13g2"
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 CELLS = ["vb_branch", "cb_pair"]
 
-needs_klayout = pytest.mark.skipif(shutil.which(PYTHON) is None, reason=f"no KLayout Python at {PYTHON}")
 
-
-def generate(cell, folder):
-    environment = {**os.environ, "LAYOUT_OUT": str(folder), "LAYOUT_SRC": str(SOURCES)}
-    return subprocess.run([PYTHON, str(SOURCES / f"{cell}.py")], cwd=folder, env=environment,
+def generate(cell, folder, sources=SOURCES):
+    environment = {**os.environ, "LAYOUT_OUT": str(folder), "LAYOUT_SRC": str(sources)}
+    return subprocess.run([PYTHON, str(sources / f"{cell}.py")], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=300)
 
 
@@ -62,7 +60,6 @@ def built(tmp_path_factory):
     return folder, sizing
 
 
-@needs_klayout
 @pytest.mark.parametrize("cell", CELLS)
 def test_missing_sizing_fails_clearly(cell, tmp_path):
     result = generate(cell, tmp_path)
@@ -71,7 +68,6 @@ def test_missing_sizing_fails_clearly(cell, tmp_path):
     assert not (tmp_path / f"{cell}.gds").exists()
 
 
-@needs_klayout
 @pytest.mark.parametrize("cell", CELLS)
 def test_garbled_sizing_fails_clearly(cell, tmp_path):
     (tmp_path / "sizing.json").write_text('{"kit": {"name": "sg13g2"}, "capacitor": ')
@@ -81,7 +77,6 @@ def test_garbled_sizing_fails_clearly(cell, tmp_path):
     assert not (tmp_path / f"{cell}.gds").exists()
 
 
-@needs_klayout
 def test_sizing_without_a_key_fails_clearly(tmp_path):
     (tmp_path / "sizing.json").write_text('{"kit": {"name": "sg13g2"}}')
     result = generate("cb_pair", tmp_path)
@@ -89,7 +84,6 @@ def test_sizing_without_a_key_fails_clearly(tmp_path):
     assert "has no 'capacitor'" in result.stderr
 
 
-@needs_klayout
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_port_is_labelled_on_a_pin(cell, built):
     folder, sizing = built
@@ -100,8 +94,26 @@ def test_every_port_is_labelled_on_a_pin(cell, built):
     assert set(ports) - pins == set()
 
 
-@needs_klayout
 def test_pair_labels_its_probed_nets(built):
     folder, _ = built
     texts = {text for text, _, _ in gds_labels(folder / "cb_pair.gds", "cb_pair")}
     assert {"c1", "c2", "b1", "b2"} <= texts
+
+
+@pytest.mark.parametrize("fault", ["sg13g2_base_switch_min_width", "sg13g2_tswitch_single_device"])
+def test_fault_patch_applies_and_draws(fault, tmp_path):
+    tree = tmp_path / "tree"
+    for part in ("layout/sg13g2", "src/drawdown_sizer/templates", "sizing"):
+        shutil.copytree(ROOT / part, tree / part)
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    print(f"applying {patch.name}")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tree, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # Draw the pair from the patched generator and sizing
+    sizing = load_sizing(tree / "sizing" / "sg13g2.toml")
+    (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
+    print(f"drawing cb_pair with {fault}")
+    result = generate("cb_pair", tmp_path, tree / "layout" / "sg13g2")
+    assert result.returncode == 0, result.stderr

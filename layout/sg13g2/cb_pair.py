@@ -14,7 +14,7 @@ PORTS = ["vdd", "vss", "vb", "out1", "out2", "prech1", "prech1_b", "base_vdd1_b"
 SHARED = ["vdd", "vss", "vb", "xfer", "xfer_b"]
 SIDE_PORTS = ["out", "prech", "prech_b", "base_gnd"]
 UNUSED = ["base_vdd{k}_b", "base_vb{k}", "base_vb{k}_b"]
-TRIM_HEIGHT = 23.4
+TRIM_HEIGHT = 24.37
 
 
 def side_rows(canvas, sizing):
@@ -33,33 +33,35 @@ def side_rows(canvas, sizing):
         fingers = int(sizing["switch"][entry].get("fingers", 1))
         return Device(canvas, name, kind, w, l, fingers, {"d": d, "g": g, "s": s})
 
+    tall = [Tap(canvas, "n", "vss"),
+            fet("MBCBn", "n", wn_col, l_col, "b", "base_gnd", "bm", "base_col"),
+            fet("MBCAn", "n", wn_col, l_col, "bm", "base_gnd", "c", "base_col"),
+            Tap(canvas, "n", "vss")]
     nrow = [Tap(canvas, "n", "vss"),
             fet("MWDn", "n", wn_drv, l_drv, "win_b", "base_gnd", "vss", "base_driver"),
             fet("MBGB", "n", w_gnd, l_gnd, "vss", "win_b", "gm", "base_gnd"),
             fet("MBGA", "n", w_gnd, l_gnd, "gm", "win_b", "b", "base_gnd"),
-            fet("MBGMn", "n", wn_gm, l_gm, "gm", "base_gnd", "vb", "base_gnd_mid"),
-            fet("MBCBn", "n", wn_col, l_col, "b", "base_gnd", "bm", "base_col"),
             fet("MBCMn", "n", wn_cm, l_cm, "bm", "win_b", "vb", "base_col_mid"),
-            fet("MBCAn", "n", wn_col, l_col, "bm", "base_gnd", "c", "base_col"),
+            fet("MBGMn", "n", wn_gm, l_gm, "vb", "base_gnd", "gm", "base_gnd_mid"),
             fet("MPMn", "n", wn_pm, l_pm, "pm", "prech_b", "vb", "precharge_mid"),
-            fet("MTMn", "n", wn_tm, l_tm, "tm", "xfer_b", "vb", "transfer_mid"),
-            fet("MTAn", "n", wn_tr, l_tr, "c", "xfer", "tm", "transfer"),
-            fet("MTBn", "n", wn_tr, l_tr, "tm", "xfer", "out", "transfer"),
+            fet("MTMn", "n", wn_tm, l_tm, "vb", "xfer_b", "tm", "transfer_mid"),
+            fet("MTBn", "n", wn_tr, l_tr, "out", "xfer", "tm", "transfer"),
+            fet("MTAn", "n", wn_tr, l_tr, "tm", "xfer", "c", "transfer"),
             Tap(canvas, "n", "vss")]
     prow = [Tap(canvas, "p", "vdd"),
             fet("MWDp", "p", wp_drv, l_drv, "win_b", "base_gnd", "vdd", "base_driver"),
             fet("MBGMp", "p", wp_gm, l_gm, "gm", "win_b", "vb", "base_gnd_mid"),
             fet("MBCBp", "p", wp_col, l_col, "b", "win_b", "bm", "base_col"),
-            fet("MBCMp", "p", wp_cm, l_cm, "bm", "base_gnd", "vb", "base_col_mid"),
-            fet("MBCAp", "p", wp_col, l_col, "bm", "win_b", "c", "base_col"),
-            fet("MPA", "p", w_pre, l_pre, "vdd", "prech_b", "pm", "precharge"),
-            fet("MPB", "p", w_pre, l_pre, "pm", "prech_b", "c", "precharge"),
             fet("MPMp", "p", wp_pm, l_pm, "pm", "prech", "vb", "precharge_mid"),
-            fet("MTMp", "p", wp_tm, l_tm, "tm", "xfer", "vb", "transfer_mid"),
-            fet("MTAp", "p", wp_tr, l_tr, "c", "xfer_b", "tm", "transfer"),
-            fet("MTBp", "p", wp_tr, l_tr, "tm", "xfer_b", "out", "transfer"),
+            fet("MTMp", "p", wp_tm, l_tm, "vb", "xfer", "tm", "transfer_mid"),
+            fet("MBCMp", "p", wp_cm, l_cm, "vb", "base_gnd", "bm", "base_col_mid"),
+            fet("MBCAp", "p", wp_col, l_col, "bm", "win_b", "c", "base_col"),
+            fet("MPB", "p", w_pre, l_pre, "c", "prech_b", "pm", "precharge"),
+            fet("MPA", "p", w_pre, l_pre, "pm", "prech_b", "vdd", "precharge"),
+            fet("MTBp", "p", wp_tr, l_tr, "out", "xfer_b", "tm", "transfer"),
+            fet("MTAp", "p", wp_tr, l_tr, "tm", "xfer_b", "c", "transfer"),
             Tap(canvas, "p", "vdd")]
-    return [("n", nrow), ("p", prow)]
+    return [("n", tall), ("n", nrow), ("p", prow)]
 
 
 def check_patterns(rows, bjt, units):
@@ -111,7 +113,7 @@ def build():
     bjt_columns = len(bjt[0])
     x0 = -(bjt_columns - 1) * 2.9
     array = NpnArray(canvas, bjt, {"A": ("c1", "b1"), "B": ("c2", "b2")}, x0, 0.0, dummy_top="Metal2",
-                     outward="B").build()
+                     outward="B", shielded=True).build()
     ring = guard_ring(canvas, array.outline.grown(0.5), inward=0.5)
     active_y = array.row_y(active_row)
     x_a = array.column_x(bjt[active_row].index("A"))
@@ -119,12 +121,14 @@ def build():
     channel_1 = bjt[active_row].index("A")
     channel_2 = bjt[active_row].index("B")
     y_stack = (ring.y2 + 12.7, ring.y2 + 17.7)
-    jog_y = {"c1": ring.y1 - 1.6, "b1": ring.y1 - 2.6, "c2": ring.y1 - 1.6, "b2": ring.y1 - 2.6}
+    jog_y = {"c1": ring.y1 - 1.6, "b1": ring.y1 - 2.9, "c2": ring.y1 - 1.6, "b2": ring.y1 - 2.9}
+    y_shield = ring.y1 - 2.25
     lanes = {}
     for channel, c_net, b_net in ((channel_1, "c1", "b1"), (channel_2, "c2", "b2")):
         lanes[c_net] = array.draw_lane(channel, c_net, jog_y[c_net] - 0.4, y_stack[0] + 0.5)
         lanes[b_net] = array.draw_lane(channel, b_net, jog_y[b_net] - 0.4, active_y + 0.3)
-    for net, reach in (("c1", (lanes["c1"].x1, lanes["c2"].x1 - 1.8)), ("c2", (lanes["c2"].x1, ring.x2 - 0.2))):
+    x_reach = lanes["c2"].x1 - 0.5
+    for net, reach in (("c1", (lanes["c1"].x1, x_reach - 1.8)), ("c2", (x_reach, ring.x2 - 0.2))):
         lane = lanes[net]
         upper = Box(lane.x1, active_y + 3.6, lane.x2, y_stack[0] + 0.5)
         canvas.box("Metal5", upper)
@@ -135,14 +139,14 @@ def build():
     # Run side 1's emitter up into a block over the dummies on its left, side 2's down to its switch
     band = (ring.y2 + 3.35, ring.y2 + 11.7)
     a_block = Box(array.outline.x1 + 1.6, active_y - 0.7, x_a + 0.8, band[1])
-    if a_block.x2 > lanes["c1"].x1 - 1.0:
+    if a_block.x2 > lanes["c1"].x1 - 0.5:
         fail("side 1's emitter block runs into its collector lane")
     for layer in ("Metal3", "Metal4", "Metal5"):
         canvas.box(layer, a_block)
     canvas.vias("Via3", a_block)
     canvas.vias("Via4", a_block)
     canvas.stack(Box(a_block.x1 + 0.2, ring.y2 - 0.8, a_block.x2 - 0.2, ring.y2), "Metal1", "Metal4")
-    mbot2_top = jog_y["b1"] - 2.0
+    mbot2_top = ring.y1 - 4.6
     b_stripe = Box(x_b - 1.0, mbot2_top, x_b + 1.0, active_y + 0.65)
     if b_stripe.x1 < lanes["b1"].x2 + 0.45 or b_stripe.x2 > min(lanes["c2"].x1, lanes["b2"].x1) - 0.45:
         fail("side 2's emitter stripe runs into a lane")
@@ -280,15 +284,19 @@ def build():
     # Draw the switch block once for side 1 and mirror it for side 2
     side = canvas.subcell("cb_side")
     previous = canvas.drawing_into(side)
-    order = ["win_b", "bm", "gm", "pm", "tm", "out", "prech", "prech_b", "base_gnd", "xfer", "xfer_b",
-             "vdd", "vss", "vb", "b", "c"]
-    block = SwitchBlock(canvas, side_rows(canvas, sizing), 0.0, 0.0, spine_order=order).build()
+    order = ["win_b", "gm", "pm", "tm", "out", "prech", "prech_b", "base_gnd", "xfer", "xfer_b",
+             "vdd", "vb", "vss", "c"]
+
+    # Put c on the lowest track of each row, under a vss track, with its spine next to the vss spine. b and bm
+    # get spines over the rows, because a b or bm wire next to c couples the base step onto the sampling node.
+    block = SwitchBlock(canvas, side_rows(canvas, sizing), 0.0, 0.0, spine_order=order, first=["c", "vss"],
+                        shields={"c": "vss"}, local=["bm", "b"], align_right=True, join_strips=True).build()
     canvas.drawing_into(previous)
     y_gate_bus = mbot2.gate.y1 - 1.2
     offset_x = -22.0 - block.spine_x["c"]
     offset_y = y_gate_bus - 1.0 - block.top
-    if abs(block.spine_x["c"] - block.spine_x["b"] - 0.8) > 1e-6:
-        fail("the base and collector spines are not neighbours")
+    if abs(block.spine_x["c"] - block.spine_x["vss"] - 0.8) > 1e-6 or max(order, key=block.spine_x.get) != "c":
+        fail("the collector spine is not the last one with the vss spine beside it")
     y_xfer_jog = offset_y + block.top + 0.5
 
     buses = {net: offset_y - 1.5 - index * 1.2 for index, net in enumerate(SHARED)}
@@ -297,6 +305,7 @@ def build():
     ends.update({net: [y_ports - offset_y] for net in SIDE_PORTS})
     ends["c"] = [jog_y["c1"] - offset_y + 0.2]
     ends["b"] = [jog_y["b1"] - offset_y + 0.2]
+    ends["vss"].append(y_shield - offset_y + 0.2)
     ends["xfer"].append(y_xfer_jog - offset_y + 0.2)
     previous = canvas.drawing_into(side)
     block.draw_spines(ends)
@@ -319,6 +328,15 @@ def build():
         canvas.rect("Metal2", min(x, lane.x1) - 0.2, y - 0.15, max(x, lane.x2) + 0.2, y + 0.15)
         canvas.vias("Via2", Box(lane.x1, y - 0.15, lane.x2, y + 0.15).grown(0, 0.05))
         canvas.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # Shield each side's c lane and jog from b with a vss lane and jog between them
+    for channel, sign in ((channel_1, -1), (channel_2, 1)):
+        shield = array.shield_lanes[channel]
+        x = spine("vss", sign)
+        canvas.rect("Metal3", shield.x1, y_shield - 0.15, shield.x2, active_y + 0.6)
+        canvas.rect("Metal2", min(x, shield.x1) - 0.2, y_shield - 0.15, max(x, shield.x2) + 0.2, y_shield + 0.15)
+        for x_via in (x, shield.cx):
+            canvas.rect("Via2", x_via - 0.095, y_shield - 0.095, x_via + 0.095, y_shield + 0.095)
 
     # Run the shared buses under both blocks
     for net, y in buses.items():

@@ -445,22 +445,29 @@ class SwitchBlock:
     """Rows of small transistors whose terminals run in Metal1 to Metal2 tracks and from there to Metal3 spines.
 
     Each row has a track channel above it for the sources and drains and one below it for the gates.
-    Every net has one Metal3 spine at the right of the rows.
+    Every net has one Metal3 spine, at the right of the rows, or over the rows for a local net.
     """
 
-    def __init__(self, canvas, rows, x0, y0, spine_order=None):
+    def __init__(self, canvas, rows, x0, y0, spine_order=None, first=(), shields=None, local=(),
+                 align_right=False, join_strips=False):
         self.canvas = canvas
         self.rows = rows
         self.x0, self.y0 = x0, y0
         self.spine_order = spine_order or []
+        self.first = list(first)
+        self.shields = shields or {}
+        self.local = list(local)
+        self.align_right = align_right
+        self.join_strips = join_strips
         self.spines = {}
 
     def build(self):
         canvas = self.canvas
         y = self.y0
+        widths = [sum(item.outline.width + 0.5 for item in items) for _, items in self.rows]
         right = self.x0
         placed_rows = []
-        for kind, items in self.rows:
+        for (kind, items), width in zip(self.rows, widths):
             gate_nets = []
             for item in items:
                 if isinstance(item, Device):
@@ -473,38 +480,53 @@ class SwitchBlock:
                 else:
                     sd_nets.append(item.net)
             sd_nets = list(dict.fromkeys(sd_nets))
+            sd_nets = [net for net in self.first if net in sd_nets] + [net for net in sd_nets if net not in self.first]
 
             # Leave a gate channel under the row
             gate_tracks = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
             row_bottom = y + 0.4 + len(gate_nets) * TRACK_PITCH + 0.6
-            height = max((item.outline.height for item in items), default=1.0)
             active_bottom = row_bottom + 0.6
 
             # Place the row
-            x = self.x0
+            x = self.x0 + (max(widths) - width if self.align_right else 0.0)
             for item in items:
-                if isinstance(item, Device):
-                    item.place(x - item.outline.x1, active_bottom)
-                    x += item.outline.width + 0.5
-                else:
-                    item.place(x - item.outline.x1, active_bottom)
-                    x += item.outline.width + 0.5
+                item.place(x - item.outline.x1, active_bottom)
+                x += item.outline.width + 0.5
             right = max(right, x)
             row_top = active_bottom + max(item.outline.y2 for item in items) + 0.3
-            sd_tracks = {net: row_top + 0.5 + index * TRACK_PITCH for index, net in enumerate(sd_nets)}
-            y = row_top + 0.5 + len(sd_nets) * TRACK_PITCH + 0.4
-            placed_rows.append((kind, items, gate_tracks, sd_tracks, active_bottom))
+
+            # Stack the source and drain tracks, a shield track on each open side of a shielded net
+            slots = []
+            for index, net in enumerate(sd_nets):
+                shield = self.shields.get(net)
+                if shield and slots and slots[-1] != shield:
+                    slots.append(("shield", net))
+                slots.append(net)
+                if shield and (index + 1 == len(sd_nets) or sd_nets[index + 1] != shield):
+                    slots.append(("shield", net))
+            tracks = {slot: row_top + 0.5 + index * TRACK_PITCH for index, slot in enumerate(slots)}
+            sd_tracks = {net: tracks[net] for net in sd_nets}
+            shield_tracks = [(track, slot[1]) for slot, track in tracks.items() if isinstance(slot, tuple)]
+            y = row_top + 0.5 + len(slots) * TRACK_PITCH + 0.4
+            placed_rows.append((kind, items, gate_tracks, sd_tracks, shield_tracks, active_bottom))
 
         self.top = y
         spine_nets = []
-        for kind, items, gate_tracks, sd_tracks, _ in placed_rows:
+        for kind, items, gate_tracks, sd_tracks, _, _ in placed_rows:
             spine_nets += list(gate_tracks) + list(sd_tracks)
-        spine_nets = list(dict.fromkeys(self.spine_order + spine_nets))
+        spine_nets = [net for net in dict.fromkeys(self.spine_order + spine_nets) if net not in self.local]
         self.spine_x = {net: right + 0.6 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
         self.right = right + 0.6 + len(spine_nets) * SPINE_PITCH
-        spans = {net: [] for net in spine_nets}
+        spans = {net: [] for net in spine_nets + self.local}
 
-        for kind, items, gate_tracks, sd_tracks, active_bottom in placed_rows:
+        # Set local spines over the rows, clear of every shielded net's strips
+        risers = [self.risers(items) for _, items, _, _, _, _ in placed_rows]
+        shielded = [strip.x1 for row in risers for net, strip, _ in row if net in self.shields]
+        limit = min(shielded, default=right) - 0.8
+        for index, net in enumerate(self.local):
+            self.spine_x[net] = limit - index * SPINE_PITCH
+
+        for (kind, items, gate_tracks, sd_tracks, shield_tracks, active_bottom), row_risers in zip(placed_rows, risers):
             # Strap each device's gates and run Metal1 down to its track
             starts = {}
             for item in items:
@@ -522,22 +544,32 @@ class SwitchBlock:
 
             # Run sources and drains up to their tracks in Metal1
             starts = {}
-            for item in items:
-                if isinstance(item, Device):
-                    for net, strip in item.terminals():
-                        track = sd_tracks[net]
-                        canvas.rect("Metal1", strip.x1, strip.y1, strip.x2, track + 0.2)
-                        canvas.rect("Metal1", strip.cx - 0.13, track - 0.2, strip.cx + 0.13, track + 0.2)
-                        self.track_via(strip.cx, track)
-                        starts.setdefault(net, []).append(strip.cx)
+            for net, strip, is_tap in row_risers:
+                track = sd_tracks[net]
+                if is_tap:
+                    canvas.rect("Metal1", strip.cx - 0.15, strip.y1, strip.cx + 0.15, track + 0.2)
                 else:
-                    box = item.box
-                    track = sd_tracks[item.net]
-                    canvas.rect("Metal1", box.cx - 0.15, box.y1, box.cx + 0.15, track + 0.2)
-                    self.track_via(box.cx, track)
-                    starts.setdefault(item.net, []).append(box.cx)
+                    canvas.rect("Metal1", strip.x1, strip.y1, strip.x2, track + 0.2)
+                    canvas.rect("Metal1", strip.cx - 0.13, track - 0.2, strip.cx + 0.13, track + 0.2)
+                self.track_via(strip.cx, track)
+                starts.setdefault(net, []).append(strip.cx)
+            # Stretch a shield net's own track over the net that it shields
             for net, track in sd_tracks.items():
-                self.track(net, track, starts.get(net, []), spans)
+                extra = []
+                for shielded, shield in self.shields.items():
+                    if shield == net and shielded in starts:
+                        extra = [min(starts[shielded]) - 0.5, self.spine_x[shielded]]
+                self.track(net, track, starts.get(net, []), spans, extra)
+
+            # Ground each shield track on its spine
+            for track, shielded in shield_tracks:
+                shield = self.shields[shielded]
+                x1 = min(starts[shielded]) - 0.5
+                x2 = max(self.spine_x[shielded], self.spine_x[shield]) + SPINE_WIDTH / 2
+                canvas.rect("Metal2", x1, track - TRACK_WIDTH / 2, x2, track + TRACK_WIDTH / 2)
+                x_spine = self.spine_x[shield]
+                canvas.rect("Via2", x_spine - 0.095, track - 0.095, x_spine + 0.095, track + 0.095)
+                spans[shield].append(track)
 
             # Cover the pfets with one well
             if kind == "p":
@@ -555,15 +587,37 @@ class SwitchBlock:
             self.spines[net] = [x, min(ys), max(ys)]
         return self
 
+    def risers(self, items):
+        """(net, strip, is_tap) for every strip that needs its own riser. With join_strips, two facing strips
+        of one net on neighbouring devices are joined by a Metal1 bar, and only the left one rises."""
+        found = []
+        previous = None
+        for item in items:
+            if not isinstance(item, Device):
+                found.append((item.net, item.box, True))
+                previous = None
+                continue
+            terminals = item.terminals()
+            for index, (net, strip) in enumerate(terminals):
+                if index == 0 and self.join_strips and previous is not None and previous[0] == net:
+                    left = previous[1]
+                    y1, y2 = max(left.y1, strip.y1), min(left.y2, strip.y2)
+                    if y2 - y1 >= 0.16:
+                        self.canvas.rect("Metal1", left.x2 - 0.01, y1, strip.x1 + 0.01, y2)
+                        continue
+                found.append((net, strip, False))
+            previous = terminals[-1]
+        return found
+
     def track_via(self, x, y):
         self.canvas.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def track(self, net, y, xs, spans):
+    def track(self, net, y, xs, spans, extra=()):
         if not xs:
             return
         x_spine = self.spine_x[net]
-        x1 = min(xs) - 0.2
-        x2 = x_spine + SPINE_WIDTH / 2
+        x1 = min(min(xs) - 0.2, x_spine - SPINE_WIDTH / 2, *extra)
+        x2 = max(max(xs) + 0.2, x_spine + SPINE_WIDTH / 2, *[x + SPINE_WIDTH / 2 for x in extra])
         self.canvas.rect("Metal2", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
         self.canvas.rect("Via2", x_spine - 0.095, y - 0.095, x_spine + 0.095, y + 0.095)
         spans[net].append(y)
@@ -608,12 +662,15 @@ class NpnArray:
     """npn13G2 devices on shared outer rings, with collector and base lanes in Metal3 and Metal4 between columns.
 
     roles maps a letter to (collector net, base net); any other letter is a dummy with every terminal at vss.
-    Letters in outward take the channel on their far side from the middle.
+    Letters in outward take the channel on their far side from the middle. A shielded array leaves room for a
+    vss lane between the two lanes of a channel (shield_lanes) and takes each base out in Metal1.
     """
 
-    def __init__(self, canvas, grid, roles, x0, y0, dummy_top="Metal4", outward=()):
+    def __init__(self, canvas, grid, roles, x0, y0, dummy_top="Metal4", outward=(), shielded=False):
         self.canvas, self.grid, self.roles = canvas, grid, roles
         self.outward = set(outward)
+        self.shielded = shielded
+        self.shield_lanes = {}
         self.dummy_top = dummy_top
         self.cell = canvas.pcell("npn13G2", {"Nx": 1, "Ny": 1})
         self.rows, self.columns = len(grid), len(grid[0])
@@ -684,12 +741,17 @@ class NpnArray:
             boundary = self.column_x(channel) + NPN_PITCH_X / 2
             if len(nets) == 1:
                 spans = [(boundary - 1.45, boundary + 1.45)]
+            elif len(nets) == 2 and self.shielded:
+                spans = [(boundary - 1.5, boundary + 0.05), (boundary + 0.9, boundary + 1.45),
+                         (boundary + 0.325, boundary + 0.625)]
             elif len(nets) == 2:
                 spans = [(boundary - 1.0, boundary + 0.55), (boundary + 0.95, boundary + 1.45)]
-                if channel > centre_column - 0.5 + 1e-9:
-                    spans = [(2 * boundary - b, 2 * boundary - a) for a, b in spans]
             else:
                 fail(f"channel {channel} of the NPN array needs {len(nets)} nets; two fit")
+            if channel > centre_column - 0.5 + 1e-9:
+                spans = [(2 * boundary - b, 2 * boundary - a) for a, b in spans]
+            if len(spans) > len(nets):
+                self.shield_lanes[channel] = Box(spans[-1][0], self.outline.y1, spans[-1][1], self.outline.y2)
             for net, (x1, x2) in zip(nets, spans):
                 lane = Box(x1, self.outline.y1, x2, self.outline.y2)
                 placed[channel, net] = lane
@@ -703,12 +765,24 @@ class NpnArray:
                 lane = placed[channel, net]
                 edge = x + 0.9 * side
                 far = lane.x2 if side > 0 else lane.x1
-                canvas.rect("Metal2", min(edge, far), strip_y - half, max(edge, far), strip_y + half)
+
                 xs = []
                 position = lane.x1 + 0.3
                 while position + 0.095 <= lane.x2 - 0.2:
                     xs.append(position)
                     position += 0.48
+
+                # Take a shielded base out in Metal1, well below the collector pad, and up only under its lane
+                if self.shielded and net == base and net != collector:
+                    low = y - 1.9
+                    canvas.rect("Metal1", min(edge, edge + 0.4 * side), low - 0.15,
+                                max(edge, edge + 0.4 * side), y - 1.02)
+                    canvas.rect("Metal1", min(edge, far), low - 0.15, max(edge, far), low + 0.15)
+                    canvas.rect("Metal2", lane.x1, low - 0.15, lane.x2, low + 0.15)
+                    via_row(canvas, "Via1", xs or [lane.cx], low)
+                    via_row(canvas, "Via2", xs or [lane.cx], low)
+                    continue
+                canvas.rect("Metal2", min(edge, far), strip_y - half, max(edge, far), strip_y + half)
                 via_row(canvas, "Via2", xs or [lane.cx], strip_y)
         return self
 
@@ -730,10 +804,14 @@ class NpnArray:
         far = lane.x2 if side > 0 else lane.x1
         x1, x2 = sorted((near, far))
         canvas.rect("Metal1", min(x + side * 0.9, near), y + 1.01, max(x + side * 0.9, near), y + 1.25)
-        canvas.rect("Metal1", x1, y - 1.26, x2, y + 1.25)
-        canvas.rect("Metal2", x1, y - 0.79, x2, y + 1.27)
-        canvas.vias("Via1", Box(x1, y - 0.79, x2, y + 1.25))
-        canvas.vias("Via2", Box(lane.x1, y - 0.79, lane.x2, y + 1.27))
+
+        # Keep a shielded pad well clear of the base strip below it
+        bottom = y - 0.5 if self.shielded else y - 1.26
+        canvas.rect("Metal1", x1, bottom, x2, y + 1.25)
+        bottom = max(bottom, y - 0.79)
+        canvas.rect("Metal2", x1, bottom, x2, y + 1.27)
+        canvas.vias("Via1", Box(x1, bottom, x2, y + 1.25))
+        canvas.vias("Via2", Box(lane.x1, bottom, lane.x2, y + 1.27))
 
     def draw_lane(self, channel, net, y1, y2):
         lane = self.placed[channel, net]

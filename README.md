@@ -85,25 +85,25 @@ Two planted faults guard the switches. `base_switch_min_width` (the base-to-grou
 
 ### SG13G2
 
-These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance. Chop state 0 is the worse at every corner. The second column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`).
+These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance. The third column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`). The row's limit is ±0.2 %.
 
 | corner | held error, centred t1 | held error, t1 at the start of t2 | window-end error | kick on the idle side | VB drift |
 |---|---|---|---|---|---|
-| tt | −0.141 % | −0.585 % | −0.002 % | 0.65 mV | −52.8 mV |
-| ss | −0.092 % | −0.495 % | +0.064 % | 0.58 mV | −11.5 mV |
-| ff | −0.120 % | −0.692 % | +0.074 % | 0.71 mV | −181 mV |
-| sf | −0.221 % | −0.639 % | −0.087 % | 0.64 mV | −9.9 mV |
-| fs | −0.058 % | −0.539 % | +0.087 % | 0.65 mV | −108 mV |
+| tt | +0.072 % | −0.357 % | −0.036 % | 0.64 mV | −51.0 mV |
+| ss | +0.158 % | −0.239 % | +0.117 % | 0.57 mV | −9.7 mV |
+| ff | −0.036 % | −0.520 % | −0.179 % | 0.70 mV | −180 mV |
+| sf | +0.028 % | −0.382 % | −0.058 % | 0.63 mV | −7.6 mV |
+| fs | +0.094 % | −0.341 % | −0.026 % | 0.64 mV | −107 mV |
 
-The row is missed at sf, which stays open in `signoff/pending`. The schematic gives −0.036 % to +0.094 % at the same corners, and the move to the layout has not been analysed yet. The centred window removes 0.40 % to 0.57 % of error that leakage common to both sides would otherwise leave, most of it the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 87.3 pA a device at 125 °C (`leak_bjt_pa`, tt), against 87.27 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 181 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does.
+The centred window removes 0.40 % to 0.48 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 87.3 pA a device at 125 °C (`leak_bjt_pa`, tt), against 87.27 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
 
-The base switch at the kit's least width (`base_switch_min_width`) gives +1.13 % at ss on the schematic. The collapsed T-switches (`tswitch_single_device`) move the held error by at most 0.01 % on the schematic: they leak about 1 nA into both sampling nodes, which the centred window cancels. That fault is a listed miss.
+The base switch at the kit's least width (`base_switch_min_width`) fails the row at ss (+0.680 %, signoff's fault run). The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.026 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. That fault is a listed miss.
 
 ## Layout
 
 The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
 
-The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of side 2 in the middle of the array, and capacitor rows with side 1 at both ends. It refuses other patterns. Side 1's outer capacitor units are reached round the top of the array, and a plate on side 2's collector (`TRIM_HEIGHT` in `layout/sg13g2/cb_pair.py`) evens the two collectors' capacitance. It was set from extractions of this layout and must be set again when the routing or the unit size changes.
+The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of side 2 in the middle of the array, and capacitor rows with side 1 at both ends. It refuses other patterns. In each side's switch block the collector takes the lowest track of every row with a ground track beside it, and a ground lane runs between the collector and base lanes up to the NPNs. The base step at the end of each window then reaches the sampling node through less than 1 fF (design review DR33). Side 1's outer capacitor units are reached round the top of the array, and a plate on side 2's collector (`TRIM_HEIGHT` in `layout/sg13g2/cb_pair.py`) evens the two collectors' capacitance. It was set from extractions of this layout and must be set again when the routing or the unit size changes.
 
 ## Documents
 
