@@ -387,10 +387,7 @@ def build():
         lane = lanes[net]
         canvas.label("Metal3", net, Box(lane.x1, active_y + 0.1, lane.x2, active_y + 0.2), port=False)
 
-    missing = [port for port in PORTS if port not in {text for text, _, _ in canvas.labels}]
-    if missing:
-        fail(f"no label for the ports {', '.join(missing)}")
-    canvas.write()
+    canvas.write(PORTS)
 
 
 if __name__ == "__main__":

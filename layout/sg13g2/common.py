@@ -305,7 +305,10 @@ class Canvas:
         self.top.shapes(self.layer(spec)).insert(self.db.DText(text, where))
         self.labels.append((text, layer, box))
 
-    def write(self):
+    def write(self, ports):
+        missing = [port for port in ports if port not in {text for text, _, _ in self.labels}]
+        if missing:
+            fail(f"no label for the ports {', '.join(missing)}")
         self.fill_vias()
         path = output_folder() / f"{self.name}.gds"
         self.layout.write(str(path))

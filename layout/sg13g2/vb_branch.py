@@ -99,10 +99,7 @@ def build():
         x = block.spine_x[net]
         canvas.label("Metal3", net, Box(x - 0.18, y_low - 0.25, x + 0.18, y_low + 0.75))
 
-    missing = [port for port in PORTS if port not in {text for text, _, _ in canvas.labels}]
-    if missing:
-        fail(f"no label for the ports {', '.join(missing)}")
-    canvas.write()
+    canvas.write(PORTS)
 
 
 if __name__ == "__main__":
