@@ -16,7 +16,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SG13G2 at 125 °C: the npn13G2's collector-to-substrate junction leaks 85 pA to 87 pA onto the sampling node, twelve times the leakage budget, and moves ΔVBE by −0.25 % to +0.28 % with the window placement and the reference.
      - The t1 window is centred in the t2 window so that leakage common to both branches cancels to first order. The ideal reference is taken from DC points with the substrate junction at zero bias. C_S is sized per kit.
-     - Leakage testbench (``signoff sim signoff/frontend_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 87.2 pA to 87.4 pA a device over the corners, against 87.27 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 97 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −32.7 pA (t1) and −62.8 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.072 % (tt), +0.158 % (ss), −0.036 % (ff), +0.028 % (sf) and +0.094 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.357 %, −0.239 %, −0.520 %, −0.382 % and −0.341 %. The centred window removes 0.40 % to 0.48 %.
+     - Leakage testbench (``signoff sim signoff/frontend_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 87.2 pA to 87.4 pA a device over the corners, against 87.27 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 97 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −32.6 pA (t1) and −62.7 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.072 % (tt), +0.158 % (ss), −0.036 % (ff), +0.028 % (sf) and +0.094 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.357 %, −0.239 %, −0.520 %, −0.382 % and −0.341 %. The centred window removes 0.40 % to 0.48 %.
    * - DR2
      - high
      - SKY130 at 125 °C with ideal switches: the plan put the floor of ΔVBE against m·VT·ln 32 at +0.19 % to +0.23 % for C_S from 2 pF to 8 pF, from a current ratio near 32.2 and the base step through the emitter-base junction.
