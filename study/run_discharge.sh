@@ -6,7 +6,8 @@ kit=sky130
 overrides=()
 while [ $# -gt 0 ]; do
     case "$1" in
-        -k) kit=${2:-}; shift 2 ;;
+        -k) [ $# -ge 2 ] || { echo "-k needs a kit: sky130 or sg13g2" >&2; exit 2; }
+            kit=$2; shift 2 ;;
         -p) [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
             overrides+=("$2"); shift 2 ;;
         *) break ;;

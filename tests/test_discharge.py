@@ -85,6 +85,14 @@ def test_ideal_dvbe_against_hand_calculation(root, tmp_path):
                                                  rel=1e-4)
 
 
+@pytest.mark.parametrize("arguments, message", [(["-k"], "-k needs a kit"), (["-k", "nokit", "a", "b"], "unknown kit 'nokit'")])
+def test_bad_kit_fails(root, arguments, message):
+    result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), *arguments],
+                            capture_output=True, text=True, cwd=root)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
 def test_unknown_corner_fails(root, tmp_path):
     result = run_bench(root, tmp_path, tmp_path / "run", corner="nokit")
     assert result.returncode == 2
