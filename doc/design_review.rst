@@ -16,7 +16,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SG13G2 at 125 °C: the npn13G2's collector-to-substrate junction leaks 85 pA to 87 pA onto the sampling node, twelve times the leakage budget, and moves ΔVBE by −0.25 % to +0.28 % with the window placement and the reference.
      - The t1 window is centred in the t2 window so that leakage common to both branches cancels to first order. The ideal reference is taken from DC points with the substrate junction at zero bias. C_S is sized per kit.
-     - Leakage testbench (``signoff sim signoff/frontend_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 87.2 pA to 87.4 pA a device over the corners, against 87.27 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 97 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −32.6 pA (t1) and −62.7 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.072 % (tt), +0.158 % (ss), −0.036 % (ff), +0.028 % (sf) and +0.094 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.357 %, −0.239 %, −0.520 %, −0.382 % and −0.341 %. The centred window removes 0.40 % to 0.48 %.
+     - Leakage testbench (``signoff sim study/leakage_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 88.7 pA to 88.8 pA a device over the corners, against 88.5 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 96 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −31.4 pA (t1) and −61.9 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.068 % (tt), +0.154 % (ss), −0.039 % (ff), +0.025 % (sf) and +0.092 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.363 %, −0.244 %, −0.525 %, −0.387 % and −0.346 %. The centred window removes 0.40 % to 0.49 %.
    * - DR2
      - high
      - SKY130 at 125 °C with ideal switches: the plan put the floor of ΔVBE against m·VT·ln 32 at +0.19 % to +0.23 % for C_S from 2 pF to 8 pF, from a current ratio near 32.2 and the base step through the emitter-base junction.
@@ -46,12 +46,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - A base switch at minimum width: the first hand calculation counted only R_on·(I_B1 − I_B2), 0.02 % to 0.035 % on SKY130, and expected the planted fault to pass. DR20 showed that the start delay of the dump through the base dominates.
      - The design is not weakened. The fault ``base_switch_min_width`` sets the base-to-ground switch to 0.42 µm by 0.15 µm in one finger in the sizing file, and its build re-renders the netlists and redraws the layouts. The drawn switch is 50 µm (10 fingers of 5 µm), at most 0.38 ns of start delay (DR20).
-     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells gives +0.026 % (tt), +0.680 % (ss), −0.065 % (ff), +0.026 % (sf) and +0.030 % (fs), so the fault is caught at ss.
+     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells gives +0.024 % (tt), +0.678 % (ss), −0.068 % (ff), +0.024 % (sf) and +0.028 % (fs), so the fault is caught at ss.
    * - DR8
      - medium
      - A T-switch collapsed to one device: a single nfet_01v8 leaks 15 pA at ff where about 60 pA would be needed, a pfet_01v8 with L of 0.5 µm or more leaks under 1 pA, and leakage common to both branches cancels with the centred t1 window. SG13G2's minimum lv NMOS leaks 0.18 nA to 1.25 nA and may bite.
      - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
-     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. signoff's fault run on the patched and extracted cells gives +0.085 % (tt), +0.174 % (ss), −0.049 % (ff), +0.053 % (sf) and +0.093 % (fs), at most 0.026 % from the unpatched cell, while the window-end error moves to −2.51 % at ff. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
+     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. signoff's fault run on the patched and extracted cells gives +0.076 % (tt), +0.170 % (ss), −0.052 % (ff), +0.054 % (sf) and +0.088 % (fs), at most 0.029 % from the unpatched cell, while the window-end error moves to −2.51 % at ff. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
    * - DR9
      - high
      - A best-corner fault that re-runs only ``render`` leaves the old sizing in the extraction, so ``cold_conversion`` still passes. Re-running the optimiser over 45 corner points a candidate does not fit CI, and Python's ``min`` over a list that holds NaN depends on the order.
@@ -155,10 +155,10 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
    * - DR32
      - medium
      - The SG13G2 base has two levels (joined to the collector for the window, grounded otherwise) and needs the window in both senses, while the SKY130 pair's ports carry three levels. ngspice expands subcircuits before it reads ``.if``, so one testbench cannot switch between two port lists.
-     - The SG13G2 pair keeps the SKY130 pair's ports. ``base_gnd`` opens the window and a local inverter makes its complement. ``base_vdd1_b``, ``base_vb1``, ``base_vb1_b`` and their side 2 twins reach no device on SG13G2. Each kit has a testbench adapter (``benches/kits/``, included by signoff for every simulation) that brings out the sampling nodes and junction voltages and gives the reference devices. The SG13G2 adapter also sets a shunt of 1e14 Ω on every node and a gmin of 1e-13 S, without which the operating points of the dummies (every terminal at vss) stopped the runs at tt or ss.
+     - The SG13G2 pair keeps the SKY130 pair's ports. ``base_gnd`` opens the window and a local inverter makes its complement. ``base_vdd1_b``, ``base_vb1``, ``base_vb1_b`` and their side 2 twins reach no device on SG13G2. Each kit has a testbench adapter (``benches/kits/``, included by signoff for every simulation) that brings out the sampling nodes and junction voltages and gives the reference devices. The SG13G2 adapter also sets a shunt of 1e13 Ω on every node (0.1 pA at 1 V), without which the operating points of the dummies (every terminal at vss) stopped the runs at tt or ss. A gmin of 1e-13 S with that shunt still failed on one extraction of the base-switch fault at ss, because Magic numbers the extracted nodes differently from run to run. With the default gmin all 20 decks tried converged: the five schematic corners and, from one CI run's extraction, the five corners of the cell and of each fault copy. That is a sample, not a proof. On the failing deck, dummies whose collectors sit at vdd converged too, which points at the cause.
      - ``tests/test_render.py`` (ports and gates). The SKY130 discharge figures are unchanged by the adapter (``signoff sim signoff/frontend_sky130.toml discharge --corner tt --schematic``: 0.146427 % before and after).
    * - DR33
      - high
      - SG13G2 ``cb_pair`` as first drawn, extracted with wire resistance: −0.141 % (tt), −0.092 % (ss), −0.120 % (ff), −0.221 % (sf) and −0.058 % (fs), against −0.054 % at sf on the schematic. The base and collector spines ran side by side in the switch block, so each sampling node had 6.2 fF to 6.9 fF to its base and 7.2 fF to the base switch's middle node ``bm``. At the end of each window the base falls from VBE to ground and ``bm`` moves from VBE to VB, and both steps differ between the t1 and t2 sides.
      - The switch block puts the collector on the lowest track of each row with a ground track beside it, and a ground lane runs between the collector and base lanes to the NPNs. The couplings are now 0.30 fF and 0.34 fF (b–c) and 0.94 fF (bm–c, mostly the 8 µm device's own strips). The trim plate was set again so that both collectors carry 144.5 fF. The loop resistances did not rise.
-     - Removing only the b–c and bm–c capacitors from the first extraction moved sf to −0.041 % and tt to +0.051 % (``study/run_discharge.sh -k sg13g2``). The redrawn cell: ``signoff run signoff/frontend_sg13g2.toml``, +0.072 % (tt), +0.158 % (ss), −0.036 % (ff), +0.028 % (sf) and +0.094 % (fs).
+     - Removing only the b–c and bm–c capacitors from the first extraction moved sf to −0.041 % and tt to +0.051 % (``study/run_discharge.sh -k sg13g2``). The redrawn cell: ``signoff run signoff/frontend_sg13g2.toml``, +0.068 % (tt), +0.154 % (ss), −0.039 % (ff), +0.025 % (sf) and +0.092 % (fs).

@@ -1,9 +1,10 @@
 * Testbench adapter for SG13G2
 
-* A shunt of 1e13 ohm on every node and a gmin of 1e-13 S let the operating
-* points converge on the dummy NPNs, whose terminals are all at vss. The
-* shunt draws 0.1 pA at 1 V, and the gmin is a tenth of the default.
-.options rshunt=1e13 gmin=1e-13
+* A shunt of 1e13 ohm on every node lets the operating points converge on
+* the dummy NPNs, whose terminals are all at vss. It draws 0.1 pA at 1 V.
+* Note that a gmin below the default made the operating point fail again on
+* some extractions.
+.options rshunt=1e13
 
 * Sampling nodes and base-emitter voltages of the pair, as probes
 Esamp1 samp1 0 xpair.c1 0 1

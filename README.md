@@ -89,15 +89,15 @@ These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extra
 
 | corner | held error, centred t1 | held error, t1 at the start of t2 | window-end error | kick on the idle side | VB drift |
 |---|---|---|---|---|---|
-| tt | +0.072 % | −0.357 % | −0.036 % | 0.64 mV | −51.0 mV |
-| ss | +0.158 % | −0.239 % | +0.117 % | 0.57 mV | −9.7 mV |
-| ff | −0.036 % | −0.520 % | −0.179 % | 0.70 mV | −180 mV |
-| sf | +0.028 % | −0.382 % | −0.058 % | 0.63 mV | −7.6 mV |
-| fs | +0.094 % | −0.341 % | −0.026 % | 0.64 mV | −107 mV |
+| tt | +0.068 % | −0.363 % | −0.036 % | 0.64 mV | −51.0 mV |
+| ss | +0.154 % | −0.244 % | +0.117 % | 0.57 mV | −9.7 mV |
+| ff | −0.039 % | −0.525 % | −0.179 % | 0.70 mV | −180 mV |
+| sf | +0.025 % | −0.387 % | −0.059 % | 0.63 mV | −7.6 mV |
+| fs | +0.092 % | −0.346 % | −0.027 % | 0.64 mV | −107 mV |
 
-The centred window removes 0.40 % to 0.48 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 87.3 pA a device at 125 °C (`leak_bjt_pa`, tt), against 87.27 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
+The centred window removes 0.40 % to 0.49 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
 
-The base switch at the kit's least width (`base_switch_min_width`) fails the row at ss (+0.680 %, signoff's fault run). The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.026 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. That fault is a listed miss.
+The base switch at the kit's least width (`base_switch_min_width`) fails the row at ss (+0.678 %, signoff's fault run). The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.029 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. That fault is a listed miss.
 
 ## Layout
 

@@ -8,7 +8,7 @@ The testbenches that signoff runs on the extracted cells are kept here as plain 
 
 The reference is m·VT·ln 32 from two operating points of the kit's reference devices (`pair_reference`, as many BJTs in parallel as on each side), biased by ideal currents I1 and I1/32 with the substrate junction at zero bias. I1 is the current at which these devices take the t1 side's own junction voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the sampling node's slope. VT is kT/q at the simulated temperature.
 
-The deck is the same on both kits. The pair keeps one port list, and each kit's adapter in `kits/` (which signoff includes in every simulation through `[spice] include`) brings out the sampling nodes (`samp1`, `samp2`: the PNP emitters on SKY130, the NPN collectors on SG13G2) and the junction voltages (`junc1`, `junc2`), and gives `pair_reference`. On SG13G2 the adapter also sets the shunt and gmin that let the operating points converge.
+The deck is the same on both kits. The pair keeps one port list, and each kit's adapter in `kits/` (which signoff includes in every simulation through `[spice] include`) brings out the sampling nodes (`samp1`, `samp2`: the PNP emitters on SKY130, the NPN collectors on SG13G2) and the junction voltages (`junc1`, `junc2`), and gives `pair_reference`. On SG13G2 the adapter also sets the node shunt that lets the operating points converge.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -57,12 +57,12 @@ The sampling nodes are held through `hold_points`, a subcircuit of the kit's ada
 
 The post script refuses a run, with exit status 1 and no figure printed, when a raw value is missing, printed twice or not a finite number, when the log holds an ngspice error, when a held node is more than 1 mV from its target, or unless VBE1 > VBE2 > 0.
 
-You run the bench through signoff. Note that the tt, ss and fs corners are defined at other temperatures, so give 125 °C explicitly:
+The bench is not part of the sign-off configurations, because no specification row names its figures. You run it through signoff with the configurations in `study/`, which list it beside the same cells and adapter. Note that the tt, ss and fs corners are defined at other temperatures, so give 125 °C explicitly:
 
-    signoff sim signoff/frontend_sg13g2.toml leakage --corner tt --schematic --at temp=125
+    signoff sim study/leakage_sg13g2.toml leakage --corner tt --schematic --at temp=125
 
 On SG13G2 the hand value of `leak_bjt_pa` comes from the npn13G2 model card:
 
-    python3 study/leak_bjt_hand.py --volts 0.451 --devices 1 --gmin 1e-13
+    python3 study/leak_bjt_hand.py --volts 0.451 --devices 1
 
-The script sums the VBIC reverse junction currents on the collector with the card's temperature scaling, and adds the gmin that ngspice places across each of the three junctions on the collector (0.14 pA of 87 pA at tt with the adapter's gmin of 0.1 pS). `tests/test_leakage.py` runs the bench at tt, takes the device count and gmin from the adapter, and holds the two within 1 %.
+The script sums the VBIC reverse junction currents on the collector with the card's temperature scaling, and adds the gmin that ngspice places across each of the three junctions on the collector (1.35 pA of 88.5 pA at tt with the default gmin of 1 pS). `tests/test_leakage.py` runs the bench at tt, takes the device count and gmin from the adapter, and holds the two within 1 %.
