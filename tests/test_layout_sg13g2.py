@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from drawdown_sizer.layout import sizing_json
+from drawdown_sizer.layout import LayoutError, build_layouts, sizing_json
 from drawdown_sizer.render import render_cell
 from drawdown_sizer.sizing import load_sizing
 
@@ -117,3 +117,25 @@ def test_fault_patch_applies_and_draws(fault, tmp_path):
     print(f"drawing cb_pair with {fault}")
     result = generate("cb_pair", tmp_path, tree / "layout" / "sg13g2")
     assert result.returncode == 0, result.stderr
+
+
+def test_kit_pcells_get_a_temporary_folder_of_their_own(tmp_path):
+    # The kit's PCell code writes fixed file names in the temporary folder, so
+    # generators that run at once (signoff's fault builds) must not share it
+    script = ("import sys, tempfile; sys.path.insert(0, sys.argv[1]); import common; common.load_kit(); "
+              "print(tempfile.gettempdir())")
+    result = subprocess.run([PYTHON, "-c", script, str(SOURCES)], capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "TMPDIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    folder = Path(result.stdout.strip().splitlines()[-1])
+    print(f"PCell temporary folder {folder}")
+    assert folder.parent == tmp_path and folder.name.startswith("sg13g2_pcells_")
+    assert not folder.exists()
+
+
+def test_generator_failure_quotes_its_reason(root, tmp_path):
+    sizing = load_sizing(root / "sizing" / "sg13g2.toml")
+    sizing["bjt"]["array"] = [list("DDDDDD"), list("DABBAD"), list("DDDDDD")]
+    with pytest.raises(LayoutError, match="cb_pair: KLayout exited with 1 .*routes one a side"):
+        build_layouts(sizing, "two a side", root, tmp_path / "out", cells=["cb_pair"])
+    assert not (tmp_path / "out" / "cb_pair.gds").exists()

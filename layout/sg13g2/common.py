@@ -1,9 +1,12 @@
 # SG13G2 layout helpers
 
+import atexit
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 GRID = 0.005
@@ -119,6 +122,12 @@ def load_kit():
     for path in (base, base / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
+
+    # Give the kit's PCell code a temporary folder of its own. It writes each
+    # preprocessed module to a fixed name in the temporary folder, so two
+    # generators running at once delete each other's files.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pcells_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import klayout.db as db
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     if db.Library.library_by_name("SG13_dev") is None:

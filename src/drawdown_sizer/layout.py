@@ -93,7 +93,10 @@ def run_generator(tool, arguments, generator, cell, out, environment):
         result = subprocess.run(arguments, cwd=out, env=environment,
                                 stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not gds.is_file():
-        raise LayoutError(f"{cell}: {tool} exited with {result.returncode}; see {log}")
+        # Quote the log's last line, because a fault build's copy is gone when it is read
+        lines = log.read_text(errors="replace").strip().splitlines()
+        last = f" ({lines[-1].strip()})" if lines else ""
+        raise LayoutError(f"{cell}: {tool} exited with {result.returncode}{last}; see {log}")
     return gds
 
 
