@@ -5,7 +5,7 @@ PYTHON ?= python3
 # Run the package from this tree's src, also in a copy of the tree that signoff plants a fault in
 SIZER = PYTHONPATH=$(CURDIR)/src $(VENV)/bin/python -m drawdown_sizer.cli
 
-.PHONY: all venv netlists layout signoff test clean
+.PHONY: all venv netlists layout models signoff test clean
 
 all: signoff
 
@@ -22,6 +22,9 @@ netlists: venv
 
 layout: venv
 	$(SIZER) layout --kit $(KIT)
+
+models: venv
+	$(SIZER) models --kit $(KIT)
 
 signoff: netlists layout
 	signoff run signoff/frontend_$(KIT).toml

@@ -71,7 +71,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - low
      - 2 × 1024 samples take 131.1 ms, not 128 ms. The noise sensitivity is 0.57 °C/mV, not 1.1 °C/mV. The PNP's β is about 23 at tt and 11 at sf. The leakage sensitivity on t2 is I_L·t2/(2·m·C_S), and the t1 hold droop was missing.
      - The resolution is computed over 2 × 1024 samples and scaled by √(131.072/128). The budgets are corrected in the plan.
-     - Not built yet. The resolution testbench and a hand-calculation test of the noise figure come with the equation models.
+     - The noise figure m·kT/(2·C_S) is held against a hand calculation for 4 pF at 27 °C (22.76 µV, ``tests/test_models.py``) and against .noise on the static branch of each kit at −40, 27 and 125 °C (``drawdown-sizer models``, within 0.18 %). The resolution testbench is not built yet.
    * - DR13
      - high
      - SKY130 at −40 °C with the floating transfer: the joined bottom plates jump by about 0.17 V in Φ2, and their capacitance to substrate draws its charge through both integrator halves, as does the emitter junction on each top plate. Nothing removes that common-mode charge without a common-mode loop.
@@ -162,3 +162,13 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - SG13G2 ``cb_pair`` as first drawn, extracted with wire resistance: −0.141 % (tt), −0.092 % (ss), −0.120 % (ff), −0.221 % (sf) and −0.058 % (fs), against −0.054 % at sf on the schematic. The base and collector spines ran side by side in the switch block, so each sampling node had 6.2 fF to 6.9 fF to its base and 7.2 fF to the base switch's middle node ``bm``. At the end of each window the base falls from VBE to ground and ``bm`` moves from VBE to VB, and both steps differ between the t1 and t2 sides.
      - The switch block puts the collector on the lowest track of each row with a ground track beside it, and a ground lane runs between the collector and base lanes to the NPNs. The couplings are now 0.30 fF and 0.34 fF (b–c) and 0.94 fF (bm–c, mostly the 8 µm device's own strips). The trim plate was set again so that both collectors carry 144.5 fF. The loop resistances did not rise.
      - Removing only the b–c and bm–c capacitors from the first extraction moved sf to −0.041 % and tt to +0.051 % (``study/run_discharge.sh -k sg13g2``). The redrawn cell: ``signoff run signoff/frontend_sg13g2.toml``, +0.068 % (tt), +0.154 % (ss), −0.039 % (ff), +0.025 % (sf) and +0.092 % (fs).
+   * - DR34
+     - medium
+     - The decay law of the reference design's equation (1) (Section II-A), with m and IS fitted from DC points over the currents of the window, against the transient of one CB branch with ideal switches at the typical corner: on SKY130 it is −1.10 mV off at 0.2 µs at 125 °C, and the ΔVBE it implies for a ratio of 32 is +0.19 % off at −40 °C and −0.11 % at 125 °C. On SG13G2 that ΔVBE is +0.18 % off at 125 °C. Two things are missing from it. First, m changes with current: the SKY130 PNP's local m is 1.013 at the t1 current and 1.037 at the t2 current at −40 °C, and the npn13G2's 1.040 and 1.052 at 125 °C, where its collector-to-substrate leakage bends the curve. Second, the device's own charge τ·I, which it holds while it conducts and gives up as the current falls from its value at VDD (milliamperes), delays the start of each discharge by τ·ln(I_top/I). On SKY130 τ is about 0.53 ns and the delay about 5 ns, which shortens t1 thirty-two times more than t2 in relative terms. In a copy of the PNP model with its transit time set to zero, the delay at 20 ns fell from 2.65 ns to 0.01 ns and ΔVBE at 125 °C from 120.855 mV to 120.685 mV (−0.14 %). The plan's table of equation models ascribes the SKY130 CB-law term (DR2) to m's change with current; these runs show that the stored charge is part of it too.
+     - ``models.py`` carries both. V is a cubic in ln I over the window's currents, and the device's capacitance is fitted from capacitance points at 1 kHz at the same biases as a junction part and a charge τ per ampere, which gives the start delay. Either part alone misses the ΔVBE bound on SKY130: the cubic without the charge by −0.14 % to −0.20 %, the charge without the cubic by +0.07 % to +0.36 %. The decay law check uses the plain law with the charge terms (C_S plus the junction part, and the start delay).
+     - ``drawdown-sizer models --kit sky130`` and ``--kit sg13g2`` (``doc/models_sky130.md``, ``doc/models_sg13g2.md``): decay law +0.457 mV and +0.263 mV against 1 mV, ΔVBE +0.024 % and +0.046 % against 0.1 %. The parts left out in turn are reported beside the rows in the same files. The transit-time run was a copy of the kit's model in a scratch folder this session, not kept.
+   * - DR35
+     - medium
+     - .noise on the static SKY130 branch (two PNPs at the t1 current with C_S across them) integrates 22.0 µV of 1/f noise from 1 Hz to 1 THz at 27 °C, beside 16.2 µV of white noise, and 24.9 µV beside 14.3 µV at −40 °C. The PNP model's 1/f term (kf = 4.9e-11, af = 1.30, on the base current) has its corner near the branch's own pole. The sampled-noise model m·kT/(2·C_S) carries the white part only. On SG13G2 the npn13G2's 1/f part is 0.20 µV at 27 °C.
+     - None yet. The model row compares the white part, which it matches within 0.18 % on both kits. How much of the 1/f part reaches a conversion depends on the switched operation of the branch and on chopping, which a static .noise does not show. The noise and resolution testbenches must carry it; ``signoff/pending`` says so on the noise testbench's row.
+     - ``drawdown-sizer models --kit sky130`` (``doc/models_sky130.md``, the noise lines). The noise testbench is not built yet.

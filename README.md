@@ -11,7 +11,7 @@ You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngs
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. `make KIT=sg13g2` does the same for SG13G2. Every package that the project imports (Jinja2, and pytest and NumPy for the tests and studies) is installed from PyPI under its own name. No package had to be replaced.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. `make KIT=sg13g2` does the same for SG13G2. Every package that the project imports (Jinja2 and NumPy, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced. The plan names spicelib for batch ngspice runs; the project calls `ngspice -b` through Python's subprocess instead (`src/drawdown_sizer/simulate.py`), because a run needs no more than a deck, a `.spiceinit` and the output text, so spicelib is not installed.
 
 ## Sign-off
 
@@ -98,6 +98,25 @@ These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extra
 The centred window removes 0.40 % to 0.49 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
 
 The base switch at the kit's least width (`base_switch_min_width`) fails the row at ss (+0.678 %, signoff's fault run). The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.029 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. That fault is a listed miss.
+
+## Equation models
+
+`src/drawdown_sizer/models.py` holds the equation models: the decay law of one CB branch, the ΔVBE and current ratio it implies for a time ratio of 32, the sampled noise m·kT/(2·C_S), and the linearisation μ_lin = α·μ/((α + α_trim)·μ + 3), T = A·μ_lin − B with the fit of A, B and α and the 1-point trim α_trim. `drawdown-sizer models --kit KIT` checks each against ngspice on one CB branch with ideal switches and an ideal C_S (test decks only, rendered from `src/drawdown_sizer/templates/checks/`), one thread a run and a run folder a worker under `build/models/KIT/`. It prints each figure and its bound as it goes, and exits 1 when a row misses its bound without being listed in `signoff/pending`. `make models KIT=...` runs it and `make test` runs it on both kits at the typical corner.
+
+- The branch device's DC points and its capacitance at 1 kHz are taken every 5 mV from 0.2 V to VDD at −40, 27 and 125 °C.
+- m and IS are fitted over the currents that the window from 0.2 µs to 64 µs passes. Over the same currents V is fitted as a cubic in ln I, which carries the change of m with current.
+- The device's own charge is fitted from the capacitance points: a junction part, and a charge τ·I stored per ampere. That charge delays the start of each discharge by τ·ln(I_top/I), where I_top is the DC current at VDD (design review DR34).
+
+The figures of both kits are in `doc/models_sky130.md` and `doc/models_sg13g2.md`, written by the command named on their first line. All four rows are met on both kits:
+
+| row | bound | SKY130 | SG13G2 |
+|---|---|---|---|
+| decay law, 0.2 µs to 64 µs, −40, 27 and 125 °C | 1 mV | +0.457 mV | +0.263 mV |
+| ΔVBE for ratio 32, same temperatures | 0.1 % | +0.024 % | +0.046 % |
+| sampled noise against .noise (white part), same temperatures | 5 % | −0.17 % | −0.13 % |
+| linearisation fit, seven temperatures at the typical corner | 0.05 °C (SKY130), 0.25 °C (SG13G2) | −0.029 °C | −0.083 °C |
+
+The decay law with m and IS alone, as the reference design's equation (1) writes it, is 1.10 mV off at 0.2 µs at 125 °C on SKY130, and the ΔVBE it implies is 0.19 % off at −40 °C. The SKY130 PNP's 1/f noise at the static branch is as large as its white noise from 1 Hz (DR35), and the model does not carry it.
 
 ## Layout
 
