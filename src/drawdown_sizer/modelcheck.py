@@ -198,23 +198,20 @@ def run_check(sizing, out, workers, corners=True, echo=print):
     echo(f"model checks on {kit}: C_S = {plan.cs * 1e12:.3f} pF, {plan.count} {plan.kit['bjt']} a branch, "
          f"typical corner {plan.typical}, {workers} workers")
 
-    jobs = [plan.points(celsius) for celsius in DECAY_TEMPERATURES]
-    jobs += [plan.decay(corner, celsius) for corner in plan.corners for celsius in LINEAR_TEMPERATURES]
-    outputs = _run(jobs, init, workers, echo)
+    point_jobs = {celsius: plan.points(celsius) for celsius in DECAY_TEMPERATURES}
+    decay_jobs = {(corner, celsius): plan.decay(corner, celsius)
+                  for corner in plan.corners for celsius in LINEAR_TEMPERATURES}
+    outputs = _run(list(point_jobs.values()) + list(decay_jobs.values()), init, workers, echo)
 
     branches = {}
-    for celsius in DECAY_TEMPERATURES:
-        job = plan.points(celsius)
+    for celsius, job in point_jobs.items():
         points = parse_points(outputs[job.name], plan.steps, job.name)
         try:
             branches[celsius] = models.fit_branch(points, plan.kit["vdd"], celsius, plan.cs, FIRST, LAST)
         except ModelError as error:
             raise CheckError(f"{job.name}: {error}") from None
-    transients = {}
-    for corner in plan.corners:
-        for celsius in LINEAR_TEMPERATURES:
-            job = plan.decay(corner, celsius)
-            transients[(corner, celsius)] = parse_decay(outputs[job.name], plan.times, [T1, RATIO * T1], job.name)
+    transients = {key: parse_decay(outputs[job.name], plan.times, [T1, RATIO * T1], job.name)
+                  for key, job in decay_jobs.items()}
 
     noise_jobs = {celsius: plan.noise(celsius, branches[celsius].sample(T1)[1]) for celsius in DECAY_TEMPERATURES}
     noise_outputs = _run(list(noise_jobs.values()), init, workers, echo)

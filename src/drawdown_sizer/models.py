@@ -12,6 +12,7 @@ Celsius for temperatures.
 
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -246,10 +247,14 @@ class Branch:
         """The decay law with the device's capacitance and start delay."""
         return _solve(lambda v: -self._charged_time(v), -t, 0.0, self.vdd, "charged decay law")
 
+    @cached_property
+    def _derivatives(self):
+        return [self.law.deriv(k) for k in range(1, self.law.order + 1)]
+
     def _sample_time(self, x):
         law = self.law
-        derivatives = [law.deriv(k) for k in range(1, law.order + 1)]
-        integral = sum(d(x) for d in derivatives) * math.exp(-x)
+        # The integral of V'(x)*exp(-x) is -exp(-x) times the sum of V's derivatives
+        integral = sum(d(x) for d in self._derivatives) * math.exp(-x)
         # The start offset is the plain law's, because the polynomial holds
         # only over its window and not up to VDD
         mvt = self.m * self.vt
