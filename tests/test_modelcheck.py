@@ -144,6 +144,16 @@ def test_gate_lets_a_listed_miss_pass_and_stops_an_unlisted_one():
     assert modelcheck.gate(result_with(figures), {"dvbe_ratio"}) == []
 
 
+@pytest.mark.parametrize("row", modelcheck.ROWS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_stops_each_row_just_past_its_bound(row, sign):
+    figures = {name: 0.0 for name in modelcheck.ROWS}
+    figures[row] = sign * models.bound(row, "sky130") * (1 + 1e-6)
+    assert modelcheck.gate(result_with(figures), set()) == [row]
+    figures[row] = sign * models.bound(row, "sky130") * (1 - 1e-6)
+    assert modelcheck.gate(result_with(figures), set()) == []
+
+
 def test_gate_without_a_row_fails():
     with pytest.raises(CheckError, match="no figure"):
         modelcheck.gate(result_with({"decay_law": 0.5}), set())

@@ -189,6 +189,15 @@ def test_fit_recovers_a_b_alpha():
     assert np.max(np.abs(errors)) < 1e-4
 
 
+def test_fit_is_the_same_in_either_order_of_points():
+    # the search picks the least rms error, whatever order the points come in
+    mu = mu_for(604.26, 285.79, 7.28) * (1 + 1e-4 * np.array([1, -2, 3, -1, 2, -3, 1]))
+    forward = models.fit_linearisation(mu, CELSIUS)
+    backward = models.fit_linearisation(mu[::-1], CELSIUS[::-1])
+    assert backward[:3] == pytest.approx(forward[:3], rel=1e-6)
+    assert backward[3][::-1] == pytest.approx(forward[3], abs=1e-6)
+
+
 def test_trim_alpha_restores_the_trim_temperature():
     a, b, alpha = 604.26, 285.79, 7.28
     mu = mu_for(a, b, alpha)
