@@ -8,6 +8,9 @@ X{{ name }}{{ i }} {{ node }} {{ base }} 0{{ " 0" if kit.bjt_substrate else "" }
 {% endif -%}
 {% endfor -%}
 {%- endmacro %}
+{% macro diodes(name, node, count) -%}
+{{ devices(name, node, "0" if kit.bjt_type == "pnp" else node, count) }}
+{%- endmacro %}
 {% macro header(what) -%}
 * {{ what }}, {{ kit.name }}, {{ corner }}, {{ celsius }} C: a model-check deck rendered by drawdown-sizer
 {{ library }}

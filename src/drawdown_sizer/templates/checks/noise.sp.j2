@@ -5,7 +5,7 @@
 * only), with C_S across the device as in the discharge
 Ibias 0 node dc {{ "%.6g"|format(current) }} ac 0
 C1 node 0 {{ cs }}
-{{ branch.devices("Q", "node", "0" if kit.bjt_type == "pnp" else "node", count) }}
+{{ branch.diodes("Q", "node", count) }}
 
 .control
 set num_threads=1

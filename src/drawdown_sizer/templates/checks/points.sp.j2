@@ -4,7 +4,7 @@
 * The device as it sits in the branch: {{ count }} {{ kit.bjt }} in parallel,
 * {{ "base and collector at ground, forced at the emitter" if kit.bjt_type == "pnp" else "base joined to the collector and forced there, emitter and substrate at ground" }}
 Vforce node 0 dc 0.5 ac 1
-{{ branch.devices("D", "node", "0" if kit.bjt_type == "pnp" else "node", count) }}
+{{ branch.diodes("D", "node", count) }}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
