@@ -7,6 +7,11 @@
 * because its swing from vdd to VBE reaches the sampling nodes through the
 * T-switch middle nodes that it holds.
 .param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u t1start=0
+
+* Time-step controls of the transient (see the convergence record in the
+* design review): the largest step, the spacing of the paced breakpoints,
+* reltol and trtol
+.param tmax=20n pace=4n rtol=1e-6 ttol=7
 .param tpre=4u t2on={tpre} t2off={tpre+32u}
 .param t1on={t1start ? t2on : tpre+16u-t1len/2} t1off={t1start ? t2on+t1len : tpre+16u+t1len/2}
 .param tread={t2off+0.5u} vbon={tpre-2u}
@@ -21,6 +26,17 @@
 .csparam tstop={tread+10n}
 .csparam vboff={vbon+t1len+edge}
 .csparam t1len={t1len}
+.csparam tmax={tmax}
+.csparam rtol={rtol}
+.csparam ttol={ttol}
+
+* Lay breakpoints every pace through the t1 window and the first microsecond
+* of the t2 window. The decay is fastest there and its truncation error stays
+* in the held value, while the LTE control lets the step grow to tmax.
+Vpace1 pace1 0 PULSE(0 1 {t1on} {pace} {pace} {pace} {4*pace} {t1len/(4*pace)})
+Rpace1 pace1 0 1k
+Vpace2 pace2 0 PULSE(0 1 {t2on} {pace} {pace} {pace} {4*pace} {1u/(4*pace)})
+Rpace2 pace2 0 1k
 
 Vdd vdd 0 {vd}
 Vss vss 0 0
@@ -56,47 +72,67 @@ Vbot bot_gnd 0 {vd}
 Vo1 out1 0 {vd/2}
 Vo2 out2 0 {vd/2}
 
-* The kit's adapter brings out each side's sampling node and junction voltage
+* The kit's adapter brings out each side's sampling node and the two ends of
+* its junction
 Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
 + base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
 Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
 
 * Reference devices, as many in parallel as on each side, with the substrate
-* junction at zero bias. Their currents are set to I1 and I1/32 after each
-* transient.
-Iref1 0 r1 100n
+* junction at zero bias. They sit unbiased behind a 1 ohm shunt through each
+* transient, because a tight run aborted on the I1/32 device's node while it
+* was biased, and they are biased at I1 and I1/32 for the operating points
+* that follow.
+Iref1 0 r1 0
+Rref1 r1 0 1
 XR1 r1 0 pair_reference
-Iref2 0 r2 3.125n
+Iref2 0 r2 0
+Rref2 r2 0 1
 XR2 r2 0 pair_reference
 
 * Simulation temperature as a node voltage, for VT
 Btemp celsius 0 V=temper
 Rtemp celsius 0 1meg
 
-.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-9
+* KLU solves the extracted pair four times faster than the default sparse
+* solver, with the same figures. abstol is ngspice's default, because 1e-14
+* made tight runs stop on source branch currents ("timestep too small") and
+* 1e-13 and 1e-12 read the same figures to six digits.
+.options klu method=gear abstol=1e-12 vntol=1e-9
 
 .control
 set num_threads=1
 let kb = 1.380649e-23
 let qe = 1.602176634e-19
-let results = vector(2*14)*0
 let n = 14
+let results = vector(2*n)*0
+let done = vector(2)*0
 let i1ref = 0
 let i2ref = 0
+let opcount = 0
 
 foreach state 0 1
   alterparam chop = $state
   reset
+  option reltol=$&const.rtol trtol=$&const.ttol
+  alter Iref1 = 0
+  alter Iref2 = 0
+  alter Rref1 = 1
+  alter Rref2 = 1
   echo "discharge: chop state $state"
-  tran 2n $&const.tstop 0 20n
+  setplot const
+  tran 2n $&const.tstop 0 $&const.tmax
   set tranplot = $curplot
 
   * pick the t1 and t2 sides of this chop state
   let c = $state
   let et1 = v(samp1)*(1-c) + v(samp2)*c
   let et2 = v(samp2)*(1-c) + v(samp1)*c
-  let jt1 = v(junc1)*(1-c) + v(junc2)*c
-  let jt2 = v(junc2)*(1-c) + v(junc1)*c
+  let junc1 = v(anode1) - v(cathode1)
+  let junc2 = v(anode2) - v(cathode2)
+  let jt1 = junc1*(1-c) + junc2*c
+  let jt2 = junc2*(1-c) + junc1*c
+  let tend = time[length(time)-1]
 
   * held and window-end values
   meas tran vbe1 find et1 at=$&const.tread
@@ -122,17 +158,16 @@ foreach state 0 1
 
   * Idle-side kick: the t2 side against its own straight line over the
   * 100 ns before each edge of the t1 window, for 100 ns after the edge
-  let kick = 0
   foreach edge t1on t1off
     let ta = const.$edge - 105n
     let tb = const.$edge - 5n
     let tc = const.$edge + 100n
-    meas tran k0 find et2 at=$&ta
-    meas tran k1 find et2 at=$&tb
-    let kdev = abs(et2 - k1 - (k1 - k0)/100n*(time - tb))
-    meas tran kick_edge max kdev from=$&tb to=$&tc
-    let kick = max(kick, kick_edge)
+    meas tran k0_$edge find et2 at=$&ta
+    meas tran k1_$edge find et2 at=$&tb
+    let kdev = abs(et2 - k1_$edge - (k1_$edge - k0_$edge)/100n*(time - tb))
+    meas tran kick_$edge max kdev from=$&tb to=$&tc
   end
+  let kick = max(kick_t1on, kick_t1off)
 
   * Sampling nodes 200 ns after each window end, for the step coupling
   let ta = const.t1off + 200n
@@ -142,8 +177,12 @@ foreach state 0 1
 
   * Reference from DC points at I1 and I1/32. I1 is the current at which the
   * reference devices take the side's own junction voltage, found by three
-  * Newton steps on the exponential law from the first guess.
+  * Newton steps on the exponential law from the first guess. Each operating
+  * point that completes adds one to opcount.
+  let const.opcount = 0
   let const.i1ref[0] = i1
+  alter Rref1 = 1e18
+  alter Rref2 = 1e18
   foreach step 1 2 3
     setplot const
     let i2ref = i1ref/32
@@ -155,6 +194,7 @@ foreach state 0 1
     let vt = kb*(v(celsius) + 273.15)/qe
     let m = (v(r1) - v(r2))/(vt*ln(32))
     let const.i1ref[0] = i1*exp(({$tranplot}.veb1_end - v(r1))/(m*vt))
+    let const.opcount = const.opcount + 1 + 0*v(r1)
   end
   let vr1 = v(r1)
   let dvbe_ref = v(r1) - v(r2)
@@ -195,28 +235,46 @@ foreach state 0 1
   let const.results[k+11] = {$opplot}.ratio
   let const.results[k+12] = kt_error
   let const.results[k+13] = 1e3*dvbe_ref
+
+  * The state counts only when its transient reached the read, its three
+  * operating points completed and every figure exists. A failed measure
+  * leaves its vector undefined, so the first line fails and done stays 0.
+  let figures = 0*(error + window_error + aw1 + kick + vb_read + vb_end + step1 + step2 + vbe1 + vbe2 + dvbe)
+  let figures = figures + 0*({$opplot}.m + {$opplot}.ratio + kt_error + dvbe_ref)
+  let const.done[$state] = (figures eq 0)*(tend ge const.tstop - 1p)*(const.opcount eq 3)
   setplot const
   destroy $tranplot $opplot
 end
 
-* print each chop state, then the worse one under the row's names
+* print each chop state that completed, then the worse one under the row's
+* names if both did
 setplot const
 set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct dvbe_ideal_mv )
 foreach state 0 1
   let k = $state*n
-  foreach label $labels
-    let value = results[k]
-    echo chop{$state}_{$label} = $&value
-    let k = k + 1
+  let complete = done[$state]
+  if complete
+    foreach label $labels
+      let value = results[k]
+      echo chop{$state}_{$label} = $&value
+      let k = k + 1
+    end
+  else
+    echo "discharge: chop state $state did not complete and prints no figures"
   end
 end
-let worse = abs(results[n]) gt abs(results[0])
-let k = worse*n
-foreach label $labels
-  let value = results[k]
-  echo "$label = $&value"
-  let k = k + 1
+let complete = done[0]*done[1]
+if complete
+  let worse = abs(results[n]) gt abs(results[0])
+  let k = worse*n
+  foreach label $labels
+    let value = results[k]
+    echo "$label = $&value"
+    let k = k + 1
+  end
+  echo "worse_chop = $&worse"
+else
+  echo "discharge: no worse-state figures, because a chop state did not complete"
 end
-echo "worse_chop = $&worse"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the plan's design review (DR1 to DR12) and the cases raised later (DR13 onwards) into the project's own terms. Each row gives the case that fails, its severity, what the design does about it and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the part that will bring it. The unmet items themselves are listed in ``signoff/pending``.
+This table carries the findings of the plan's design review (DR1 to DR12) and the cases raised later (DR13 onwards) into the project's own terms. Each row gives the case that fails, its severity, what the design does about it and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the part that will bring it. The unmet items themselves are listed in ``signoff/pending``. Figures of the discharge testbench come from its converged settings (DR36) unless the row says that they were made at the earlier settings (a 20 ns step everywhere, reltol 1e-5, abstol 1e-14), which read the held error 0.08 % to 0.19 % low. Those figures were not re-run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SG13G2 at 125 °C: the npn13G2's collector-to-substrate junction leaks 85 pA to 87 pA onto the sampling node, twelve times the leakage budget, and moves ΔVBE by −0.25 % to +0.28 % with the window placement and the reference.
      - The t1 window is centred in the t2 window so that leakage common to both branches cancels to first order. The ideal reference is taken from DC points with the substrate junction at zero bias. C_S is sized per kit.
-     - Leakage testbench (``signoff sim study/leakage_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 88.7 pA to 88.8 pA a device over the corners, against 88.5 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 96 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −31.4 pA (t1) and −61.9 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.068 % (tt), +0.154 % (ss), −0.039 % (ff), +0.025 % (sf) and +0.092 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.363 %, −0.244 %, −0.525 %, −0.387 % and −0.346 %. The centred window removes 0.40 % to 0.49 %.
+     - Leakage testbench (``signoff sim study/leakage_sg13g2.toml leakage --schematic --at temp=125``): ``leak_bjt_pa`` 88.7 pA to 88.8 pA a device over the corners, against 88.5 pA by hand from the model card at tt (``study/leak_bjt_hand.py``, 96 % of it the collector-substrate junction). On the extracted cells at tt the held nodes draw −31.4 pA (t1) and −61.9 pA (t2), so the switches' junctions feed both nodes more than the NPN drains them. Discharge testbench on the extracted cells with wire resistance, worse chop state: centred (``signoff run``) +0.230 % (tt), +0.319 % (ss), +0.127 % (ff), +0.192 % (sf) and +0.253 % (fs); with the t1 window at the start of t2 (``study/run_discharge.sh -k sg13g2 -p t1start=1``) −0.199 %, −0.078 %, −0.357 %, −0.223 % and −0.187 %. The centred window removes 0.40 % to 0.48 %. At the earlier settings the two gave +0.068 % and −0.363 % at tt.
    * - DR2
      - high
      - SKY130 at 125 °C with ideal switches: the plan put the floor of ΔVBE against m·VT·ln 32 at +0.19 % to +0.23 % for C_S from 2 pF to 8 pF, from a current ratio near 32.2 and the base step through the emitter-base junction.
-     - The limit and its definition stay. The floor comes almost wholly from the base step. The emitter-base junction of the t1 side swings from VBE1 to about zero at its cut-off and that of the t2 side from VBE2 to about −ΔVBE, so the t1 side's junction is further forward and couples more charge (``step1_mv`` 1.32 mV against ``step2_mv`` 1.18 mV at tt with 8 pF). The current ratio is 32.06, not 32.2. A larger C_S shrinks the step term and raises the current-density term, so the floor hardly moves with C_S (DR20).
-     - Discharge testbench on netlists with every MOS switch ideal (``drawdown-sizer render --ideal-switches``, then ``study/run_discharge.sh build/netlists/sky130_ideal RUN CORNER``), 125 °C, worse chop state: with 8 pF a side +0.133 % (tt), +0.142 % (ss), +0.123 % (ff) and +0.131 % (sf). With 4 pF a side +0.126 %, +0.140 %, +0.112 % and +0.136 %. The earlier study ``study/cb_chop_ratio.sp`` (ideal base drive, cut-off at 0.39 V) gave +0.224 % at tt.
+     - The limit and its definition stay. With the converged testbench the floor has two parts of about equal size (DR37). The current ratio at the window ends is 32.16 with 8 pF, which gives the window-end error of +0.114 % at tt. The base step adds the rest. The emitter-base junction of the t1 side swings from VBE1 to about zero at its cut-off and that of the t2 side from VBE2 to about −ΔVBE, so the t1 side's junction is further forward and couples more charge (``step1_mv`` 1.32 mV against ``step2_mv`` 1.18 mV at tt with 8 pF). A larger C_S shrinks the step term and raises the current-density term, so the floor hardly moves with C_S (DR20). The earlier settings read the ratio as 32.06 and put the floor almost wholly in the step.
+     - Discharge testbench on netlists with every MOS switch ideal (``drawdown-sizer render --ideal-switches``, then ``study/run_discharge.sh build/netlists/sky130_ideal RUN CORNER``), 125 °C, worse chop state: with 8 pF a side +0.219 % (tt), +0.219 % (ss), +0.219 % (ff) and +0.218 % (sf), window-end error +0.106 % to +0.116 %. With 4 pF a side (the sizing with ``units = 4`` and ``-p cs=4p``) +0.239 %, +0.230 %, +0.248 % and +0.249 %, window-end error +0.043 % to +0.058 %. At the earlier settings the same runs gave +0.123 % to +0.142 % and +0.112 % to +0.140 %. The earlier study ``study/cb_chop_ratio.sp`` (ideal base drive, cut-off at 0.39 V) gave +0.224 % at tt.
    * - DR3
      - high
      - The pseudo-differential integrator has no common-mode loop, and the pair's mean voltage (0.73 V at −40 °C, 0.36 V at 125 °C) would put 150 mV to 190 mV of common-mode step on each half per sample.
@@ -41,17 +41,17 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - medium
      - SKY130 with two base levels: the emitter waits at VDD with the base at VB, so each PNP conducts 48 nA to 1 µA at 27 °C (up to 2.3 µA in total, over the 2 µA limit) and 19 µA at 125 °C, and its base current pumps VB towards VDD.
      - Each base of ``cb_pair`` has three levels: a pfet to VDD (``base_vdd1_b``), an nfet to ground (``base_gnd1``) and a transmission gate to VB (``base_vb1``, ``base_vb1_b``). VB comes from ``vb_branch``, which is discharged for t1. The pfet to VDD is 1 µm by 0.5 µm, because at 0.15 µm its off-current from VDD into VB raised VB by 81 mV over a sample at ff (the first cell). For the same reason the transmission gate to VB is 24 µm by 0.5 µm, because the base that waits for t1 sits at VDD while VB is held (DR26). What remains of ``vb_drift_mv`` is charge shared with the two bases as they join VB and leakage over the 33 µs that VB is held.
-     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −28.6 mV (tt), −30.2 mV (ss), −30.8 mV (ff), −30.2 mV (sf) and −28.2 mV (fs). The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``). The supply testbench at 27 °C is not built yet.
+     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −28.6 mV (tt), −30.2 mV (ss), −30.8 mV (ff), −30.3 mV (sf) and −28.2 mV (fs), within 0.1 mV of the earlier settings. The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``, earlier settings). The supply testbench at 27 °C is not built yet.
    * - DR7
      - high
      - A base switch at minimum width: the first hand calculation counted only R_on·(I_B1 − I_B2), 0.02 % to 0.035 % on SKY130, and expected the planted fault to pass. DR20 showed that the start delay of the dump through the base dominates.
      - The design is not weakened. The fault ``base_switch_min_width`` sets the base-to-ground switch to 0.42 µm by 0.15 µm in one finger in the sizing file, and its build re-renders the netlists and redraws the layouts. The drawn switch is 50 µm (10 fingers of 5 µm), at most 0.38 ns of start delay (DR20).
-     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.106 % (tt), −0.209 % (ss), −0.004 % (ff), +0.895 % (sf) and −1.425 % (fs), against +0.171 % to +0.199 % unpatched, so the fault is caught at three corners On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells gives +0.024 % (tt), +0.678 % (ss), −0.068 % (ff), +0.024 % (sf) and +0.028 % (fs), so the fault is caught at ss.
+     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.011 % (tt), −0.118 % (ss), +0.098 % (ff), +0.986 % (sf) and −1.338 % (fs), against +0.256 % to +0.285 % unpatched. The patched cell misses the limit at sf and fs, but the unpatched cell misses it at every corner, so signoff's fault check has nothing to catch and the fault is listed in ``signoff/pending`` until dvbe_error is met. On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells gives +0.185 % (tt), +0.847 % (ss), +0.093 % (ff), +0.184 % (sf) and +0.190 % (fs), against +0.127 % to +0.319 % unpatched, so it would fail the row at ss. It is listed for the same reason as on SKY130.
    * - DR8
      - medium
      - A T-switch collapsed to one device: a single nfet_01v8 leaks 15 pA at ff where about 60 pA would be needed, a pfet_01v8 with L of 0.5 µm or more leaks under 1 pA, and leakage common to both branches cancels with the centred t1 window. SG13G2's minimum lv NMOS leaks 0.18 nA to 1.25 nA and may bite.
      - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
-     - signoff's fault run on the patched and extracted cells: +0.185 % (tt), +0.198 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.170 % (fs), within 0.0011 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. signoff's fault run on the patched and extracted cells gives +0.076 % (tt), +0.170 % (ss), −0.052 % (ff), +0.054 % (sf) and +0.088 % (fs), at most 0.029 % from the unpatched cell, while the window-end error moves to −2.51 % at ff. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
+     - signoff's fault run on the patched and extracted cells: +0.270 % (tt), +0.281 % (ss), +0.264 % (ff), +0.284 % (sf) and +0.255 % (fs), within 0.0009 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. signoff's fault run on the patched and extracted cells gives +0.242 % (tt), +0.337 % (ss), +0.127 % (ff), +0.215 % (sf) and +0.258 % (fs), at most 0.023 % from the unpatched cell, while the window-end error moves to −2.35 % at ff. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
    * - DR9
      - high
      - A best-corner fault that re-runs only ``render`` leaves the old sizing in the extraction, so ``cold_conversion`` still passes. Re-running the optimiser over 45 corner points a candidate does not fit CI, and Python's ``min`` over a list that holds NaN depends on the order.
@@ -81,7 +81,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 at 125 °C: a fixed C_S2/C_S1 of about 1.0045 lowers the ΔVBE error in one chop state, but chopping swaps t1 and t2 inside the pair, so in the other state the larger capacitor has t1 and the error grows. A discharge testbench that runs one chop state can pass while the chopped average gains nothing.
      - ``cb_pair`` keeps both sampling capacitors equal: the sizing file holds one unit count for the pair, and the common-centroid check refuses unequal sides. A capacitor correction, if one is used, must follow the t2 role (switched with the chop state). The discharge testbench must run both chop states and report the worse error.
-     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.006 % to 0.008 %, state 1 being the worse at every corner. A difference of 3 fF between the sides' emitter capacitances or of 0.1 fF between their base-to-emitter couplings moves the two states apart by about 0.02 % and 0.01 % (DR28), so the layout keeps both matched.
+     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.005 % to 0.008 %, state 1 being the worse at every corner. ``study/cb_chop_ratio.sp`` runs at its own settings and was not re-run. A difference of 3 fF between the sides' emitter capacitances or of 0.1 fF between their base-to-emitter couplings moves the two states apart by about 0.02 % and 0.01 % (DR28), so the layout keeps both matched.
    * - DR15
      - medium
      - SKY130 without clock boosters: the emitter switch of ``vb_branch`` has both ends near VBE, where neither an nfet_01v8 with its gate at 1.2 V nor a pfet_01v8 with its gate at ground conducts well below 27 °C. VB then stops above the PNP's VBE at the end of the t1 window.
@@ -96,12 +96,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 ``cb_pair`` as first built, 125 °C, t1 centred in t2: one nfet of 2 µm by 0.5 µm grounds the joined bottom plates of both sides, so it sits in both discharge loops. When the t1 side opens, its dump through that switch pulls ``bot`` below ground and kicks the t2 side's sampling node.
      - Each side has its own bottom-plate switch to ground, 240 µm by 0.15 µm in 48 fingers of 5 µm (0.38 ns to 0.53 ns of start delay, DR20), drawn in two banks directly under that side's capacitor columns with met3 straps several µm wide. A separate 1 µm by 0.5 µm switch joins the plates only during the transfer. While that switch is off both plates are grounded, and while it is on both bottom switches are off and their leakage is common to the two sides, so the bottom switches may use the short length. The capacitor rows were redrawn as AABBBBAA so that each side's bottom plate is one piece.
-     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``, with wire resistance) ``kick_mv`` is 9.5 mV to 11.8 mV at the five corners, against the 1 mV the plan allows, for about a nanosecond while the t1 side's dump lifts the shared ground (DR28). With capacitance only it is 0.13 mV to 0.17 mV, and 0.0014 mV on the schematic.
+     - Discharge testbench on the first cell's schematic (``study/run_discharge.sh`` on the netlist rendered at commit cc5cfe9): ``kick_mv`` 435 mV, held error +2.32 % (tt) and +2.49 % (ss), window-end error +1.81 % and +1.93 %. On the extracted present cell (``signoff run``, with wire resistance) ``kick_mv`` is 10.8 mV to 11.8 mV at the five corners, against the 1 mV the plan allows, for about a nanosecond while the t1 side's dump lifts the shared ground (DR28). With capacitance only it was 0.13 mV to 0.17 mV (earlier settings), and on the schematic it is 0.0014 mV to 0.0016 mV. The first cell's figures are of the earlier settings.
    * - DR18
      - medium
      - The first pair with its bottom switch widened as a test held ΔVBE 0.69 % below its window-end value. This was first put down to unequal base steps and VB drift.
      - Almost all of it was conduction while the base floated (DR21). The testbench now prints the three parts apart: conduction after the window (``after_window_ns``), the step on each side (``step1_mv``, ``step2_mv``) and ``vb_drift_mv``.
-     - Discharge testbench on the extracted cell at ss (``signoff run``, worse chop state): window-end error +0.064 %, held error +0.199 %. The difference is mostly the step asymmetry (1.786 mV against 1.598 mV, +0.16 % of ΔVBE), while conduction after the window is 0.11 ns (−0.003 %).
+     - Discharge testbench on the extracted cell at ss (``signoff run``, worse chop state): window-end error +0.147 %, held error +0.282 %. The difference is mostly the step asymmetry (1.787 mV against 1.598 mV, +0.16 % of ΔVBE), while conduction after the window is 0.11 ns (−0.003 %). The earlier settings gave +0.064 % and +0.199 %, so the converged bench moved the window-end error and not the step.
    * - DR19
      - medium
      - The pending row and this table quoted the ideal-switch floor (+0.224 %) and the schematic-to-layout shift as the standing of ``dvbe_error``, while the transistor-level cell stood at +1.68 %.
@@ -111,12 +111,12 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - A series resistance in a discharge loop delays the start of the window, because C_S starts at VDD and the first nanoseconds carry milliamperes. The delay shortens t1 thirty-two times more than t2, and 1 ns of t1 moves ΔVBE by 0.029 %.
      - Every element in the loop is budgeted by its start delay, at most 0.7 ns, checked as the held-error shift against the same element shorted. Attempt 1 was the first cell. Attempt 2 kept 4 pF a side and gave each side a 120 µm bottom switch, a 25 µm base-to-ground switch, a 4 µm by 0.15 µm transmission gate to VB and a 0.5 µm pfet to VDD. Attempt 3, the drawn cell, has 8 pF a side, a 240 µm bottom switch, a 50 µm base switch and a 24 µm by 0.5 µm gate to VB, with VB discharged before the pair's windows (DR26). A study with 12 pF a side and switches grown in proportion gave +0.176 % to +0.197 % on the schematic (an earlier form of the testbench), because the higher current density raises the current ratio as much as the smaller step lowers the step term.
-     - ``study/element_shorted.py``, schematic, 125 °C: the bottom switches against a 1 Ω short add 0.38 ns to 0.53 ns (+0.011 % to +0.015 %), and the base switches 0.07 ns to 0.38 ns (−0.002 % to −0.011 %) over the five corners. ``study/run_discharge.sh``, worse chop state, held and window-end errors: attempt 1 +2.32 % and +1.81 % at tt, +2.49 % and +1.93 % at ss; attempt 2 +0.150 % and −0.050 % at tt, +0.166 % and −0.053 % at ff; attempt 3 +0.146 % and +0.031 % at tt, +0.158 % and +0.036 % at ss on the schematic, and on the extracted layout with wire resistance (``signoff run``) +0.186 % and +0.058 % at tt, +0.199 % and +0.067 % at sf. A minimum base switch gives −0.11 % (tt) to −1.43 % (fs) on the extracted layout, DR7.
+     - ``study/element_shorted.py``, schematic, 125 °C: the bottom switches against a 1 Ω short add 0.39 ns to 0.54 ns (+0.011 % to +0.016 %), and the base switches 0.07 ns to 0.37 ns (−0.002 % to −0.011 %) over the five corners. The bottom switches read 0.410 ns at tt at the bench's settings and 0.413 ns at the convergence reference (``--reference``, ``tests/test_study.py``). ``study/run_discharge.sh``, worse chop state, held and window-end errors: attempt 1 +2.32 % and +1.81 % at tt, +2.49 % and +1.93 % at ss; attempt 2 +0.150 % and −0.050 % at tt, +0.166 % and −0.053 % at ff (both at the earlier settings, on cells not kept); attempt 3 +0.232 % and +0.117 % at tt, +0.241 % and +0.119 % at ss on the schematic, and on the extracted layout with wire resistance (``signoff run``) +0.271 % and +0.143 % at tt, +0.285 % and +0.153 % at sf. At the earlier settings attempt 3 read +0.146 % (tt) and +0.158 % (ss) on the schematic and +0.186 % and +0.199 % extracted, which is why the row stood as met. A minimum base switch gives −0.01 % (tt) to −1.34 % (fs) on the extracted layout, DR7.
    * - DR21
      - high
      - The window ends when conduction ends, not when the ground switch opens. With 20 ns between the ground switch opening and the VB switch closing, the base floats and the PNP keeps conducting.
      - The base is handed from ground to VB with no gap, and the testbench reports the conduction after the window end as an equivalent time at I1. With the 50 µm base switch a floating base is worse than in the first cell, because the switch's turn-off charge pulls the base below ground (DR27).
-     - Discharge testbench with ``-p gap=20n`` at tt: the first cell's schematic gives ``after_window_ns`` 28 ns and a held error of +1.49 % against +2.32 % with no gap, about −0.04 % a ns. The present cell, in the capacitance-only extraction of its layout before the redraw of DR28, gives 160 ns and −4.3 %. With no gap it gives 0.11 ns to 0.16 ns at the five corners (``signoff run``), against the 0.7 ns the plan allows.
+     - Discharge testbench with ``-p gap=20n`` at tt: the first cell's schematic gives ``after_window_ns`` 28 ns and a held error of +1.49 % against +2.32 % with no gap, about −0.04 % a ns. The present cell, in the capacitance-only extraction of its layout before the redraw of DR28, gives 160 ns and −4.3 %. With no gap it gives 0.11 ns to 0.16 ns at the five corners (``signoff run``), against the 0.7 ns the plan allows. The gap figures are of the earlier settings.
    * - DR24
      - medium
      - DR18's split of the held-minus-window-end shift was wrong: most of it was conduction in the floating gap.
@@ -126,17 +126,17 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 ``cb_pair`` drawn with 8 pF a side, VB branch discharged together with the t1 side: the extracted cell reads +0.199 % to +0.209 % (chop state 1), above the row's limit at four corners. During the t1 window VB falls from VDD to VBE, and the T-switch middle nodes that VB holds (``pm1``, ``tm1``) follow it. Their 1.2 fF of wiring to each sampling node couples that swing into the t2 side halfway through its window, about −0.12 mV by hand, and the decay law leaves half of a disturbance made at that point in the held value.
      - The VB branch is discharged for t1 before the pair's windows open (from 2 µs, with t2 from 4 µs), so VB is still while either side samples. VB is then held for 33 µs instead of 16 µs, while the base that waits for t1 sits at VDD, so the gate to VB is long (DR6).
-     - Discharge testbench on the capacitance-only extraction of the layout before the redraw of DR28 (``study/run_discharge.sh build/extracted``), worse chop state: with ``-p vbon=19.5u`` (VB discharged with t1) +0.204 % (tt), +0.204 % (ss), +0.209 % (ff), +0.202 % (sf) and +0.199 % (fs). With VB discharged first, ``signoff run`` gave +0.160 %, +0.170 %, +0.154 %, +0.162 % and +0.151 % on that extraction. Runs that drop groups of extracted capacitances located the shift in the couplings to nodes that VB drives.
+     - Discharge testbench at the earlier settings on the capacitance-only extraction of the layout before the redraw of DR28 (``study/run_discharge.sh build/extracted``), worse chop state: with ``-p vbon=19.5u`` (VB discharged with t1) +0.204 % (tt), +0.204 % (ss), +0.209 % (ff), +0.202 % (sf) and +0.199 % (fs). With VB discharged first, ``signoff run`` gave +0.160 %, +0.170 %, +0.154 %, +0.162 % and +0.151 % on that extraction. Runs that drop groups of extracted capacitances located the shift in the couplings to nodes that VB drives.
    * - DR27
      - high
      - SKY130 ``cb_pair`` with the 50 µm base-to-ground switch: if the ground switch opens before the VB switch closes, its channel charge (about 50 fC by hand) pulls the floating base below ground, and the PNP then conducts at many times I1 until the base reaches VB.
      - The clock generator must close the VB switch no later than it opens the ground switch. A make-before-break overlap is harmless to the held error but pulls VB down through both switches, by 26 mV more for 0.2 ns and 190 mV more for 1 ns, so it must stay short. The README states the rule.
-     - Discharge testbench at ss with ``-p gap=``, on the capacitance-only extraction of the layout before the redraw of DR28: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
+     - Discharge testbench at the earlier settings at ss with ``-p gap=``, on the capacitance-only extraction of the layout before the redraw of DR28: a gap of 0.2 ns gives ``after_window_ns`` 1.3 ns and +0.137 %, 0.5 ns gives 3.9 ns and +0.064 %, 1 ns gives 8.4 ns and −0.065 %, against 0.11 ns and +0.170 % with no gap. An overlap of 0.2 ns gives +0.173 % with ``vb_drift_mv`` −54 mV, and 1 ns gives +0.163 % with −217 mV.
    * - DR28
      - high
-     - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``), as first drawn: the discharge testbench read +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), over the limit at three corners, against +0.151 % to +0.170 % with capacitance only. The loops carry milliamperes at the start of each window, and the emitter wiring measured 25 Ω and 26 Ω a side and the collector return 8.3 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which cannot be drawn away.
+     - SKY130 ``cb_pair`` extracted with wire resistance (``parasitics = "rc"``), as first drawn: the discharge testbench at the earlier settings read +0.211 % (tt), +0.227 % (ss), +0.200 % (ff), +0.223 % (sf) and +0.198 % (fs), over the limit at three corners, against +0.151 % to +0.170 % with capacitance only. The loops carry milliamperes at the start of each window, and the emitter wiring measured 25 Ω and 26 Ω a side and the collector return 8.3 Ω. About 12 Ω a side of the emitter figure is resistance that Magic places inside the kit PNP's emitter diffusion (24 Ω between a lone PNP's terminal and its emitter met1), which cannot be drawn away.
      - signoff now extracts ``cb_pair`` with wire resistance. The pair was redrawn twice. The first redraw put via arrays on every emitter, 2.4 µm emitter verticals and a guard ring contacted and strapped over its sides, which cut the emitter wiring to 14 Ω and the collector return to 1.6 Ω, but it made the sides' base-to-emitter couplings differ by 0.18 fF and their emitter capacitances by 4 fF, which split the chop states by 0.04 % (+0.201 % at ss with capacitance only), so it was backed out. The second keeps the resistance cut, screens the two sides' emitter stacks from each other, mirrors everything that couples to a base or an emitter, and trims side 1's emitter capacitance with a plate on ground. It is drawn. Swapping single extracted capacitances showed the sensitivities: 3 fF more on one emitter splits the chop states by 0.02 %, 0.1 fF of base-to-emitter coupling by 0.01 %, and 0.1 fF between the emitters raises both by 0.0035 %. The kick of 9.5 mV to 11.8 mV that the t1 side's dump puts on the other side through the shared ground stays open.
-     - ``signoff run signoff/frontend_sky130.toml`` with wire resistance, worse chop state: +0.186 % (tt), +0.199 % (ss), +0.177 % (ff), +0.199 % (sf) and +0.171 % (fs); with capacitance only (the same run without the ``[[cell]]`` entry) +0.164 %, +0.175 %, +0.157 %, +0.165 % and +0.154 %. ``study/loop_resistance.py`` on the resistive extraction: emitter 14.1 Ω and 14.7 Ω, collector 1.67 Ω and 1.61 Ω, bottom plates 0.78 Ω and 0.77 Ω. The first layout's figures come from the same run on its generator at commit 3f8ee26.
+     - ``signoff run signoff/frontend_sky130.toml`` with wire resistance, worse chop state: +0.271 % (tt), +0.282 % (ss), +0.265 % (ff), +0.285 % (sf) and +0.256 % (fs); at the earlier settings +0.186 %, +0.199 %, +0.177 %, +0.199 % and +0.171 %, and with capacitance only (the same run without the ``[[cell]]`` entry, earlier settings, not re-run) +0.164 %, +0.175 %, +0.157 %, +0.165 % and +0.154 %. ``study/loop_resistance.py`` on the resistive extraction: emitter 14.1 Ω and 14.7 Ω, collector 1.67 Ω and 1.61 Ω, bottom plates 0.78 Ω and 0.77 Ω. The first layout's figures come from the same run on its generator at commit 3f8ee26.
    * - DR29
      - high
      - SG13G2 at 125 °C: an sg13_lv_nmos with its gate at its source leaks nanoamperes, and a longer one leaks more (1 µm wide, 0.4 V across, tt: 0.8 nA at L = 0.13 µm, 7.8 nA at 0.5 µm and 6.6 nA at 2 µm), so a length fixed against leakage, as on SKY130, makes it worse. The pair's first form grounded the NPN's base through one nfet, which sits through the window with the collector's voltage on its drain. Its leakage drew from the t2 side (``vbe2_mv`` 295 mV against 329 mV with ideal switches) and the schematic read +26 % at tt.
@@ -144,31 +144,207 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - ``study/run_discharge.sh -k sg13g2`` on the schematic at tt (runs of this session's design). ``tests/test_render.py`` checks that every MOS on a sampling node or a base reaches only a T-switch middle node.
    * - DR30
      - high
-     - SG13G2: the base of each side is joined to its collector through two transmission gates in series. Their pfets' drain junctions to the n-well feed the sampling node of the t2 side through its window, where its discharge current falls to about 9 nA, and the leakage that the window adds is not cancelled by the centred t1 window. With 4 µm pfets the schematic read −1.5 % at tt. At the start of the window the collector is near VDD, where only the pfet conducts, so a narrow gate delays the window at ss (+0.52 % with an 1 µm nfet and a 0.15 µm pfet).
+     - SG13G2: the base of each side is joined to its collector through two transmission gates in series. Their pfets' drain junctions to the n-well feed the sampling node of the t2 side through its window, where its discharge current falls to about 9 nA, and the leakage that the window adds is not cancelled by the centred t1 window. With 4 µm pfets the schematic read −1.5 % at tt (earlier settings, as every sweep figure of this row). At the start of the window the collector is near VDD, where only the pfet conducts, so a narrow gate delays the window at ss (+0.52 % with an 1 µm nfet and a 0.15 µm pfet).
      - The nfets are 8 µm and the pfets 0.3 µm wide (``switch.base_col``). Wider nfets did not help (16 µm gave −14.8 % at ff, where their turn-off pulled the held node), nor did a narrower second half (2 µm gave −0.22 % at ff and +0.20 % at ss).
-     - ``study/run_discharge.sh -k sg13g2`` on the schematic, worse chop state, pfet and nfet widths swept at tt, ss and ff (this session's runs); the chosen sizes give −0.036 % (tt), +0.094 % (ss), −0.189 % (ff), −0.054 % (sf) and −0.025 % (fs) on the schematic.
+     - ``study/run_discharge.sh -k sg13g2`` on the schematic, worse chop state, pfet and nfet widths swept at tt, ss and ff (this session's runs); the chosen sizes give +0.131 % (tt), +0.256 % (ss), −0.037 % (ff), +0.104 % (sf) and +0.133 % (fs) on the schematic with the converged testbench, against −0.036 %, +0.094 %, −0.189 %, −0.054 % and −0.025 % at the earlier settings.
    * - DR31
      - high
      - SG13G2 with two npn13G2 a side (ABBA): each leaks about 88 pA from its collector to the substrate at 125 °C (``leak_bjt_pa``), and the held error sat at −0.20 % at ff even with ideal switches (−0.19 % at tt, where a 16 pF capacitor or one device a side gave −0.13 %). With the real switches it read −0.28 % at ff.
      - One npn13G2 a side, side by side in a ring of dummies. The sizing file allows that pattern (``AB``) besides a common centroid, because chopping removes the two devices' mismatch. A larger C_S was tried instead: 12 pF a side gave −0.13 % at ff but +0.26 % at ss, where the start of the window is slower.
-     - ``study/run_discharge.sh -k sg13g2`` on ideal and real switches at tt, ss and ff (this session's runs).
+     - ``study/run_discharge.sh -k sg13g2`` on ideal and real switches at tt, ss and ff (runs of the session that drew the cell, at the earlier settings, not re-run).
    * - DR32
      - medium
      - The SG13G2 base has two levels (joined to the collector for the window, grounded otherwise) and needs the window in both senses, while the SKY130 pair's ports carry three levels. ngspice expands subcircuits before it reads ``.if``, so one testbench cannot switch between two port lists.
      - The SG13G2 pair keeps the SKY130 pair's ports. ``base_gnd`` opens the window and a local inverter makes its complement. ``base_vdd1_b``, ``base_vb1``, ``base_vb1_b`` and their side 2 twins reach no device on SG13G2. Each kit has a testbench adapter (``benches/kits/``, included by signoff for every simulation) that brings out the sampling nodes and junction voltages and gives the reference devices. The SG13G2 adapter also sets a shunt of 1e13 Ω on every node (0.1 pA at 1 V), without which the operating points of the dummies (every terminal at vss) stopped the runs at tt or ss. A gmin of 1e-13 S with that shunt still failed on one extraction of the base-switch fault at ss, because Magic numbers the extracted nodes differently from run to run. With the default gmin all 20 decks tried converged: the five schematic corners and, from one CI run's extraction, the five corners of the cell and of each fault copy. That is a sample, not a proof. On the failing deck, dummies whose collectors sit at vdd converged too, which points at the cause.
-     - ``tests/test_render.py`` (ports and gates). The SKY130 discharge figures are unchanged by the adapter (``signoff sim signoff/frontend_sky130.toml discharge --corner tt --schematic``: 0.146427 % before and after).
+     - ``tests/test_render.py`` (ports and gates). The SKY130 discharge figures were unchanged by the adapter (``signoff sim signoff/frontend_sky130.toml discharge --corner tt --schematic``: 0.146427 % before and after, earlier settings). The adapters now probe each end of a junction (DR40).
    * - DR33
      - high
-     - SG13G2 ``cb_pair`` as first drawn, extracted with wire resistance: −0.141 % (tt), −0.092 % (ss), −0.120 % (ff), −0.221 % (sf) and −0.058 % (fs), against −0.054 % at sf on the schematic. The base and collector spines ran side by side in the switch block, so each sampling node had 6.2 fF to 6.9 fF to its base and 7.2 fF to the base switch's middle node ``bm``. At the end of each window the base falls from VBE to ground and ``bm`` moves from VBE to VB, and both steps differ between the t1 and t2 sides.
+     - SG13G2 ``cb_pair`` as first drawn, extracted with wire resistance, at the earlier settings: −0.141 % (tt), −0.092 % (ss), −0.120 % (ff), −0.221 % (sf) and −0.058 % (fs), against −0.054 % at sf on the schematic. The base and collector spines ran side by side in the switch block, so each sampling node had 6.2 fF to 6.9 fF to its base and 7.2 fF to the base switch's middle node ``bm``. At the end of each window the base falls from VBE to ground and ``bm`` moves from VBE to VB, and both steps differ between the t1 and t2 sides.
      - The switch block puts the collector on the lowest track of each row with a ground track beside it, and a ground lane runs between the collector and base lanes to the NPNs. The couplings are now 0.30 fF and 0.34 fF (b–c) and 0.94 fF (bm–c, mostly the 8 µm device's own strips). The trim plate was set again so that both collectors carry 144.5 fF. The loop resistances did not rise.
-     - Removing only the b–c and bm–c capacitors from the first extraction moved sf to −0.041 % and tt to +0.051 % (``study/run_discharge.sh -k sg13g2``). The redrawn cell: ``signoff run signoff/frontend_sg13g2.toml``, +0.068 % (tt), +0.154 % (ss), −0.039 % (ff), +0.025 % (sf) and +0.092 % (fs).
+     - Removing only the b–c and bm–c capacitors from the first extraction moved sf to −0.041 % and tt to +0.051 % (``study/run_discharge.sh -k sg13g2``, earlier settings). The redrawn cell: ``signoff run signoff/frontend_sg13g2.toml``, +0.230 % (tt), +0.319 % (ss), +0.127 % (ff), +0.192 % (sf) and +0.253 % (fs) with the converged testbench, and +0.068 %, +0.154 %, −0.039 %, +0.025 % and +0.092 % at the earlier settings.
    * - DR34
      - medium
-     - The decay law of the reference design's equation (1) (Section II-A), with m and IS fitted from DC points over the currents of the window, against the transient of one CB branch with ideal switches at the typical corner: on SKY130 it is −1.10 mV off at 0.2 µs at 125 °C, and the ΔVBE it implies for a ratio of 32 is +0.19 % off at −40 °C and −0.11 % at 125 °C. On SG13G2 that ΔVBE is +0.18 % off at 125 °C. Two things are missing from it. First, m changes with current: the SKY130 PNP's local m is 1.013 at the t1 current and 1.037 at the t2 current at −40 °C, and the npn13G2's 1.040 and 1.052 at 125 °C, where its collector-to-substrate leakage bends the curve. Second, the device's own charge τ·I, which it holds while it conducts and gives up as the current falls from its value at VDD (milliamperes), delays the start of each discharge by τ·ln(I_top/I). On SKY130 τ is about 0.53 ns and the delay about 5 ns, which shortens t1 thirty-two times more than t2 in relative terms. In a copy of the PNP model with its transit time set to zero, the delay at 20 ns fell from 2.65 ns to 0.01 ns and ΔVBE at 125 °C from 120.855 mV to 120.685 mV (−0.14 %). The plan's table of equation models ascribes the SKY130 CB-law term (DR2) to m's change with current; these runs show that the stored charge is part of it too.
+     - The decay law of the reference design's equation (1) (Section II-A), with m and IS fitted from DC points over the currents of the window, against the transient of one CB branch with ideal switches at the typical corner: on SKY130 it is −1.10 mV off at 0.2 µs at 125 °C, and the ΔVBE it implies for a ratio of 32 is +0.19 % off at −40 °C and −0.11 % at 125 °C. On SG13G2 that ΔVBE is +0.18 % off at 125 °C. These are the figures of the decay deck's first settings. With its converged settings (DR36) they are −1.12 mV, +0.18 %, −0.12 % and +0.17 %. Two things are missing from it. First, m changes with current: the SKY130 PNP's local m is 1.013 at the t1 current and 1.037 at the t2 current at −40 °C, and the npn13G2's 1.040 and 1.052 at 125 °C, where its collector-to-substrate leakage bends the curve. Second, the device's own charge τ·I, which it holds while it conducts and gives up as the current falls from its value at VDD (milliamperes), delays the start of each discharge by τ·ln(I_top/I). On SKY130 τ is about 0.53 ns and the delay about 5 ns, which shortens t1 thirty-two times more than t2 in relative terms. In a copy of the PNP model with its transit time set to zero, the delay at 20 ns fell from 2.65 ns to 0.01 ns and ΔVBE at 125 °C from 120.855 mV to 120.685 mV (−0.14 %). The plan's table of equation models ascribes the SKY130 CB-law term (DR2) to m's change with current; these runs show that the stored charge is part of it too.
      - ``models.py`` carries both. V is a cubic in ln I over the window's currents, and the device's capacitance is fitted from capacitance points at 1 kHz at the same biases as a junction part and a charge τ per ampere, which gives the start delay. Either part alone misses the ΔVBE bound on SKY130: the cubic without the charge by −0.14 % to −0.20 %, the charge without the cubic by +0.07 % to +0.36 %. The decay law check uses the plain law with the charge terms (C_S plus the junction part, and the start delay).
-     - ``drawdown-sizer models --kit sky130`` and ``--kit sg13g2`` (``doc/models_sky130.md``, ``doc/models_sg13g2.md``): decay law +0.457 mV and +0.263 mV against 1 mV, ΔVBE +0.024 % and +0.046 % against 0.1 %. The parts left out in turn are reported beside the rows in the same files. The transit-time run was a copy of the kit's model in a scratch folder this session, not kept.
+     - ``drawdown-sizer models --kit sky130`` and ``--kit sg13g2`` (``doc/models_sky130.md``, ``doc/models_sg13g2.md``): decay law +0.447 mV and +0.223 mV against 1 mV, ΔVBE +0.021 % and +0.039 % against 0.1 %, with the decay deck at 1 ns and reltol 1e-7 (DR36). At its first settings (2 ns, 1e-6) the figures were +0.457 mV, +0.263 mV, +0.024 % and +0.046 %. The parts left out in turn are reported beside the rows in the same files. The transit-time run was a copy of the kit's model in a scratch folder this session, not kept.
    * - DR35
      - medium
      - .noise on the static SKY130 branch (two PNPs at the t1 current with C_S across them) integrates 22.0 µV of 1/f noise from 1 Hz to 1 THz at 27 °C, beside 16.2 µV of white noise, and 24.9 µV beside 14.3 µV at −40 °C. The PNP model's 1/f term (kf = 4.9e-11, af = 1.30, on the base current) has its corner near the branch's own pole. The sampled-noise model m·kT/(2·C_S) carries the white part only. On SG13G2 the npn13G2's 1/f part is 0.20 µV at 27 °C.
      - None yet. The model row compares the white part, which it matches within 0.18 % on both kits. How much of the 1/f part reaches a conversion depends on the switched operation of the branch and on chopping, which a static .noise does not show. The noise and resolution testbenches must carry it; ``signoff/pending`` says so on the noise testbench's row.
      - ``drawdown-sizer models --kit sky130`` (``doc/models_sky130.md``, the noise lines). The noise testbench is not built yet.
+   * - DR36
+     - high
+     - The discharge testbench at its first settings (gear, reltol 1e-5, trtol 7, a 20 ns step everywhere) under-read dvbe_error. The SKY130 schematic read +0.146 % at tt against +0.230 % converged, and the SG13G2 schematic −0.039 % against +0.131 %. The fast part of each discharge leaves its truncation error in the held value, and an error made in the t1 window is forgotten only in proportion to the time still to run, so a 20 ns step in that window cost 53 µV on the t1 side. The SKY130 row stood as met on the time step alone, and with the converged bench both kits miss it.
+     - The bench takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs at reltol 1e-6 (``benches/README.md``, Time step). The convergence record below holds it against a quarter of every step control and a tenth of reltol. The model checks' decay deck runs at 1 ns and reltol 1e-7, and ``study/element_shorted.py`` runs the bench at its own settings. dvbe_error is listed in ``signoff/pending`` on both kits with its converged figures, and its cancellation comes with the cut-off design (DR37).
+     - ``tests/test_convergence.py`` (the record on both schematics at tt, the second simulation of this figure), ``study/convergence.py`` on both extractions at all five corners (record below), ``tests/test_modelcheck.py`` (the decay deck's record at 125 °C) and ``tests/test_study.py`` (the element-shorted study's record at tt). ``signoff run`` with the converged bench: SKY130 +0.271 % (tt), +0.282 % (ss), +0.265 % (ff), +0.285 % (sf) and +0.256 % (fs); SG13G2 +0.230 %, +0.319 %, +0.127 %, +0.192 % and +0.253 %, worse chop state.
+   * - DR37
+     - high
+     - SKY130 with ideal MOS switches at 125 °C, converged: the floor is +0.239 % with 4 pF a side and +0.219 % with 8 pF (tt). The current ratio at the window ends grows with current density (32.09 and 32.16, window-end error +0.050 % and +0.114 %), and the base step to VB lifts the t1 side more (``step1_mv`` − ``step2_mv`` 0.251 mV and 0.143 mV), which falls as C_S grows. No size of C_S meets the row.
+     - Not built yet. The cut-off is to cancel both terms by role, for example with a t2-role cut-off level above VB or a trim capacitor switched onto the t2-role side during its window (DR39). Until then dvbe_error stays listed in ``signoff/pending``.
+     - Discharge testbench with ideal switches at the converged settings (DR2). The hand calculation of each term from the model card comes with the cut-off design.
+   * - DR38
+     - medium
+     - The discharge testbench printed every figure as 0 when its transient aborted, and its worse-state pick then took the 0 of the aborted chop state as the smaller error. signoff refuses such a run on ngspice's error lines, but another reader of the output would not.
+     - A chop state counts only when its transient reached the read, its three operating points completed and every measure gave a value. A state that did not prints ``discharge: chop state N did not complete`` and no figures, and the worse-state figures are printed only when both states completed. ``study/run_discharge.sh`` refuses a run that lacks either state, and so do ``study/convergence.py`` and ``study/element_shorted.py``, which run through it.
+     - ``tests/test_discharge.py``: a copy of the bench patched so that chop state 1 stops 20 µs before the read (``tests/cases/discharge_stops_early.patch``) prints state 0 alone and the runner refuses it. The print section with either state or both missing prints no worse-state figure. ``tests/test_convergence.py`` refuses an output with a missing state, a garbled figure or a failed state.
+   * - DR39
+     - high
+     - A role-dependent cut-off moves the error into the transfer: the t1-role PNP, whose base stays at VB below the input level, then draws more charge in a floating transfer than the t2-role PNP (0.078 % into 0.55 V at tt, 125 °C, in the review's run).
+     - Not built yet. Whatever cancels the floor (DR37) must leave no PNP conducting differently by role in Φ2, and the discharge testbench is to report the PNP charge drawn during the transfer at 125 °C in both bitstream states.
+     - None yet. The transfer-phase figure comes with the cut-off design.
+   * - DR40
+     - high
+     - The tight runs of a convergence record abort where coarse ones do not. In this project's sweep on the SKY130 schematic at tt, 20 ns with reltol 1e-6 and trtol 1 stopped at 2.0 µs on the junction probe ``junc1``, 1 ns with 1e-7 stopped at 2.0 µs and 0.25 ns with 1e-7 stopped chop state 0 at 20.5 µs, both on an inner node of a dummy PNP of ``vb_branch`` (on ``vbot``'s branch current with vntol 1e-8). The SG13G2 schematic with 1 ns and reltol 1e-6 stopped at 2.0 µs on ``vo2``'s branch current. Every stop came at the end of a clock edge, where the step is cut and the tolerances of abstol 1e-14 and vntol 1e-9 could no longer be met.
+     - The reference devices sit unbiased behind a 1 Ω shunt through each transient and are biased only for the operating points. The adapters probe each end of a junction, because a probe of the difference sits near 0 V while both ends are near VDD. abstol is ngspice's default 1e-12: with 1e-13 or 1e-12 the 1 ns, 1e-7 run completed, and both read +0.229644 %. The convergence record runs the reference settings at every sign-off corner.
+     - The committed settings complete at the five corners of both kits in ``signoff run`` (cells and faults), and the reference settings at the five corners of both extractions (``study/convergence.py``, record below), including the SG13G2 operating points at ss that the review saw fail.
+   * - DR41
+     - high
+     - A converged bench with a small step everywhere does not fit CI: on the SKY130 schematic both chop states took 165 s at 0.5 ns and reltol 1e-6 (the SG13G2 schematic 704 s), and the extracted SKY130 pair took 217 s at 2 ns and 1e-6 even with KLU, for each of 30 sign-off runs. A setting that agrees with the next halving of the step still leaves about 0.01 %, because the error falls about in proportion to the step.
+     - The step is small only where the error is made, by the paced breakpoints, and KLU solves the extracted pairs four times faster than the default solver with the same figures. A committed run of both chop states takes 53 s to 83 s on an extracted pair. The record compares with a quarter of every step control, not with the next halving. ``README.md`` gives the measured CI time of each group.
+     - ``.ci/run`` prints the time of each group. The times of the clean-clone runs of this change are in ``README.md`` (CI).
+
+Convergence record of the discharge testbench
+---------------------------------------------
+
+The committed settings are a 20 ns largest step, breakpoints every 4 ns through the t1 window and the first microsecond of t2, reltol 1e-6 and trtol 7. The reference takes 5 ns, 1 ns, 1e-7 and 7. The tolerance is 0.005 %, a fortieth of the row's limit, on ``dvbe_error_pct`` and ``window_error_pct`` of both chop states. The times are for both chop states on one core of a machine that ran seven other simulations at once, so they compare settings and not machines.
+
+The sweep that chose the settings ran ``study/run_discharge.sh`` decks with the settings changed, on the schematics at tt (this change's runs). On the schematic the two chop states read the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 10 22
+
+   * - Settings
+     - Held %
+     - Window-end %
+     - Time
+     - Note
+   * - SKY130: 20 ns, reltol 1e-5, abstol 1e-14 (the first settings)
+     - +0.1464
+     - +0.0312
+     - 10 s
+     -
+   * - SKY130: 20 ns, 1e-6, trtol 1
+     - none
+     - none
+     - 6 s
+     - stopped at 2.0 µs (DR40)
+   * - SKY130: 5 ns, 1e-6, trtol 1
+     - +0.2254
+     - +0.1099
+     - 24 s
+     -
+   * - SKY130: 2 ns, 1e-5
+     - +0.2239
+     - +0.1085
+     - 50 s
+     -
+   * - SKY130: 2 ns, 1e-6
+     - +0.2273
+     - +0.1118
+     - 40 s
+     -
+   * - SKY130: 1 ns, 1e-5
+     - +0.2272
+     - +0.1117
+     - 86 s
+     -
+   * - SKY130: 1 ns, 1e-6
+     - +0.2288
+     - +0.1134
+     - 66 s
+     -
+   * - SKY130: 1 ns, 1e-7, abstol 1e-13 and 1e-12
+     - +0.2296
+     - +0.1142
+     - 93 s
+     - with abstol 1e-14 it stopped at 2.0 µs
+   * - SKY130: 0.5 ns, 1e-6
+     - +0.2296
+     - +0.1142
+     - 165 s
+     -
+   * - SKY130: 0.5 ns, 1e-7
+     - +0.2301
+     - +0.1146
+     - 127 s
+     -
+   * - SKY130: 0.25 ns, 1e-6
+     - +0.2300
+     - +0.1146
+     - 317 s
+     -
+   * - SKY130: 0.25 ns, 1e-7
+     - +0.2302
+     - +0.1148
+     - 205 s
+     - chop state 1; state 0 stopped at 20.5 µs
+   * - SKY130: 20 ns, 1e-5, breakpoints every 4 ns
+     - +0.2311
+     - +0.1158
+     - 18 s
+     -
+   * - SKY130: 20 ns, 1e-6, breakpoints every 2 ns
+     - +0.2316
+     - +0.1162
+     - 27 s
+     -
+   * - SKY130: 20 ns, 1e-6, breakpoints every 4 ns (committed)
+     - +0.2323
+     - +0.1169
+     - 25 s
+     -
+   * - SKY130: 5 ns, 1e-7, breakpoints every 1 ns (reference)
+     - +0.2311
+     - +0.1157
+     - 62 s
+     -
+   * - SG13G2: 20 ns, 1e-5, abstol 1e-14 (the first settings)
+     - −0.0390
+     - −0.3046
+     - 19 s
+     -
+   * - SG13G2: 1 ns, 1e-6
+     - none
+     - none
+     - 97 s
+     - stopped at 2.0 µs (DR40)
+   * - SG13G2: 0.5 ns, 1e-6
+     - +0.1279
+     - −0.1460
+     - 704 s
+     -
+   * - SG13G2: 20 ns, 1e-5, breakpoints every 4 ns
+     - +0.1181
+     - −0.1478
+     - 36 s
+     - reltol 1e-5 misses the record by 0.012 %
+   * - SG13G2: 5 ns, 1e-5, breakpoints every 4 ns
+     - +0.1269
+     - −0.1480
+     - 74 s
+     -
+   * - SG13G2: 20 ns, 1e-5, breakpoints every 4 ns over all of t2
+     - +0.1265
+     - −0.1481
+     - 243 s
+     -
+   * - SG13G2: 20 ns, 1e-6, breakpoints every 4 ns (committed)
+     - +0.1305
+     - −0.1435
+     - 41 s
+     -
+   * - SG13G2: 5 ns, 1e-6, breakpoints every 1 ns
+     - +0.1306
+     - −0.1432
+     - 169 s
+     -
+   * - SG13G2: 5 ns, 1e-7, breakpoints every 1 ns (reference)
+     - +0.1307
+     - −0.1430
+     - 161 s
+     -
+
+The rows of the first settings, of 5 ns, 2 ns and 1 ns with 1e-6, of 20 ns with trtol 1 and of 0.5 ns with 1e-7 ran with the earlier junction probe (the difference of the two ends), the others with a probe on each end. The committed and reference rows ran with KLU and abstol 1e-12 as committed, and the others with the default solver and abstol 1e-14 unless they say otherwise, except the SG13G2 rows with breakpoints, which ran with abstol 1e-12. On the SKY130 schematic the committed settings read +0.232214 % with the default solver and abstol 1e-14, against +0.232261 % as committed.
+
+The first try at breakpoints used a pulse without a flat top, from which ngspice lays only the first breakpoint, and read +0.1874 % on SKY130 like 20 ns alone. On the extracted SKY130 pair at tt, the first settings read +0.1857 % in 111 s, 2 ns with 1e-6 and KLU +0.2662 % in 217 s, and the committed settings +0.2694 % in 53 s with KLU and 217 s without it.

@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
+sys.path.insert(0, str(ROOT / "study"))
+
+import convergence  # noqa: E402
 from drawdown_sizer.render import render_all  # noqa: E402
 from drawdown_sizer.sizing import load_sizing  # noqa: E402
 
@@ -40,20 +43,28 @@ def short_devices(netlist, names):
     return "\n".join(lines) + "\n"
 
 
-def held_error(folder, corner):
-    result = subprocess.run(["bash", str(ROOT / "study" / "run_discharge.sh"), str(folder / "net"),
-                             str(folder / "run"), corner], capture_output=True, text=True)
+def held_error(folder, corner, overrides=()):
+    command = ["bash", str(ROOT / "study" / "run_discharge.sh")]
+    for item in overrides:
+        command += ["-p", item]
+    result = subprocess.run(command + [str(folder / "net"), str(folder / "run"), corner], capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{folder}: {result.stderr.strip()}")
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("devices", nargs="+", help="switch names as in the netlist, without the X (MBOT1 MBOT2)")
     parser.add_argument("--corners", default="tt,ss,ff,sf,fs")
     parser.add_argument("--out", default="build/study/shorted")
-    arguments = parser.parse_args()
+    parser.add_argument("--reference", action="store_true",
+                        help="run at the convergence record's reference settings instead of the bench's own")
+    arguments = parser.parse_args(argv)
+    overrides = []
+    if arguments.reference:
+        settings = convergence.committed_settings(convergence.BENCH.read_text())
+        overrides = convergence.overrides(convergence.reference_settings(settings))
 
     sizing = load_sizing(ROOT / "sizing" / "sky130.toml")
     out = Path(arguments.out).resolve()
@@ -70,16 +81,19 @@ def main():
     # Run the corners side by side, one ngspice thread each
     print(f"running {len(jobs)} discharge testbenches with {', '.join(arguments.devices)} drawn and shorted")
     with ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(lambda job: held_error(job[2], job[0]), jobs))
+        results = list(pool.map(lambda job: held_error(job[2], job[0], overrides), jobs))
     figures = {(corner, variant): result for (corner, variant, _), result in zip(jobs, results)}
 
     # Express the shift as start delay
     print("corner  drawn %  shorted %  shift %  delay ns")
+    delays = {}
     for corner in arguments.corners.split(","):
         drawn = figures[(corner, "drawn")]["dvbe_error_pct"]
         shorted = figures[(corner, "shorted")]["dvbe_error_pct"]
         shift = drawn - shorted
-        print(f"{corner:6s}  {drawn:7.4f}  {shorted:9.4f}  {shift:7.4f}  {abs(shift) / PERCENT_PER_NS:8.2f}")
+        delays[corner] = abs(shift) / PERCENT_PER_NS
+        print(f"{corner:6s}  {drawn:7.4f}  {shorted:9.4f}  {shift:7.4f}  {delays[corner]:8.3f}")
+    return delays
 
 
 if __name__ == "__main__":

@@ -101,5 +101,13 @@ if grep -iE '(^|[^a-z_])error' discharge.out >&2; then
     echo "ngspice reported errors; see $run/discharge.out" >&2
     exit 1
 fi
+# A chop state whose transient or measures failed prints no figures, and the
+# worse-state figures need both states
+if grep 'did not complete' discharge.out >&2; then
+    echo "the bench did not complete; see $run/discharge.out" >&2
+    exit 1
+fi
 grep -E '^[a-z0-9_]+ = ' discharge.out || { echo "no figures in $run/discharge.out" >&2; exit 1; }
-grep -q '^dvbe_error_pct = ' discharge.out || { echo "no dvbe_error_pct in $run/discharge.out" >&2; exit 1; }
+for name in chop0_dvbe_error_pct chop1_dvbe_error_pct dvbe_error_pct worse_chop; do
+    grep -q "^$name = " discharge.out || { echo "no $name in $run/discharge.out" >&2; exit 1; }
+done

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,12 +27,14 @@ def print_section():
     return text[start:text.index(".endc")]
 
 
-def pick(first, second, tmp_path):
-    """Run the bench's own print section on two made-up chop states."""
+def pick(first, second, tmp_path, done=(1, 1)):
+    """Run the bench's own print section on two made-up chop states, each
+    marked as completed or not."""
     deck = tmp_path / "pick.sp"
     deck.write_text(
         "* worse chop state\nR1 a 0 1k\nV1 a 0 1\n.control\nlet n = 14\nlet results = vector(2*n)*0\n"
         f"let results[0] = {first}\nlet results[n] = {second}\n"
+        f"let done = vector(2)*0\nlet done[0] = {done[0]}\nlet done[1] = {done[1]}\n"
         + print_section() + ".endc\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
     return figures(result.stdout)
@@ -45,6 +48,17 @@ def test_worse_chop_state_takes_the_row_names(tmp_path, first, second, worse):
     assert values["chop1_dvbe_error_pct"] == pytest.approx(second)
     assert values["worse_chop"] == worse
     assert values["dvbe_error_pct"] == pytest.approx((first, second)[worse])
+
+
+@pytest.mark.parametrize("done", [(0, 1), (1, 0), (0, 0)])
+def test_no_worse_state_without_both_states(tmp_path, done):
+    # A chop state that did not complete reads as 0 here, which must never
+    # win or lose the worse-state pick
+    values = pick(0.15, 0.25, tmp_path, done)
+    print(f"completed states {done}: figures {sorted(values)}")
+    assert "dvbe_error_pct" not in values and "worse_chop" not in values
+    for state in (0, 1):
+        assert (f"chop{state}_dvbe_error_pct" in values) == bool(done[state])
 
 
 def run_bench(root, netlists, folder, corner="tt"):
@@ -83,6 +97,30 @@ def test_ideal_dvbe_against_hand_calculation(root, tmp_path):
     assert bench["m"] * 1e3 * vt * math.log(32) == pytest.approx(bench["dvbe_ideal_mv"], rel=1e-4)
     assert bench["dvbe_mv"] * 1 == pytest.approx(bench["dvbe_ideal_mv"] * (1 + bench["dvbe_error_pct"] / 100),
                                                  rel=1e-4)
+
+
+def test_bench_that_stops_early_prints_no_figure(root, tmp_path):
+    # A copy of the bench whose chop state 1 stops before the read, as an
+    # aborted transient would: state 0 still prints, state 1 and the worse
+    # state print nothing, and the runner refuses the run
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "benches", copy / "benches")
+    (copy / "study").mkdir()
+    shutil.copy(root / "study" / "run_discharge.sh", copy / "study")
+    patch = root / "tests" / "cases" / "discharge_stops_early.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
+    render_all(load_sizing(root / "sizing" / "sky130.toml"), "test", tmp_path / "net")
+    result = subprocess.run(["bash", str(copy / "study" / "run_discharge.sh"), str(tmp_path / "net"),
+                             str(tmp_path / "run")], capture_output=True, text=True)
+    output = (tmp_path / "run" / "discharge.out").read_text()
+    values = figures(output)
+    print(f"runner exit {result.returncode}, bench figures {sorted(values)[:3]} ...")
+    assert result.returncode == 1
+    assert "dvbe_error_pct" not in figures(result.stdout)
+    assert "discharge: chop state 1 did not complete" in output
+    assert "chop0_dvbe_error_pct" in values
+    assert not [name for name in values if name.startswith("chop1_")]
+    assert "dvbe_error_pct" not in values and "worse_chop" not in values
 
 
 @pytest.mark.parametrize("arguments, message", [(["-k"], "-k needs a kit"), (["-k", "nokit", "a", "b"], "unknown kit 'nokit'")])

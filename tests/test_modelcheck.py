@@ -223,3 +223,25 @@ def test_bad_command_line_fails_with_a_message(root, tmp_path, monkeypatch, caps
     status = main(["models", "--out", str(tmp_path / "run"), "--typical-only"] + arguments)
     assert status == 2
     assert message in capsys.readouterr().err
+
+
+# --- Convergence record of the decay deck ----------------------------------------
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_decay_record_at_125c(root, tmp_path, kit):
+    # The decay deck at its own settings against a quarter of the step and a
+    # tenth of reltol: each voltage within a fortieth of the decay law's 1 mV
+    # and the dVBE for ratio 32 within a fortieth of its 0.1 %
+    sizing = load_sizing(root / "sizing" / f"{kit}.toml")
+    plan = modelcheck.Plan(sizing, tmp_path, corners=False)
+    jobs = [plan.decay(plan.typical, 125.0), plan.decay(plan.typical, 125.0, modelcheck.DECAY_REFERENCE)]
+    jobs[1] = simulate.Job(jobs[1].name + "_reference", jobs[1].deck, jobs[1].folder.with_name("reference"))
+    outputs = simulate.run_batch(jobs, simulate.spiceinit(plan.kit), 2)
+    tables = [modelcheck.parse_decay(outputs[job.name], plan.times, [modelcheck.T1, modelcheck.RATIO * modelcheck.T1],
+                                     job.name)["decay"] for job in jobs]
+    worst = max(abs(tables[0][t] - tables[1][t]) for t in plan.times)
+    dvbe = [table[modelcheck.T1] - table[modelcheck.RATIO * modelcheck.T1] for table in tables]
+    change = 100 * (dvbe[0] / dvbe[1] - 1)
+    print(f"{kit} 125 C: largest voltage change {worst * 1e6:.2f} uV, dVBE change {change:+.5f} %")
+    assert worst < 1e-3 / 40
+    assert abs(change) < 0.1 / 40

@@ -29,3 +29,14 @@ def test_garbled_netlist_fails(root, tmp_path, script, figure):
     result = run(root, script, netlists, tmp_path / "run")
     assert result.returncode != 0
     assert figure not in result.stdout
+
+
+def test_element_shorted_record_at_tt(study_module, tmp_path):
+    # The start delay of the bottom switches at the bench's own settings and
+    # at the convergence reference, held within a fortieth of the 0.7 ns budget
+    study = study_module("element_shorted")
+    committed = study.main(["MBOT1", "MBOT2", "--corners", "tt", "--out", str(tmp_path / "committed")])
+    reference = study.main(["MBOT1", "MBOT2", "--corners", "tt", "--out", str(tmp_path / "reference"), "--reference"])
+    print(f"start delay {committed['tt']:.3f} ns committed, {reference['tt']:.3f} ns at the reference settings")
+    assert 0.1 < committed["tt"] < 0.7
+    assert committed["tt"] == pytest.approx(reference["tt"], abs=0.7 / 40)

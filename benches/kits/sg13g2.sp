@@ -6,11 +6,14 @@
 * some extractions.
 .options rshunt=1e13
 
-* Sampling nodes and base-emitter voltages of the pair, as probes
+* Sampling nodes and the two ends of each base-emitter junction, as probes.
+* Each probe follows one node, as on SKY130.
 Esamp1 samp1 0 xpair.c1 0 1
 Esamp2 samp2 0 xpair.c2 0 1
-Ejunc1 junc1 0 xpair.b1 vss 1
-Ejunc2 junc2 0 xpair.b2 vss 1
+Eanode1 anode1 0 xpair.b1 0 1
+Eanode2 anode2 0 xpair.b2 0 1
+Ecathode1 cathode1 0 vss 0 1
+Ecathode2 cathode2 0 vss 0 1
 
 * Reference for the pair's DC points: one NPN, as on each side. Base,
 * collector and substrate share the anode, so the substrate junction is at

@@ -1,10 +1,15 @@
 * Testbench adapter for SKY130
 
-* Sampling nodes and emitter-base voltages of the pair, as probes
+* Sampling nodes and the two ends of each emitter-base junction, as probes.
+* Each probe follows one node, because a probe of the difference sits near
+* 0 V while both ends are near VDD, and its convergence test at vntol then
+* stopped tight transients with "timestep too small".
 Esamp1 samp1 0 xpair.e1 0 1
 Esamp2 samp2 0 xpair.e2 0 1
-Ejunc1 junc1 0 xpair.e1 xpair.b1 1
-Ejunc2 junc2 0 xpair.e2 xpair.b2 1
+Eanode1 anode1 0 xpair.e1 0 1
+Eanode2 anode2 0 xpair.e2 0 1
+Ecathode1 cathode1 0 xpair.b1 0 1
+Ecathode2 cathode2 0 xpair.b2 0 1
 
 * Reference for the pair's DC points: two PNPs in parallel as on each side,
 * with base and collector at the cathode

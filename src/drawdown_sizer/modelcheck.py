@@ -29,6 +29,9 @@ POINT_FIRST = 0.2
 POINT_STEP = 0.005
 SWITCH_AT = 20e-9
 DECAY_POINTS = 25
+# Largest step and reltol of the decay deck, and of its convergence reference
+DECAY_SETTINGS = {"max_step": "1n", "reltol": "1e-7"}
+DECAY_REFERENCE = {"max_step": "0.25n", "reltol": "1e-8"}
 ROWS = ("decay_law", "dvbe_ratio", "noise", "linearisation")
 
 
@@ -82,9 +85,10 @@ class Plan:
     def points(self, celsius):
         return self._job("points", self.typical, celsius, steps=self.steps, first=POINT_FIRST, step=POINT_STEP)
 
-    def decay(self, corner, celsius):
+    def decay(self, corner, celsius, settings=None):
         return self._job("decay", corner, celsius, times=self.times, current_times=[T1, RATIO * T1],
-                         switch_at=SWITCH_AT, stop=f"{SWITCH_AT + LAST + 0.1e-6:.6g}")
+                         switch_at=SWITCH_AT, stop=f"{SWITCH_AT + LAST + 0.1e-6:.6g}",
+                         **(settings or DECAY_SETTINGS))
 
     def noise(self, celsius, current):
         return self._job("noise", self.typical, celsius, current=current)

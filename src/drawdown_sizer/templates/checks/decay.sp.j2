@@ -23,12 +23,12 @@ Swait base 0 off 0 ideal
 Srun base device on 0 ideal
 {% endif -%}
 * Gear integration: the trapezoidal rule rings in the device current
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+.options reltol={{ reltol }} abstol=1e-15 vntol=1e-9 method=gear
 
 .control
 set num_threads=1
 set numdgt=12
-tran 1n {{ stop }} 0 2n
+tran 1n {{ stop }} 0 {{ max_step }}
 {% for t in times -%}
 * {{ "%.6g"|format(t) }} s after the switch
 meas tran volts{{ loop.index }} find v(node) at={{ "%.6g"|format(switch_at + t) }}

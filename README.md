@@ -65,39 +65,41 @@ On SKY130 the base of each side must be held at exactly one level at a time: VDD
 
 ## Testbenches
 
-The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same BJTs at I1 and I1/32. It runs both chop states and reports the worse. It is one deck for both kits: each kit's adapter in `benches/kits/` brings out the sampling nodes and junction voltages and gives the reference devices. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same BJTs at I1 and I1/32. It runs both chop states and reports the worse. It is one deck for both kits: each kit's adapter in `benches/kits/` brings out the sampling nodes and the ends of each junction and gives the reference devices. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+
+The held value keeps the truncation error of the fast part of each discharge, so the testbench's time step is set by a convergence record (design review DR36). It takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs with reltol 1e-6. Its figures move by at most 0.0011 % against a quarter of every step and a tenth of reltol, on the schematics at tt and on the extracted pairs at all five corners. The first settings (a 20 ns step everywhere and reltol 1e-5) read the row 0.08 % to 0.19 % low, and both kits' earlier passes came from that. A chop state whose transient, operating points or measures fail prints no figures, and the worse-state figures need both states.
 
 ### SKY130
 
-These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells, worse chop state (state 1 at every corner). signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %.
+These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells with the converged testbench. signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %, and it is missed at every corner.
 
-| corner | held error | window-end error | conduction after the window | VB drift | held error, capacitance only |
-|---|---|---|---|---|---|
-| tt | +0.186 % | +0.058 % | 0.11 ns | −28.6 mV | +0.164 % |
-| ss | +0.199 % | +0.064 % | 0.11 ns | −30.2 mV | +0.175 % |
-| ff | +0.177 % | +0.054 % | 0.16 ns | −30.8 mV | +0.157 % |
-| sf | +0.199 % | +0.067 % | 0.12 ns | −30.2 mV | +0.165 % |
-| fs | +0.171 % | +0.052 % | 0.12 ns | −28.2 mV | +0.154 % |
+| corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | conduction after the window | VB drift |
+|---|---|---|---|---|---|---|
+| tt | +0.264 % | +0.271 % | +0.147 % | +0.143 % | 0.11 ns | −28.6 mV |
+| ss | +0.274 % | +0.282 % | +0.151 % | +0.147 % | 0.11 ns | −30.2 mV |
+| ff | +0.259 % | +0.265 % | +0.147 % | +0.142 % | 0.16 ns | −30.8 mV |
+| sf | +0.279 % | +0.285 % | +0.157 % | +0.153 % | 0.12 ns | −30.3 mV |
+| fs | +0.250 % | +0.256 % | +0.142 % | +0.137 % | 0.13 ns | −28.2 mV |
 
-The same testbench with ideal switches gives a floor of +0.12 % to +0.14 % at tt, ss, ff and sf. Most of the floor and of the held error is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The design review (`doc/design_review.rst`, DR2, DR18, DR20, DR28) gives the analysis and the recorded attempts. When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 9.5 mV to 11.8 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
+The same testbench with ideal switches gives a floor of +0.218 % to +0.219 % at tt, ss, ff and sf with 8 pF a side, and +0.230 % to +0.249 % with 4 pF. About half of it is the current ratio at the window ends, 32.16 against 32 (window-end error +0.11 %). The rest is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. No size of C_S meets the row alone, so the cut-off must cancel both terms by role (design review DR2, DR37). When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 10.8 mV to 11.8 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
 
-Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) fails the row at ss, sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.0011 %, so it is a listed miss in `signoff/pending`.
+Two planted faults guard the switches. While the row is missed, signoff's fault check has nothing to catch, so both stay listed in `signoff/pending` with their figures. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) reads −0.011 % (tt), −0.118 % (ss), +0.098 % (ff), +0.986 % (sf) and −1.338 % (fs), so it would fail the row at sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.0009 %.
 
 ### SG13G2
 
-These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance. The third column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`). The row's limit is ±0.2 %.
+These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance and the converged testbench. The last column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`), worse chop state. The row's limit is ±0.2 %, and it is missed at tt, ss and fs.
 
-| corner | held error, centred t1 | held error, t1 at the start of t2 | window-end error | kick on the idle side | VB drift |
-|---|---|---|---|---|---|
-| tt | +0.068 % | −0.363 % | −0.036 % | 0.64 mV | −51.0 mV |
-| ss | +0.154 % | −0.244 % | +0.117 % | 0.57 mV | −9.7 mV |
-| ff | −0.039 % | −0.525 % | −0.179 % | 0.70 mV | −180 mV |
-| sf | +0.025 % | −0.387 % | −0.059 % | 0.63 mV | −7.6 mV |
-| fs | +0.092 % | −0.346 % | −0.027 % | 0.64 mV | −107 mV |
+| corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | kick on the idle side | VB drift | held error, t1 at the start of t2 |
+|---|---|---|---|---|---|---|---|
+| tt | +0.230 % | +0.225 % | +0.126 % | +0.125 % | 0.64 mV | −51.0 mV | −0.199 % |
+| ss | +0.319 % | +0.316 % | +0.282 % | +0.283 % | 0.57 mV | −9.7 mV | −0.078 % |
+| ff | +0.127 % | +0.121 % | −0.016 % | −0.019 % | 0.70 mV | −180 mV | −0.357 % |
+| sf | +0.192 % | +0.187 % | +0.104 % | +0.103 % | 0.63 mV | −7.6 mV | −0.223 % |
+| fs | +0.253 % | +0.248 % | +0.136 % | +0.135 % | 0.64 mV | −107 mV | −0.187 % |
 
-The centred window removes 0.40 % to 0.49 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
+The centred window removes 0.40 % to 0.48 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
 
-The base switch at the kit's least width (`base_switch_min_width`) fails the row at ss (+0.678 %, signoff's fault run). The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.029 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. That fault is a listed miss.
+The base switch at the kit's least width (`base_switch_min_width`) reads +0.185 % (tt), +0.847 % (ss), +0.093 % (ff), +0.184 % (sf) and +0.190 % (fs), so it would fail the row at ss. The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.023 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. Both faults stay listed in `signoff/pending`, as on SKY130.
 
 ## Equation models
 
@@ -111,12 +113,12 @@ The figures of both kits are in `doc/models_sky130.md` and `doc/models_sg13g2.md
 
 | row | bound | SKY130 | SG13G2 |
 |---|---|---|---|
-| decay law, 0.2 µs to 64 µs, −40, 27 and 125 °C | 1 mV | +0.457 mV | +0.263 mV |
-| ΔVBE for ratio 32, same temperatures | 0.1 % | +0.024 % | +0.046 % |
+| decay law, 0.2 µs to 64 µs, −40, 27 and 125 °C | 1 mV | +0.447 mV | +0.223 mV |
+| ΔVBE for ratio 32, same temperatures | 0.1 % | +0.021 % | +0.039 % |
 | sampled noise against .noise (white part), same temperatures | 5 % | −0.17 % | −0.13 % |
 | linearisation fit, seven temperatures at the typical corner | 0.05 °C (SKY130), 0.25 °C (SG13G2) | −0.029 °C | −0.083 °C |
 
-The decay law with m and IS alone, as the reference design's equation (1) writes it, is 1.10 mV off at 0.2 µs at 125 °C on SKY130, and the ΔVBE it implies is 0.19 % off at −40 °C. The SKY130 PNP's 1/f noise at the static branch is as large as its white noise from 1 Hz (DR35), and the model does not carry it.
+The decay law with m and IS alone, as the reference design's equation (1) writes it, is 1.12 mV off at 0.2 µs at 125 °C on SKY130, and the ΔVBE it implies is 0.18 % off at −40 °C. The decay transient runs with steps of at most 1 ns and reltol 1e-7. At 125 °C it agrees with a run at 0.25 ns and 1e-8 within 11 µV and 0.0018 % on SG13G2 and within 4 µV and 0.0007 % on SKY130, inside a fortieth of the decay law's and the ratio's bounds (`tests/test_modelcheck.py`). Its first settings, 2 ns and 1e-6, were 46 µV and 0.0075 % off on SG13G2. The SKY130 PNP's 1/f noise at the static branch is as large as its white noise from 1 Hz (DR35), and the model does not carry it.
 
 ## Layout
 

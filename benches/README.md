@@ -6,9 +6,9 @@ The testbenches that signoff runs on the extracted cells are kept here as plain 
 
 `discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The VB branch discharges for 1 µs from 2 µs, the t2 side for 32 µs from 4 µs and the t1 side for 1 µs centred in the t2 window. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends, where the transfer would start. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
 
-The reference is m·VT·ln 32 from two operating points of the kit's reference devices (`pair_reference`, as many BJTs in parallel as on each side), biased by ideal currents I1 and I1/32 with the substrate junction at zero bias. I1 is the current at which these devices take the t1 side's own junction voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the sampling node's slope. VT is kT/q at the simulated temperature.
+The reference is m·VT·ln 32 from two operating points of the kit's reference devices (`pair_reference`, as many BJTs in parallel as on each side), biased by ideal currents I1 and I1/32 with the substrate junction at zero bias. I1 is the current at which these devices take the t1 side's own junction voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the sampling node's slope. VT is kT/q at the simulated temperature. Through each transient the reference devices sit unbiased behind a 1 Ω shunt, because a tight run once stopped on the node of the biased I1/32 device, and they are biased only for the operating points that follow.
 
-The deck is the same on both kits. The pair keeps one port list, and each kit's adapter in `kits/` (which signoff includes in every simulation through `[spice] include`) brings out the sampling nodes (`samp1`, `samp2`: the PNP emitters on SKY130, the NPN collectors on SG13G2) and the junction voltages (`junc1`, `junc2`), and gives `pair_reference`. On SG13G2 the adapter also sets the node shunt that lets the operating points converge.
+The deck is the same on both kits. The pair keeps one port list, and each kit's adapter in `kits/` (which signoff includes in every simulation through `[spice] include`) brings out the sampling nodes (`samp1`, `samp2`: the PNP emitters on SKY130, the NPN collectors on SG13G2) and the two ends of each side's junction (`anode1`, `cathode1`, `anode2`, `cathode2`), and gives `pair_reference`. The deck takes each junction voltage as the difference of its two ends. A probe of the difference itself sits near 0 V while both ends are near VDD, and its convergence test then stopped tight transients. On SG13G2 the adapter also sets the node shunt that lets the operating points converge.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -25,6 +25,8 @@ The deck is the same on both kits. The pair keeps one port list, and each kit's 
 
 Each figure is printed for both chop states with a `chop0_` or `chop1_` prefix, and the plain names carry the state whose `dvbe_error_pct` has the larger magnitude (`worse_chop` says which).
 
+A chop state counts only when its transient reached the read, its three operating points completed and every measure gave a value. Otherwise the deck prints `discharge: chop state N did not complete and prints no figures` in place of that state's figures. The plain names and `worse_chop` are printed only when both states completed, so a state that failed can never be taken as the smaller error. `study/run_discharge.sh` refuses a run that lacks either state, and signoff refuses it on ngspice's error lines and on the missing figures.
+
 To run the bench outside signoff, on any pair of netlists and at one corner, use the study runner from the project root:
 
     study/run_discharge.sh build/netlists/sky130 build/study/discharge ss
@@ -38,7 +40,26 @@ The `-k` option names the kit (`sky130` by default), and the `-p` option overrid
 | `gap` | 0 | delay of the VB switch closing after the ground switch opens, negative for an overlap |
 | `vbon` | 2 µs | start of the VB branch's window |
 | `t1len` | 1 µs | length of the t1 window and of the VB branch's window |
+| `tmax`, `pace`, `rtol`, `ttol` | 20 ns, 4 ns, 1e-6, 7 | time-step controls (see above) |
 | `t1start` | 0 | 1 opens the t1 window together with the t2 window instead of centring it |
+
+### Time step
+
+The held value keeps the truncation error of the log-law discharge, most of all from the fast part of the t1 window, where each error is forgotten only in proportion to the time still to run. The deck's own time-step controls were therefore chosen from a convergence record (design review DR36, DR41). The transient takes steps of at most `tmax`, and a pulse source that drives only a 1 kΩ load lays breakpoints every `pace` through the t1 window and through the first microsecond of the t2 window. There the step stays below `pace`, and elsewhere the LTE control lets it grow to `tmax`. KLU is the solver, which runs the extracted pair about four times faster than the default with the same figures.
+
+| parameter | committed | reference | meaning |
+|---|---|---|---|
+| `tmax` | 20 ns | 5 ns | largest time step |
+| `pace` | 4 ns | 1 ns | breakpoint spacing in the t1 window and the first microsecond of t2 |
+| `rtol` | 1e-6 | 1e-7 | reltol |
+| `ttol` | 7 | 7 | trtol |
+
+The reference takes a quarter of every step control and a tenth of reltol. The committed settings are converged when `dvbe_error_pct` and `window_error_pct` of both chop states move by at most 0.005 %, a fortieth of the row's limit, between the two. `study/convergence.py` runs both and fails otherwise:
+
+    .venv/bin/python study/convergence.py build/netlists/sky130
+    .venv/bin/python study/convergence.py --kit sg13g2 --corners ss build/extracted
+
+`tests/test_convergence.py` runs it on the schematic of both kits at tt. The design review gives the record on the extracted pairs and the settings that were tried.
 
 ## leakage
 
