@@ -6,12 +6,12 @@ One sizing file per kit drives both views of each cell. The netlists are rendere
 
 ## Set-up
 
-You need Python 3.11 or later with `venv`, GNU Make, Magic, Netgen, KLayout, ngspice, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, a Python with the `klayout` module named by `$PYTHON_EXE`, and the `signoff` command on your `PATH`. On a fresh machine two commands do all the set-up:
+You need Python 3.11 or later with `venv`, GNU Make, GNU patch (for one test), Magic, Netgen, KLayout, ngspice, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, a Python with the `klayout` module named by `$PYTHON_EXE`, and the `signoff` command on your `PATH`. On a fresh machine two commands do all the set-up:
 
     make         # builds the SKY130 netlists and layouts and signs them off
     make test    # runs the tests
 
-`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about four minutes on 8 cores. `make KIT=sg13g2` does the same for SG13G2. Every package that the project imports (Jinja2 and NumPy, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced. The plan names spicelib for batch ngspice runs; the project calls `ngspice -b` through Python's subprocess instead (`src/drawdown_sizer/simulate.py`), because a run needs no more than a deck, a `.spiceinit` and the output text, so spicelib is not installed.
+`make` creates the virtual environment `.venv`, renders `build/netlists/sky130/`, draws `build/layout/sky130/` and runs `signoff run signoff/frontend_sky130.toml`, which takes about three minutes on six cores and eight on two (see CI). `make KIT=sg13g2` does the same for SG13G2. Every package that the project imports (Jinja2 and NumPy, and pytest for the tests) is installed from PyPI under its own name. No package had to be replaced. The plan names spicelib for batch ngspice runs; the project calls `ngspice -b` through Python's subprocess instead (`src/drawdown_sizer/simulate.py`), because a run needs no more than a deck, a `.spiceinit` and the output text, so spicelib is not installed.
 
 ## Sign-off
 
@@ -125,6 +125,32 @@ The decay law with m and IS alone, as the reference design's equation (1) writes
 The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
 
 The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of side 2 in the middle of the array, and capacitor rows with side 1 at both ends. It refuses other patterns. In each side's switch block the collector takes the lowest track of every row with a ground track beside it, and a ground lane runs between the collector and base lanes up to the NPNs. The base step at the end of each window then reaches the sampling node through less than 1 fF (design review DR33). Side 1's outer capacitor units are reached round the top of the array, and a plate on side 2's collector (`TRIM_HEIGHT` in `layout/sg13g2/cb_pair.py`) evens the two collectors' capacitance. It was set from extractions of this layout and must be set again when the routing or the unit size changes. The kit's PCell code writes each preprocessed module under a fixed name in the temporary folder, so two generators that run at once (signoff's fault builds do) broke each other. Each generator therefore gives the kit's code a temporary folder of its own.
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test`, rebuilds the netlists and layouts of each kit, runs `signoff run` on each kit and prints the time of each group and of the whole run. It must end within 60 minutes on a machine with two cores. These are the times of two clean-clone runs of this change made side by side with an empty HOME, one pinned to two cores (`taskset -c 0,1`) and one to six:
+
+| group | SKY130, 2 cores | SKY130, 6 cores | SG13G2, 2 cores | SG13G2, 6 cores |
+|---|---|---|---|---|
+| build (netlists and layouts) | 3 s | 3 s | 4 s | 4 s |
+| DRC, LVS and extraction in signoff | 37 s | 31 s | 139 s | 96 s |
+| discharge testbench, five corners | 183 s | 72 s | 260 s | 143 s |
+| faults (two, each rebuilt, extracted and run at five corners) | 304 s | 115 s | 349 s | 200 s |
+| signoff, whole | 487 s | 188 s | 610 s | 345 s |
+
+The tests of both kits took 359 s on two cores and 315 s on six, because the convergence records run the tight settings one after the other. Installing took 19 s. The whole run took 1482 s (24.7 min) on two cores and 874 s on six. One run of the discharge testbench, both chop states on one core, takes 48 s to 119 s on an extracted pair at the committed settings and 168 s to 287 s at the reference settings (`study/convergence.py`).
+
+The plan's budget was set before the testbench was converged (design review DR41). Re-sized from these times, the budget per kit on two cores is:
+
+| group | measured per kit | budget per kit |
+|---|---|---|
+| build, DRC, LVS and extraction | 0.7 min (SKY130), 2.4 min (SG13G2) | 3 min |
+| deterministic testbenches at five corners | 3.1 min and 4.3 min for the discharge testbench | 6 min |
+| inaccuracy, 20 samples at three corners | not built yet | 5 min |
+| faults | 5.1 min and 5.8 min for two | 9 min for three |
+| tests | 6.0 min for both kits | 7 min for both kits |
+
+That is 53 minutes on two cores with both kits, which leaves 7 minutes in hand.
 
 ## Documents
 

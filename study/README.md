@@ -13,6 +13,7 @@ The decks here answer one design question each, with the shortest run that shows
 | `leakage_sg13g2.toml`, `leakage_sky130.toml` | the leakage testbench on either kit's cells, through signoff | `signoff sim study/leakage_sg13g2.toml leakage --schematic --at temp=125` |
 | `loop_resistance.py` | the wiring resistance of each part of the discharge loops, from an extraction with wire resistance | `.venv/bin/python study/loop_resistance.py build/extracted/cb_pair.spice` |
 | `element_shorted.py` | the held-error shift of named switches against the same switches shorted, at each corner | `.venv/bin/python study/element_shorted.py MBOT1 MBOT2` |
+| `convergence.py` | whether the discharge testbench's figures hold against a quarter of every step control and a tenth of reltol, at each corner | `.venv/bin/python study/convergence.py [--kit KIT] [--corners tt,ss] NETLIST_FOLDER` |
 
 To compare the schematic with the extracted layout, you run the sample twice:
 
@@ -31,3 +32,5 @@ To run the discharge testbench on the extracted layout, extract the cells first:
     study/run_discharge.sh build/extracted build/study/extracted_ss ss
 
 `loop_resistance.py` needs an extraction with wire resistance, which is what `signoff extract signoff/frontend_sky130.toml cb_pair` writes, because the configuration extracts `cb_pair` with `parasitics = "rc"`.
+
+`element_shorted.py --reference` runs the same comparison at the convergence reference settings, which `tests/test_study.py` holds against the bench's own settings at tt.
