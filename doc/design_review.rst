@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the plan's design review (DR1 to DR12) and the cases raised later (DR13 onwards) into the project's own terms. Each row gives the case that fails, its severity, what the design does about it and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the part that will bring it. The unmet items themselves are listed in ``signoff/pending``. Figures of the discharge testbench come from its converged settings (DR36) unless the row says that they were made at the earlier settings (a 20 ns step everywhere, reltol 1e-5, abstol 1e-14), which read the held error 0.08 % to 0.19 % low. Those figures were not re-run.
+This table carries the findings of the plan's design review (DR1 to DR12) and the cases raised later (DR13 onwards) into the project's own terms. Each row gives the case that fails, its severity, what the design does about it and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the part that will bring it. The unmet items themselves are listed in ``signoff/pending``. Figures of the discharge testbench come from its converged settings (DR36) unless the row says that they were made at the earlier settings (a 20 ns step everywhere, reltol 1e-5, abstol 1e-14), which read the held error 0.08 % to 0.17 % low. Those figures were not re-run.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - ``drawdown-sizer models --kit sky130`` (``doc/models_sky130.md``, the noise lines). The noise testbench is not built yet.
    * - DR36
      - high
-     - The discharge testbench at its first settings (gear, reltol 1e-5, trtol 7, a 20 ns step everywhere) under-read dvbe_error. The SKY130 schematic read +0.146 % at tt against +0.230 % converged, and the SG13G2 schematic −0.039 % against +0.131 %. The fast part of each discharge leaves its truncation error in the held value, and an error made in the t1 window is forgotten only in proportion to the time still to run, so a 20 ns step in that window cost 53 µV on the t1 side. The SKY130 row stood as met on the time step alone, and with the converged bench both kits miss it.
+     - The discharge testbench at its first settings (gear, reltol 1e-5, trtol 7, a 20 ns step everywhere) under-read dvbe_error. The SKY130 schematic read +0.146 % at tt against +0.232 % with the converged settings, and the SG13G2 schematic −0.039 % against +0.131 %. The fast part of each discharge leaves its truncation error in the held value, and an error made in the t1 window is forgotten only in proportion to the time still to run, so a 20 ns step in that window cost 53 µV on the t1 side. The SKY130 row stood as met on the time step alone, and with the converged bench both kits miss it.
      - The bench takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs at reltol 1e-6 (``benches/README.md``, Time step). The convergence record below holds it against a quarter of every step control and a tenth of reltol. The model checks' decay deck runs at 1 ns and reltol 1e-7, and ``study/element_shorted.py`` runs the bench at its own settings. dvbe_error is listed in ``signoff/pending`` on both kits with its converged figures, and its cancellation comes with the cut-off design (DR37).
      - ``tests/test_convergence.py`` (the record on both schematics at tt, the second simulation of this figure), ``study/convergence.py`` on both extractions at all five corners (record below), ``tests/test_modelcheck.py`` (the decay deck's record at 125 °C) and ``tests/test_study.py`` (the element-shorted study's record at tt). ``signoff run`` with the converged bench: SKY130 +0.271 % (tt), +0.282 % (ss), +0.265 % (ff), +0.285 % (sf) and +0.256 % (fs); SG13G2 +0.230 %, +0.319 %, +0.127 %, +0.192 % and +0.253 %, worse chop state.
    * - DR37
@@ -348,3 +348,52 @@ The sweep that chose the settings ran ``study/run_discharge.sh`` decks with the 
 The rows of the first settings, of 5 ns, 2 ns and 1 ns with 1e-6, of 20 ns with trtol 1 and of 0.5 ns with 1e-7 ran with the earlier junction probe (the difference of the two ends), the others with a probe on each end. The committed and reference rows ran with KLU and abstol 1e-12 as committed, and the others with the default solver and abstol 1e-14 unless they say otherwise, except the SG13G2 rows with breakpoints, which ran with abstol 1e-12. On the SKY130 schematic the committed settings read +0.232214 % with the default solver and abstol 1e-14, against +0.232261 % as committed.
 
 The first try at breakpoints used a pulse without a flat top, from which ngspice lays only the first breakpoint, and read +0.1874 % on SKY130 like 20 ns alone. On the extracted SKY130 pair at tt, the first settings read +0.1857 % in 111 s, 2 ns with 1e-6 and KLU +0.2662 % in 217 s, and the committed settings +0.2694 % in 53 s with KLU and 217 s without it.
+
+On the extracted pairs with wire resistance (``study/convergence.py --corners tt,ss,ff,sf,fs`` on the netlists of ``signoff extract``, this change's runs) both settings completed at every corner. The table gives the held error of the worse chop state at both settings and the largest change of any of the four figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - SKY130 committed %
+     - SKY130 reference %
+     - SKY130 largest change %
+     - SG13G2 committed %
+     - SG13G2 reference %
+     - SG13G2 largest change %
+   * - tt
+     - +0.27064
+     - +0.26956
+     - 0.00114
+     - +0.22965
+     - +0.22990
+     - 0.00101
+   * - ss
+     - +0.28183
+     - +0.28076
+     - 0.00132
+     - +0.31882
+     - +0.31939
+     - 0.00097
+   * - ff
+     - +0.26481
+     - +0.26357
+     - 0.00124
+     - +0.12731
+     - +0.12782
+     - 0.00122
+   * - sf
+     - +0.28450
+     - +0.28351
+     - 0.00116
+     - +0.19184
+     - +0.19208
+     - 0.00090
+   * - fs
+     - +0.25603
+     - +0.25499
+     - 0.00119
+     - +0.25307
+     - +0.25381
+     - 0.00074
