@@ -76,22 +76,22 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - SKY130 at −40 °C with the floating transfer: the joined bottom plates jump by about 0.17 V in Φ2, and their capacitance to substrate draws its charge through both integrator halves, as does the emitter junction on each top plate. Nothing removes that common-mode charge without a common-mode loop.
      - The first integrator must have a common-mode loop on C_INT, also with the floating transfer, and its output common mode must stay within the amplifier's range over 1024 samples at −40 °C and 125 °C in both bitstream states. The rule stands in the pending rows of the integrator netlist and testbench.
-     - ``study/cb_common_mode.sp`` (ideal switches and amplifiers, C_S = 4 pF, C_INT = 12 pF, 16 samples) gave 0.290 mV of common-mode step on each output per sample with 40 fF (1 % of C_S) on ``bot``, as the hand calculation Cp·ΔV/(2·C_INT) gives, and 0.292 mV with 20 fF on each top plate instead. That is about 19 mV after 64 samples and 0.30 V after 1024 for one pair, a sixth of the 1.8 mV per sample first estimated, but still enough to saturate the integrator within a conversion half. The extracted ``cb_pair`` (``signoff extract``) has 113.5 fF from ``bot`` to ``vss``, 2.8 % of C_S, so the real drift is larger than in the 1 % case. The integrator testbench over 1024 samples is not built yet.
+     - ``study/cb_common_mode.sp`` (ideal switches and amplifiers, C_S = 4 pF, C_INT = 12 pF, 16 samples) gave 0.290 mV of common-mode step on each output per sample with 40 fF (1 % of C_S) on ``bot``, as the hand calculation Cp·ΔV/(2·C_INT) gives, and 0.292 mV with 20 fF on each top plate instead. That is about 19 mV after 64 samples and 0.30 V after 1024 for one pair, a sixth of the 1.8 mV per sample first estimated, but still enough to saturate the integrator within a conversion half. The extracted ``cb_pair`` (``signoff extract``) has 113.5 fF from ``bot`` to ``vss``, 2.8 % of C_S, so the real drift is larger than in the 1 % case. The integrator testbench over 1024 samples is not built yet. The deck's record (this change's run): at a quarter of its 10 ns step and a tenth of its reltol the 40 fF step moves from 0.29020 mV to 0.29023 mV (0.01 %).
    * - DR14
      - high
      - SKY130 at 125 °C: a fixed C_S2/C_S1 of about 1.0045 lowers the ΔVBE error in one chop state, but chopping swaps t1 and t2 inside the pair, so in the other state the larger capacitor has t1 and the error grows. A discharge testbench that runs one chop state can pass while the chopped average gains nothing.
      - ``cb_pair`` keeps both sampling capacitors equal: the sizing file holds one unit count for the pair, and the common-centroid check refuses unequal sides. A capacitor correction, if one is used, must follow the t2 role (switched with the chop state). The discharge testbench must run both chop states and report the worse error.
-     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.005 % to 0.008 %, state 1 being the worse at every corner. ``study/cb_chop_ratio.sp`` runs at its own settings and was not re-run. A difference of 3 fF between the sides' emitter capacitances or of 0.1 fF between their base-to-emitter couplings moves the two states apart by about 0.02 % and 0.01 % (DR28), so the layout keeps both matched.
+     - ``study/cb_chop_ratio.sp`` (tt, 125 °C, ideal switches) gave +0.224 % in both chop states with equal capacitors, and +0.103 % and +0.345 % with C_S2/C_S1 = 1.0045, against a hand estimate of ±0.13 % from ln(1.0045)/ln 32. The discharge testbench runs both chop states and reports the worse. On the extracted cell (``signoff run``, 125 °C) the two states differ by 0.005 % to 0.008 %, state 1 being the worse at every corner. ``study/cb_chop_ratio.sp`` now keeps its reference PNPs unbiased through the transient and runs at abstol 1e-12, because its run at a quarter of the 0.5 ns step and a tenth of reltol stopped at 0.1 µs with abstol 1e-15. Its record (this change's run) reads +0.22435 % at its own settings and +0.22444 % at the reference settings with equal capacitors, and +0.10335 % and +0.34493 % against +0.10344 % and +0.34523 % with the ratio 1.0045. A difference of 3 fF between the sides' emitter capacitances or of 0.1 fF between their base-to-emitter couplings moves the two states apart by about 0.02 % and 0.01 % (DR28), so the layout keeps both matched.
    * - DR15
      - medium
      - SKY130 without clock boosters: the emitter switch of ``vb_branch`` has both ends near VBE, where neither an nfet_01v8 with its gate at 1.2 V nor a pfet_01v8 with its gate at ground conducts well below 27 °C. VB then stops above the PNP's VBE at the end of the t1 window.
      - The emitter switch is a transmission gate of 2 µm by 0.15 µm, the shortest length, which its mid-rail ends allow. VB above VBE1 still cuts the PNPs off, but the base step and the reverse bias grow with it. Clock boosters (next release), a low-threshold switch or base switching of the auxiliary branch would remove the gap.
-     - ``study/vb_tracking.sp`` (tt, the rendered ``vb_branch``) gave VB 121.6 mV above the PNP's VBE at −40 °C, 105.7 mV at 27 °C and 1.5 mV at 125 °C. A transmission gate of 1 µm by 0.5 µm left about 0.3 V at −40 °C. The discharge testbench's ``vb_drift_mv`` and the cold conversion will show the effect on the figures.
+     - ``study/vb_tracking.sp`` (tt, the rendered ``vb_branch``) gave VB 121.6 mV above the PNP's VBE at −40 °C, 105.7 mV at 27 °C and 1.5 mV at 125 °C with the 4 pF holding capacitor of the first branch. On the present branch (8 pF) it gives 136.6 mV, 126.2 mV and 10.7 mV at its own settings (20 ns, reltol 1e-4) and 136.7 mV, 126.3 mV and 10.8 mV at a quarter of the step and a tenth of reltol (this change's runs). A transmission gate of 1 µm by 0.5 µm left about 0.3 V at −40 °C. The discharge testbench's ``vb_drift_mv`` and the cold conversion will show the effect on the figures.
    * - DR16
      - high
      - The first layout of ``cb_pair`` took each top-row unit's top plate down to its bus in met5 over a unit of the other side, which put 39.1 fF between e1 and e2. When side 1 discharges while side 2 is still discharging, that capacitance kicks e2.
      - The capacitor array was redrawn with the top plates wired in met4 between the units, e1 and e2 fed from opposite sides, and ``bot`` shields in every gap and between the e1 and e2 verticals. The two sides are drawn as rotated copies. The PNPs moved from a cross-quad to one active row (ABBA with a dummy ring), so that side 1 leaves the row upwards and side 2 downwards and no wire of one side crosses the other. The extracted e1-e2 capacitance is now 0.065 fF, the base-to-other-emitter terms 0.072 fF and 0.042 fF, and every shared control net couples equally to both sides.
-     - ``study/run_sample.sh`` on the schematic and on the netlist of ``signoff extract`` (one sample at tt, 125 °C, t1 centred in t2) gave ΔVBE of 122.904 mV and 126.712 mV with the first layout, 123.256 mV after the capacitor array was redrawn and 123.151 mV with the present one. The split bottom plates of DR17 needed a third array, two rows of AABBBBAA with each side's units in contiguous blocks and no wire of one side over a unit of the other. Its extraction (``signoff extract``) has 0.147 fF e1-e2, 0.213 fF e1-bot2, 0.494 fF e2-bot1, 0.073 fF b1-e2 and 0.041 fF b2-e1. Runs of the discharge testbench on the extracted netlist with the cross-side capacitances removed move the held error by 0.010 %.
+     - ``study/run_sample.sh`` on the schematic and on the netlist of ``signoff extract`` (one sample at tt, 125 °C, t1 centred in t2) gave ΔVBE of 122.904 mV and 126.712 mV with the first layout, 123.256 mV after the capacitor array was redrawn and 123.151 mV with the present one. The split bottom plates of DR17 needed a third array, two rows of AABBBBAA with each side's units in contiguous blocks and no wire of one side over a unit of the other. Its extraction (``signoff extract``) has 0.147 fF e1-e2, 0.213 fF e1-bot2, 0.494 fF e2-bot1, 0.073 fF b1-e2 and 0.041 fF b2-e1. Runs of the discharge testbench on the extracted netlist with the cross-side capacitances removed move the held error by 0.010 % (earlier settings). The sample deck runs at 20 ns and reltol 1e-4 and is not converged: on the present schematic a quarter of the step and a tenth of reltol move its ΔVBE from 119.355 mV to 119.438 mV (this change's run). Its figures compare layouts at equal settings and are not values of the row, which the discharge testbench gives.
    * - DR17
      - high
      - SKY130 ``cb_pair`` as first built, 125 °C, t1 centred in t2: one nfet of 2 µm by 0.5 µm grounds the joined bottom plates of both sides, so it sits in both discharge loops. When the t1 side opens, its dump through that switch pulls ``bot`` below ground and kicks the t2 side's sampling node.

@@ -36,16 +36,20 @@ XQ2b 0 b2 q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Vbase1 b1 0 PWL(0 {vdd} {on1-tedge} {vdd} {on1} 0 {off1} 0 {off1+tedge} {vcut})
 Vbase2 b2 0 PWL(0 {vdd} {on2-tedge} {vdd} {on2} 0 {off2} 0 {off2+tedge} {vcut})
 
-* bias the reference PNPs, currents set after each transient
-Iref1 0 r1 100n
+* Reference PNPs, unbiased behind a 1 ohm shunt through each transient and
+* biased after it. A biased reference stopped the tight run on node r1.
+Iref1 0 r1 0
+Rref1 r1 0 1
 XR1a 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XR1b 0 0 r1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-Iref2 0 r2 3.125n
+Iref2 0 r2 0
+Rref2 r2 0 1
 XR2a 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XR2b 0 0 r2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Tolerances are tight because the current ratio is read to 1e-4.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+* Tolerances are tight because the current ratio is read to 1e-4. abstol is
+* ngspice's default, because 1e-15 stopped the run at a tenth of this reltol.
+.options reltol=1e-7 abstol=1e-12 vntol=1e-10
 
 .control
 set num_threads=1
@@ -54,12 +58,17 @@ let vt = 1.380649e-23*(125+273.15)/1.602176634e-19
 let tstop = const.tsample + 100e-9
 let errors = vector(4)*0
 let run = 0
+let complete = 0
 
 foreach csratio 1 1.0045
   foreach state 0 1
     alterparam csratio = $csratio
     alterparam chop = $state
     reset
+    alter Iref1 = 0
+    alter Iref2 = 0
+    alter Rref1 = 1
+    alter Rref2 = 1
     echo "running csratio = $csratio, chop = $state"
     tran 1n $&tstop 0 0.5n
     set tranplot = $curplot
@@ -81,6 +90,8 @@ foreach csratio 1 1.0045
     let i1low = i1/32
 
     * reference from DC points at I1 and I1/32
+    alter Rref1 = 1e18
+    alter Rref2 = 1e18
     alter Iref1 = $&i1
     alter Iref2 = $&i1low
     op
@@ -107,17 +118,23 @@ foreach csratio 1 1.0045
     echo "dvbe_vs_kt_pct = $&kt_error"
     echo "dvbe_window_end_error_pct = $&window_error"
 
-    * keep the error for the chop averages
+    * Keep the error for the chop averages. A run whose transient, measure
+    * or operating point failed leaves error undefined and is not counted.
     setplot const
     let errors[run] = {$opplot}.error
+    let complete = complete + 1 + 0*{$opplot}.error
     let run = run + 1
     destroy all
   end
 end
 
-let average_plain = (errors[0] + errors[1])/2
-let average_corrected = (errors[2] + errors[3])/2
-echo "chop_average_error_pct_csratio_1 = $&average_plain"
-echo "chop_average_error_pct_csratio_1p0045 = $&average_corrected"
+if complete eq 4
+  let average_plain = (errors[0] + errors[1])/2
+  let average_corrected = (errors[2] + errors[3])/2
+  echo "chop_average_error_pct_csratio_1 = $&average_plain"
+  echo "chop_average_error_pct_csratio_1p0045 = $&average_corrected"
+else
+  echo "cb_chop_ratio: only $&complete of 4 runs completed, so no averages"
+end
 .endc
 .end

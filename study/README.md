@@ -15,6 +15,8 @@ The decks here answer one design question each, with the shortest run that shows
 | `element_shorted.py` | the held-error shift of named switches against the same switches shorted, at each corner | `.venv/bin/python study/element_shorted.py MBOT1 MBOT2` |
 | `convergence.py` | whether the discharge testbench's figures hold against a quarter of every step control and a tenth of reltol, at each corner | `.venv/bin/python study/convergence.py [--kit KIT] [--corners tt,ss] NETLIST_FOLDER` |
 
+`cb_pair_sample.sp` runs at a 20 ns step and reltol 1e-4, where its ΔVBE is not converged (a quarter of the step and a tenth of reltol move it by 0.07 %), so it compares layouts and gives no value of the row. The discharge testbench gives the row.
+
 To compare the schematic with the extracted layout, you run the sample twice:
 
     signoff extract signoff/frontend_sky130.toml cb_pair vb_branch
