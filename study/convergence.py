@@ -1,6 +1,7 @@
 """Convergence record of the discharge testbench"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -69,9 +70,12 @@ def figures(text, name):
         if not match:
             continue
         try:
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
-            raise RecordError(f"{name}: garbled line '{line.strip()}'") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise RecordError(f"{name}: garbled line '{line.strip()}'")
+        found[match.group(1)] = value
     wanted = [f"chop{state}_{figure}" for state in (0, 1) for figure in FIGURES]
     missing = [key for key in wanted if key not in found]
     if missing:
@@ -119,10 +123,11 @@ def record(kit, netlists, out, corners):
     for corner in corners:
         (fast, fast_s), (tight, tight_s) = outcome[(corner, "committed")], outcome[(corner, "reference")]
         print(f"{kit} {corner}: committed run {fast_s:.0f} s, reference run {tight_s:.0f} s")
+        rows = compare(fast, tight)
         print("  figure                      committed %  reference %   change %")
-        for key, first, second, change in compare(fast, tight):
+        for key, first, second, change in rows:
             print(f"  {key:26s} {first:12.5f} {second:12.5f} {change:+10.5f}")
-        worst = max(worst, abs(compare(fast, tight)[0][3]))
+        worst = max(worst, abs(rows[0][3]))
     print(f"largest change {worst:.5f} %, tolerance {tolerance:.5f} % (a fortieth of the row's limit)")
     return worst, tolerance
 

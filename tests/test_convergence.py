@@ -62,6 +62,9 @@ def test_figures_need_both_states(record):
         record.figures(short, "run")
     with pytest.raises(record.RecordError, match="garbled"):
         record.figures(output({"dvbe_error_pct": "nan0", "window_error_pct": 0.1}), "run")
+    for value in ("nan", "inf"):
+        with pytest.raises(record.RecordError, match="garbled"):
+            record.figures(output({"dvbe_error_pct": value, "window_error_pct": 0.1}), "run")
     with pytest.raises(record.RecordError, match="did not complete"):
         record.figures("discharge: chop state 1 did not complete and prints no figures\n"
                        + output({"dvbe_error_pct": 0.23, "window_error_pct": 0.11}), "run")
