@@ -3,10 +3,22 @@
 * Sample timing (s)
 * t2 runs for 32 us from t2on, t1 for 1 us centred in it (or from t2on with
 * t1start=1), and the pair is read 0.5 us after t2 ends, just before its
-* transfer would start. The VB branch is discharged for t1 before t2 opens,
+* transfer starts. The VB branch is discharged for t1 before t2 opens,
 * because its swing from vdd to VBE reaches the sampling nodes through the
-* T-switch middle nodes that it holds.
-.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u t1start=0
+* T-switch middle nodes that it holds. The t2-role side's trim capacitor is
+* joined from the start until trel after the t2 window ends (trim=0 leaves
+* both trim capacitors out, for studies of the floor).
+.param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u t1start=0 trel=100n trim=1
+
+* Transfer after the read: txlen long into the input level vin, with the
+* bottom plates joined and floating. The first integrator is not built yet,
+* so each output is held by an ideal source at vin, an ideal virtual ground.
+* 0.55 V is the input level of the design review's transfer run (DR39); the
+* integrator's own level is not chosen yet. Bitstream state 0 transfers
+* dVBE. In bitstream state 1 the t1 side is grounded (the plan's -VBE2
+* configuration), here by an ideal 0 V source on its output. Chop state 0
+* runs bitstream state 0 and chop state 1 runs bitstream state 1.
+.param vin=0.55 txlen=8u
 
 * Time-step controls of the transient (see the convergence record in the
 * design review): the largest step, the spacing of the paced breakpoints,
@@ -14,7 +26,8 @@
 .param tmax=20n pace=4n rtol=1e-6 ttol=7
 .param tpre=4u t2on={tpre} t2off={tpre+32u}
 .param t1on={t1start ? t2on : tpre+16u-t1len/2} t1off={t1start ? t2on+t1len : tpre+16u+t1len/2}
-.param tread={t2off+0.5u} vbon={tpre-2u}
+.param tread={t2off+0.5u} vbon={tpre-2u} troff={t2off+trel}
+.param botoff={tread+5n} txon={tread+10n} txoff={tread+10n+txlen}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
 
@@ -23,7 +36,9 @@
 .csparam t2off={t2off}
 .csparam tread={tread}
 .csparam cs={cs}
-.csparam tstop={tread+10n}
+.csparam tstop={txoff+10n}
+.csparam txon={txon}
+.csparam txoff={txoff}
 .csparam vboff={vbon+t1len+edge}
 .csparam t1len={t1len}
 .csparam tmax={tmax}
@@ -61,21 +76,31 @@ Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0)
 Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd})
 Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0)
 
+* Join each side's trim capacitor while the side has the t2 role, and keep
+* the t1-role side's open
+.param tr1={trim*chop} tr2={trim*(1-chop)}
+Vtr1 trim1 0 PWL(0 {vd*tr1} {troff} {vd*tr1} {troff+edge} 0)
+Vtr1b trim1_b 0 PWL(0 {vd*(1-tr1)} {troff} {vd*(1-tr1)} {troff+edge} {vd})
+Vtr2 trim2 0 PWL(0 {vd*tr2} {troff} {vd*tr2} {troff+edge} 0)
+Vtr2b trim2_b 0 PWL(0 {vd*(1-tr2)} {troff} {vd*(1-tr2)} {troff+edge} {vd})
+
 * Discharge the VB branch for t1
 Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+t1len} {vd} {vbon+t1len+edge} 0)
 Vvdb vb_dis_b 0 PWL(0 {vd} {vbon} {vd} {vbon+edge} 0 {vbon+t1len} 0 {vbon+t1len+edge} {vd})
 
-* Hold the transfer open and the bottom plates grounded
-Vx xfer 0 0
-Vxb xfer_b 0 {vd}
-Vbot bot_gnd 0 {vd}
-Vo1 out1 0 {vd/2}
-Vo2 out2 0 {vd/2}
+* Release the bottom plates after the read, then transfer into the ideal
+* virtual ground; in chop state 1 (bitstream state 1) the t1 side, side 2,
+* is grounded
+Vbot bot_gnd 0 PWL(0 {vd} {botoff} {vd} {botoff+edge} 0)
+Vx xfer 0 PWL(0 0 {txon} 0 {txon+edge} {vd})
+Vxb xfer_b 0 PWL(0 {vd} {txon} {vd} {txon+edge} 0)
+Vo1 out1 0 {vin}
+Vo2 out2 0 {chop ? 0 : vin}
 
 * The kit's adapter brings out each side's sampling node and the two ends of
 * its junction
 Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
-+ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
++ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd trim1 trim1_b trim2 trim2_b cb_pair
 Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
 
 * Reference devices, as many in parallel as on each side, with the substrate
@@ -104,7 +129,7 @@ Rtemp celsius 0 1meg
 set num_threads=1
 let kb = 1.380649e-23
 let qe = 1.602176634e-19
-let n = 14
+let n = 17
 let results = vector(2*n)*0
 let done = vector(2)*0
 let i1ref = 0
@@ -211,6 +236,11 @@ foreach state 0 1
   meas tran aw1s integ g1 from=$&const.t1off to=$&ta
   meas tran aw2s integ g2 from=$&const.t2off to=$&tb
 
+  * Charge that each junction draws from its sampling node during the
+  * transfer, from the same law, in units of I1 times a second
+  meas tran qx1 integ g1 from=$&const.txon to=$&const.txoff
+  meas tran qx2 integ g2 from=$&const.txon to=$&const.txoff
+
   * figures of this chop state
   let dvbe = vbe1 - vbe2
   let dvbe_ref = {$opplot}.dvbe_ref
@@ -235,12 +265,15 @@ foreach state 0 1
   let const.results[k+11] = {$opplot}.ratio
   let const.results[k+12] = kt_error
   let const.results[k+13] = 1e3*dvbe_ref
+  let const.results[k+14] = 1e15*i1*qx1
+  let const.results[k+15] = 1e15*i1*qx2/32
+  let const.results[k+16] = 100*i1*(qx1 - qx2/32)/(const.cs*dvbe_ref)
 
   * The state counts only when its transient reached the read, its three
   * operating points completed and every figure exists. A failed measure
   * leaves its vector undefined, so the first line fails and done stays 0.
   let figures = 0*(error + window_error + aw1 + kick + vb_read + vb_end + step1 + step2 + vbe1 + vbe2 + dvbe)
-  let figures = figures + 0*({$opplot}.m + {$opplot}.ratio + kt_error + dvbe_ref)
+  let figures = figures + 0*({$opplot}.m + {$opplot}.ratio + kt_error + dvbe_ref + qx1 + qx2)
   let const.done[$state] = (figures eq 0)*(tend ge const.tstop - 1p)*(const.opcount eq 3)
   setplot const
   destroy $tranplot $opplot
@@ -249,7 +282,7 @@ end
 * print each chop state that completed, then the worse one under the row's
 * names if both did
 setplot const
-set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct dvbe_ideal_mv )
+set labels = ( dvbe_error_pct window_error_pct after_window_ns kick_mv vb_drift_mv step1_mv step2_mv vbe1_mv vbe2_mv dvbe_mv m ratio dvbe_vs_kt_pct dvbe_ideal_mv xfer_q1_fc xfer_q2_fc xfer_diff_pct )
 foreach state 0 1
   let k = $state*n
   let complete = done[$state]

@@ -1,20 +1,24 @@
 #!/usr/bin/env bash
 # Run the discharge testbench outside signoff on one pair of netlists
 set -euo pipefail
-# Take the kit and -p NAME=VALUE overrides of the bench's parameters first
+# Take the kit, the temperature and -p NAME=VALUE overrides of the bench's
+# parameters first
 kit=sky130
+temp=125
 overrides=()
 while [ $# -gt 0 ]; do
     case "$1" in
         -k) [ $# -ge 2 ] || { echo "-k needs a kit: sky130 or sg13g2" >&2; exit 2; }
             kit=$2; shift 2 ;;
+        -t) [[ ${2:-} =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "-t needs a temperature in C, not '${2:-}'" >&2; exit 2; }
+            temp=$2; shift 2 ;;
         -p) [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
             overrides+=("$2"); shift 2 ;;
         *) break ;;
     esac
 done
 if [ $# -lt 2 ] || [ $# -gt 3 ]; then
-    echo "usage: study/run_discharge.sh [-k sky130|sg13g2] [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
+    echo "usage: study/run_discharge.sh [-k sky130|sg13g2] [-t CELSIUS] [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
     exit 2
 fi
 case "$kit" in
@@ -80,7 +84,7 @@ fi
 {
     head -n 1 "$root/benches/discharge.sp"
     models
-    echo ".temp 125"
+    echo ".temp $temp"
     echo ".include $root/benches/kits/$kit.sp"
     echo ".include $netlists/cb_pair.spice"
     echo ".include $netlists/vb_branch.spice"
@@ -93,7 +97,7 @@ fi
 } > "$run/discharge.sp"
 
 cd "$run"
-echo "running the discharge testbench at $corner, 125 C, on $netlists"
+echo "running the discharge testbench at $corner, $temp C, on $netlists"
 ngspice -b discharge.sp > discharge.out 2>&1 || { tail -20 discharge.out >&2; exit 1; }
 
 # A failed analysis or measure still lets the control script print, so any error voids the run

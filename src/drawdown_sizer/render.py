@@ -26,6 +26,7 @@ def render_cell(cell, sizing, source, ideal_switches=False):
     return template.render(
         kit=sizing["kit"],
         capacitor=sizing["capacitor"],
+        trim_capacitor=sizing["trim_capacitor"],
         bjt=sizing["bjt"],
         vb_branch=sizing["vb_branch"],
         switch=sizing["switch"],

@@ -137,6 +137,22 @@ def _check(data):
     sizing["capacitor"]["units"] = units
     sizing["capacitor"]["rows"] = pair_capacitor_rows(units)
 
+    # One trim capacitor a side, switched onto the side that has the t2 role
+    trim = data.get("trim_capacitor")
+    if not isinstance(trim, dict):
+        raise SizingError("missing table [trim_capacitor]")
+    unknown = sorted(set(trim) - {"w_um", "l_um"})
+    if unknown:
+        raise SizingError(f"trim_capacitor: unknown keys {unknown}")
+    sizing["trim_capacitor"] = {}
+    for key in ("w_um", "l_um"):
+        side = _number(trim, key, "trim_capacitor")
+        if side > kit["max_capacitor_side_um"]:
+            raise SizingError(f"trim_capacitor: {key} = {side} is over the kit's {kit['max_capacitor_side_um']} um")
+        if side < kit["min_capacitor_side_um"]:
+            raise SizingError(f"trim_capacitor: {key} = {side} is below the kit's {kit['min_capacitor_side_um']} um")
+        sizing["trim_capacitor"]["unit_" + key] = side
+
     bjt = _pattern(data["bjt"].get("rows"), "AB", "bjt.rows")
     if len(bjt) != 1:
         raise SizingError(f"bjt.rows: the pair's layout takes exactly one active row, not {len(bjt)}")

@@ -2,7 +2,7 @@
 {% import "devices.j2" as d with context -%}
 {%- set sw = switch -%}
 {%- set npn = kit.bjt_type == "npn" -%}
-.subckt cb_pair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd
+.subckt cb_pair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd trim1 trim1_b trim2 trim2_b
 {{ d.ideal_switch_model() -}}
 {% for k, side in [(1, "A"), (2, "B")] %}
 {%- set s = ("c" if npn else "e") ~ k %}
@@ -30,6 +30,15 @@
 {{ d.nfet("MBG" ~ k, "b" ~ k, "base_gnd" ~ k, "vss", "vss", sw.base_gnd.w_um, sw.base_gnd.l_um, sw.base_gnd.fingers) }}
 {{ d.tgate("MBB" ~ k, "b" ~ k, "vb", "base_vb" ~ k, "base_vb" ~ k ~ "_b", sw.base_vb) }}
 {%- endif %}
+
+* side {{ k }}: trim capacitor, joined to the sampling node through a T-switch
+* while side {{ k }} has the t2 role, from its precharge until just after its
+* window ends, and released before the transfer. It raises the t2 current and
+* so cancels the CB-law floor by role; the middle node is at vb when off.
+{{ d.capacitors("CT" ~ k, "t" ~ k, "vss", 1, trim_capacitor) -}}
+{{ d.tgate("MRA" ~ k, s, "rm" ~ k, "trim" ~ k, "trim" ~ k ~ "_b", sw.trim) }}
+{{ d.tgate("MRB" ~ k, "rm" ~ k, "t" ~ k, "trim" ~ k, "trim" ~ k ~ "_b", sw.trim) }}
+{{ d.tgate("MRM" ~ k, "rm" ~ k, "vb", "trim" ~ k ~ "_b", "trim" ~ k, sw.trim_mid) }}
 
 * side {{ k }}: precharge T-switch from vdd, middle node to vb when off
 {{ d.pfet("MPA" ~ k, "pm" ~ k, "prech" ~ k ~ "_b", "vdd", "vdd", sw.precharge.w_um, sw.precharge.l_um) }}
