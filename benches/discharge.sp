@@ -27,7 +27,7 @@
 .param tpre=4u t2on={tpre} t2off={tpre+32u}
 .param t1on={t1start ? t2on : tpre+16u-t1len/2} t1off={t1start ? t2on+t1len : tpre+16u+t1len/2}
 .param tread={t2off+0.5u} vbon={tpre-2u} troff={t2off+trel}
-.param botoff={tread+5n} txon={tread+10n} txoff={tread+10n+txlen}
+.param vbrel={tread+5n} txon={tread+200n} botoff={txon-10n} txoff={txon+txlen}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
 
@@ -63,18 +63,20 @@ Vp2 prech2 0 PWL(0 {vd} 1.9u {vd} {1.9u+edge} 0)
 Vp2b prech2_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
 Vvp vb_prech_b 0 PWL(0 0 1.9u 0 {1.9u+edge} {vd})
 
-* Release each base from vdd 2 ns before its window opens (SKY130)
-Vbv1 base_vdd1_b 0 PWL(0 0 {on1-2n-edge} 0 {on1-2n} {vd})
-Vbv2 base_vdd2_b 0 PWL(0 0 {on2-2n-edge} 0 {on2-2n} {vd})
+* Release each base from vdd 2 ns before its window opens, and return it
+* to vdd 2 ns after VB lets go, before the transfer (SKY130). With both
+* bases at vdd no PNP conducts in the transfer, whatever the input level.
+Vbv1 base_vdd1_b 0 PWL(0 0 {on1-2n-edge} 0 {on1-2n} {vd} {vbrel+2n} {vd} {vbrel+2n+edge} 0)
+Vbv2 base_vdd2_b 0 PWL(0 0 {on2-2n-edge} 0 {on2-2n} {vd} {vbrel+2n} {vd} {vbrel+2n+edge} 0)
 
-* Open each side's window, then hand its base to the hold level (VB on
-* SKY130, ground on SG13G2; gap is for studies)
+* Open each side's window, then hand its base to the hold level until just
+* after the read (VB on SKY130, ground on SG13G2; gap is for studies)
 Vbg1 base_gnd1 0 PWL(0 0 {on1} 0 {on1+edge} {vd} {off1} {vd} {off1+edge} 0)
 Vbg2 base_gnd2 0 PWL(0 0 {on2} 0 {on2+edge} {vd} {off2} {vd} {off2+edge} 0)
-Vbb1 base_vb1 0 PWL(0 0 {off1+gap} 0 {off1+gap+edge} {vd})
-Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0)
-Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd})
-Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0)
+Vbb1 base_vb1 0 PWL(0 0 {off1+gap} 0 {off1+gap+edge} {vd} {vbrel} {vd} {vbrel+edge} 0)
+Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0 {vbrel} 0 {vbrel+edge} {vd})
+Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd} {vbrel} {vd} {vbrel+edge} 0)
+Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0 {vbrel} 0 {vbrel+edge} {vd})
 
 * Join each side's trim capacitor while the side has the t2 role, and keep
 * the t1-role side's open

@@ -6,7 +6,8 @@ Vdd vdd 0 {vd}
 Vss vss 0 0
 
 * Set every switch to the hold state, with precharge, transfer and the VB
-* branch off, each base at its hold level and the bottom plates grounded
+* branch off, both trim capacitors released, each base at its hold level and
+* the bottom plates grounded
 Vp1 prech1 0 0
 Vp1b prech1_b 0 {vd}
 Vp2 prech2 0 0
@@ -22,6 +23,10 @@ Vbb2b base_vb2_b 0 0
 Vx xfer 0 0
 Vxb xfer_b 0 {vd}
 Vbot bot_gnd 0 {vd}
+Vtr1 trim1 0 0
+Vtr1b trim1_b 0 {vd}
+Vtr2 trim2 0 0
+Vtr2b trim2_b 0 {vd}
 Vo1 out1 0 {vd/2}
 Vo2 out2 0 {vd/2}
 Vvp vb_prech_b 0 {vd}
@@ -29,7 +34,7 @@ Vvd vb_dis 0 0
 Vvdb vb_dis_b 0 {vd}
 
 Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
-+ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
++ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd trim1 trim1_b trim2 trim2_b cb_pair
 Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
 
 * Bias the reference devices at I1 = VT*C_S/t1 (m = 1) and I1/32

@@ -36,11 +36,15 @@ Vbb2b base_vb2_b 0 PWL(0 {vd} 36.02u {vd} 36.04u 0)
 Vx xfer 0 0
 Vxb xfer_b 0 {vd}
 Vbot bot_gnd 0 {vd}
+Vtr1 trim1 0 0
+Vtr1b trim1_b 0 {vd}
+Vtr2 trim2 0 0
+Vtr2b trim2_b 0 {vd}
 Vo1 out1 0 0.6
 Vo2 out2 0 0.6
 
 Xpair vdd vss vb out1 out2 prech1 prech1_b base_vdd1_b base_gnd1 base_vb1 base_vb1_b prech2 prech2_b
-+ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd cb_pair
++ base_vdd2_b base_gnd2 base_vb2 base_vb2_b xfer xfer_b bot_gnd trim1 trim1_b trim2 trim2_b cb_pair
 Xbranch vdd vss vb vb_prech_b vb_dis vb_dis_b vb_branch
 
 .control

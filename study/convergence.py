@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "discharge.sp"
 SPEC = ROOT / "signoff" / "frontend.spec.toml"
 
 SETTINGS = ("tmax", "pace", "rtol", "ttol")
-FIGURES = ("dvbe_error_pct", "window_error_pct")
+FIGURES = ("dvbe_error_pct", "window_error_pct", "xfer_diff_pct")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 FIGURE = re.compile(r"^([a-z0-9_]+) = (.*)$")

@@ -54,20 +54,21 @@ def test_tolerance_is_a_fortieth_of_the_row(record, root):
 
 
 def test_figures_need_both_states(record):
-    values = record.figures(output({"dvbe_error_pct": 0.23, "window_error_pct": 0.11}), "run")
-    assert values == {"chop0_dvbe_error_pct": 0.23, "chop0_window_error_pct": 0.11,
-                      "chop1_dvbe_error_pct": 0.23, "chop1_window_error_pct": 0.11}
-    short = output({"dvbe_error_pct": 0.23}).replace("chop1_dvbe_error_pct = 0.23\n", "")
+    full = {"dvbe_error_pct": 0.23, "window_error_pct": 0.11, "xfer_diff_pct": 0.001}
+    values = record.figures(output(full), "run")
+    assert values == {f"{state}_{name}": value for state in STATES for name, value in full.items()}
+    short = output({"dvbe_error_pct": 0.23, "xfer_diff_pct": 0.001}).replace("chop1_dvbe_error_pct = 0.23\n", "")
     with pytest.raises(record.RecordError, match="no chop0_window_error_pct"):
         record.figures(short, "run")
+    with pytest.raises(record.RecordError, match="no chop0_xfer_diff_pct"):
+        record.figures(output({"dvbe_error_pct": 0.23, "window_error_pct": 0.11}), "run")
     with pytest.raises(record.RecordError, match="garbled"):
-        record.figures(output({"dvbe_error_pct": "nan0", "window_error_pct": 0.1}), "run")
+        record.figures(output({**full, "dvbe_error_pct": "nan0"}), "run")
     for value in ("nan", "inf"):
         with pytest.raises(record.RecordError, match="garbled"):
-            record.figures(output({"dvbe_error_pct": value, "window_error_pct": 0.1}), "run")
+            record.figures(output({**full, "xfer_diff_pct": value}), "run")
     with pytest.raises(record.RecordError, match="did not complete"):
-        record.figures("discharge: chop state 1 did not complete and prints no figures\n"
-                       + output({"dvbe_error_pct": 0.23, "window_error_pct": 0.11}), "run")
+        record.figures("discharge: chop state 1 did not complete and prints no figures\n" + output(full), "run")
     with pytest.raises(record.RecordError):
         record.figures("", "run")
 

@@ -27,12 +27,17 @@ def print_section():
     return text[start:text.index(".endc")]
 
 
+def figure_count():
+    """The number of figures a chop state prints, from the bench's own line."""
+    return int(re.search(r"^let n = (\d+)$", BENCH.read_text(), re.M).group(1))
+
+
 def pick(first, second, tmp_path, done=(1, 1)):
     """Run the bench's own print section on two made-up chop states, each
     marked as completed or not."""
     deck = tmp_path / "pick.sp"
     deck.write_text(
-        "* worse chop state\nR1 a 0 1k\nV1 a 0 1\n.control\nlet n = 14\nlet results = vector(2*n)*0\n"
+        f"* worse chop state\nR1 a 0 1k\nV1 a 0 1\n.control\nlet n = {figure_count()}\nlet results = vector(2*n)*0\n"
         f"let results[0] = {first}\nlet results[n] = {second}\n"
         f"let done = vector(2)*0\nlet done[0] = {done[0]}\nlet done[1] = {done[1]}\n"
         + print_section() + ".endc\n.end\n")
