@@ -3,6 +3,7 @@
 import pytest
 
 from drawdown_sizer.layout import LayoutError, build_layouts, sizing_tcl, tcl_value
+from drawdown_sizer.render import render_cell
 from drawdown_sizer.sizing import load_sizing
 
 
@@ -16,6 +17,7 @@ def test_sizing_tcl_carries_patterns_and_sizes(root):
     assert "set bjt_array [list DDDDDD DABBAD DDDDDD]" in text
     assert "rows [list AABBBBAA AABBBBAA]" in text
     assert "base_gnd [dict create type nfet l_um 0.15 w_um 50 leakage 0 fingers 10]" in text
+    assert "set trim_capacitor [dict create unit_w_um 6.4 unit_l_um 6.4]" in text
 
 
 def test_missing_generator_fails(root, tmp_path):
@@ -42,6 +44,38 @@ def gds_records(path):
         records.append(kind if kind in (b"\x01\x02", b"\x05\x02") else data[offset:offset + length])
         offset += length
     return records
+
+
+def gds_labels(path):
+    """Text strings of every cell in a GDS file."""
+    data = path.read_bytes()
+    labels, offset = set(), 0
+    while offset < len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            break
+        if data[offset + 2:offset + 4] == b"\x19\x06":
+            labels.add(data[offset + 4:offset + length].rstrip(b"\0").decode())
+        offset += length
+    return labels
+
+
+def test_every_port_is_labelled(root, tmp_path):
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    built = build_layouts(sizing, "default", root, tmp_path / "out", cells=["cb_pair"])
+    netlist = render_cell("cb_pair", sizing, "default")
+    ports = next(line for line in netlist.splitlines() if line.startswith(".subckt")).split()[2:]
+    print(f"cb_pair has {len(ports)} ports")
+    missing = set(ports) - gds_labels(built[0])
+    assert not missing, f"ports without a label: {sorted(missing)}"
+
+
+def test_trim_capacitor_size_changes_the_pair(root, tmp_path, write_sizing):
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    smaller = load_sizing(write_sizing("[trim_capacitor]\nw_um = 6.4\nl_um = 6.4", "[trim_capacitor]\nw_um = 4.0\nl_um = 4.0"))
+    first = build_layouts(sizing, "default", root, tmp_path / "default", cells=["cb_pair"])
+    second = build_layouts(smaller, "smaller", root, tmp_path / "smaller", cells=["cb_pair"])
+    assert gds_records(first[0]) != gds_records(second[0])
 
 
 def test_changed_size_changes_the_layout(root, tmp_path, write_sizing):

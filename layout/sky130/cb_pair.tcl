@@ -23,6 +23,8 @@ proc side_items {k} {
     set precharge_mid [dict get $sw precharge_mid]
     set transfer [dict get $sw transfer]
     set transfer_mid [dict get $sw transfer_mid]
+    set trim [dict get $sw trim]
+    set trim_mid [dict get $sw trim_mid]
     set items [concat \
         [list [list thru prech${k}_b]] \
         [fingers MTB${k}p pfet $transfer wp_um tm$k xfer_b out$k] \
@@ -36,6 +38,13 @@ proc side_items {k} {
         [fingers MBB${k}p pfet $base_vb wp_um b$k base_vb${k}_b vb] \
         [fingers MBB${k}n nfet $base_vb wn_um b$k base_vb$k vb] \
         [fingers MBG${k} nfet $base_gnd w_um b$k base_gnd$k vss] \
+        [list [list thru trim$k] [list thru trim${k}_b]] \
+        [fingers MRB${k}p pfet $trim wp_um t$k trim${k}_b rm$k] \
+        [fingers MRB${k}n nfet $trim wn_um t$k trim$k rm$k] \
+        [fingers MRM${k}p pfet $trim_mid wp_um vb trim$k rm$k] \
+        [fingers MRM${k}n nfet $trim_mid wn_um vb trim${k}_b rm$k] \
+        [fingers MRA${k}p pfet $trim wp_um rm$k trim${k}_b e$k] \
+        [fingers MRA${k}n nfet $trim wn_um rm$k trim$k e$k] \
         [fingers MPB${k} pfet $precharge w_um e$k prech${k}_b pm$k] \
         [fingers MTA${k}p pfet $transfer wp_um e$k xfer_b tm$k] \
         [fingers MTA${k}n nfet $transfer wn_um e$k xfer tm$k]]
@@ -48,6 +57,18 @@ proc side_items {k} {
     return $items
 }
 
+# Give the middle x of a named device, or the x of a thru wire, in the switch slots
+proc slot_x {slots name} {
+    foreach slot [dict get $slots placed] {
+        lassign $slot item info x
+        if {[lindex $item 1] ni [list $name ${name}_0]} continue
+        if {[lindex $item 0] ne "fet"} { return $x }
+        lassign [dict get $info sd] left right
+        return [expr {$x + ([lindex $left 0] + [lindex $right 2]) / 2.0}]
+    }
+    dd::fail "no $name in the switch block"
+}
+
 dd::run cb_pair {
     set cx 0.0
 
@@ -58,7 +79,7 @@ dd::run cb_pair {
                    [list {thru xfer_b} {thru xfer}] \
                    [lreverse [side_items 2]] [list {taps}]]
     set partners [dict create]
-    foreach net {b% e% pm% tm% out% prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd% bot%} {
+    foreach net {b% e% pm% tm% out% t% rm% trim% trim%_b prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd% bot%} {
         dict set partners [string map {% 1} $net] [string map {% 2} $net]
     }
 
@@ -70,7 +91,8 @@ dd::run cb_pair {
     # from the middle out (bottom plate, base, emitter, supplies), so the jogs
     # nest without crossing. A vss riser between each base and the bottom plate
     # verticals screens the base.
-    set pins [dict get [dd::switch_slots $items $cx] sd]
+    set slots [dd::switch_slots $items $cx]
+    set pins [dict get $slots sd]
     set landing [dict create b1 [expr {$cx - 2.4}] bot1 [expr {$cx - 0.5}] bot2 [expr {$cx + 0.5}] b2 [expr {$cx + 2.4}]]
     foreach net {e1 e2} sign {1 -1} {
         set xs [lsort -real [lmap pin $pins { if {[lindex $pin 0] ne $net} continue; expr {$sign * [lindex $pin 1]} }]]
@@ -81,7 +103,45 @@ dd::run cb_pair {
         dd::fail "an emitter lands inside its base"
     }
     set landings [lmap net {b1 e1 bot1 bot2 e2 b2} { list $net [dict get $landing $net] }]
-    set sb [dd::switch_block $items $landings $cx 0.0 $partners]
+
+    # Drop each trim net and a vss wire from the switch tracks to the trim capacitor under the block
+    # The trim net leaves from the middle of its outer T-switch PMOS, where the
+    # NMOS row below is empty, and vss from between the side's two trim gate
+    # wires.
+    set drops {}
+    set trim_x [dict create]
+    foreach k {1 2} {
+        set xt [dd::grid [slot_x $slots MRB${k}p]]
+        set xv [dd::grid [expr {([slot_x $slots trim$k] + [slot_x $slots trim${k}_b]) / 2.0}]]
+        dict set trim_x $k [list $xt $xv]
+        lappend drops [list t$k $xt] [list vss $xv]
+    }
+    set sb [dd::switch_block $items [concat $landings $drops] $cx 0.0 $partners]
+
+    # Draw the trim capacitors under the switch block, side 2 mirrored
+    # The outer edge of each bottom plate lies 0.6 um outside its vss drop, and
+    # the trim net reaches the top plate from above by a via3 and a met4 stub.
+    # The via3 stays 1.5 um above the plate, because other met3 must keep
+    # 1.34 um from a MIM capacitor (capm.11).
+    set trim_unit [dd::mim_unit [dict get $trim_capacitor unit_w_um] [dict get $trim_capacitor unit_l_um] {mimcapcontact}]
+    lassign [dict get $trim_unit bbox] bx1 by1 bx2 by2
+    lassign [dict get $trim_unit mimcapcontact] mx1 my1 mx2 my2
+    set plate_top -1.5
+    set oy [expr {$plate_top - $by2}]
+    foreach k {1 2} sign {1 -1} {
+        lassign [dict get $trim_x $k] xt xv
+        set ox [expr {$xv - $sign * (0.6 + $bx1)}]
+        dd::place [dict get $trim_unit cell] [dict get $trim_unit bbox] $ox $oy CT$k [expr {$k == 2}]
+        lassign [lsort -real [list [expr {$ox + $sign * $mx1}] [expr {$ox + $sign * $mx2}]]] cx1 cx2
+        if {$xt < $cx1 + 0.5 || $xt > $cx2 - 0.5} {
+            dd::fail "the t$k drop at x = $xt um misses the top plate of its trim capacitor ($cx1 to $cx2 um)"
+        }
+        set yv [expr {$plate_top + 1.5}]
+        dd::vertical $xt $yv [dict get $sb y sd t$k]
+        dd::via3 $xt $yv
+        dd::rect m4 [expr {$xt - 0.2}] [expr {$oy + $my2 - 0.5}] [expr {$xt + 0.2}] $yv
+        dd::vertical $xv [expr {$plate_top - 0.1}] [dict get $sb y sd vss] 0.6
+    }
 
     # Leave a channel for the jogs under the PNP array, the outermost nets lowest
     set jog [dict create]
@@ -208,12 +268,18 @@ dd::run cb_pair {
         set xb [dict get $landing b$k]
         set yb [dict get $ty b$k]
 
-        # Cut the strap round the risers from lower tracks
+        # Cut the strap round the risers from lower tracks and the drops from higher ones
         set lo [expr {min($outer - $sign * 0.1, $xb)}]
         set hi [expr {max($outer - $sign * 0.1, $xb)}]
         set cuts {}
         dict for {net x} $landing {
             if {$net ne "b$k" && [dict get $ty $net] < $yb && $x > $lo - 0.6 && $x < $hi + 0.6} {
+                lappend cuts [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+            }
+        }
+        foreach drop $drops {
+            lassign $drop net x
+            if {[dict get $ty $net] > $yb && $x > $lo - 0.6 && $x < $hi + 0.6} {
                 lappend cuts [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
             }
         }
@@ -318,7 +384,8 @@ dd::run cb_pair {
 
     # Label the ports
     foreach net {vdd vss vb out1 out2} { dd::label_track $sb sd $net }
-    foreach net {prech1 prech1_b base_vdd1_b base_vb1_b prech2 prech2_b base_vdd2_b base_vb2_b xfer xfer_b} {
+    foreach net {prech1 prech1_b base_vdd1_b base_vb1_b prech2 prech2_b base_vdd2_b base_vb2_b xfer xfer_b
+                 trim1 trim1_b trim2 trim2_b} {
         dd::label_track $sb pg $net
     }
     foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2} { dd::label_track $sb ng $net }
@@ -326,7 +393,7 @@ dd::run cb_pair {
     dd::text bot_gnd m2 $gx1 [expr {$gy - 0.15}] [expr {$gx1 + 0.3}] [expr {$gy + 0.15}]
 
     # Label the inner nets that the testbenches probe
-    # These are plain labels, not ports, so the cell keeps its 20 ports. They
+    # These are plain labels, not ports, so the cell keeps its 24 ports. They
     # name the nets when a faulty layout no longer matches its schematic.
-    foreach net {e1 e2 b1 b2 bot1 bot2} { dd::label_track $sb sd $net }
+    foreach net {e1 e2 b1 b2 bot1 bot2 t1 t2 rm1 rm2} { dd::label_track $sb sd $net }
 }

@@ -142,12 +142,25 @@ proc dd::cell_bbox {} {
     return [lmap v $b {dd::u $v}]
 }
 
-# Place a cell with its origin at (x, y)
+# Place a cell with its origin at (x, y), mirrored left to right about it if flip is set
 # getcell puts the lower-left corner of the cell's bounding box on the box.
-proc dd::place {cell bbox x y name} {
-    lassign $bbox bx1 by1
-    dd::setbox [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx1}] [expr {$y + $by1}]
-    set inst [getcell $cell]
+# A mirrored instance does not land there, so it is moved into place.
+proc dd::place {cell bbox x y name {flip 0}} {
+    lassign $bbox bx1 by1 bx2
+    set left [expr {$flip ? -$bx2 : $bx1}]
+    dd::setbox [expr {$x + $left}] [expr {$y + $by1}] [expr {$x + $left}] [expr {$y + $by1}]
+    if {$flip} {
+        set inst [getcell $cell h]
+        select clear
+        select cell $inst
+        lassign [box values] ix1 iy1
+        set dx [expr {[dd::i [expr {$x + $left}]] - $ix1}]
+        set dy [expr {[dd::i [expr {$y + $by1}]] - $iy1}]
+        if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}] }
+        if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}] }
+    } else {
+        set inst [getcell $cell]
+    }
     if {$name ne ""} { identify $name }
     select clear
     return $inst
