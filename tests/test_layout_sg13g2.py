@@ -100,6 +100,54 @@ def test_pair_labels_its_probed_nets(built):
     assert {"c1", "c2", "b1", "b2"} <= texts
 
 
+def test_pair_labels_its_trim_nets(built):
+    folder, _ = built
+    labels = gds_labels(folder / "cb_pair.gds", "cb_pair")
+    pins = {text for text, _, datatype in labels if datatype == 2}
+    texts = {text for text, _, datatype in labels if datatype == 25}
+    assert {"trim1", "trim1_b", "trim2", "trim2_b"} <= pins
+    assert {"t1", "t2", "rm1", "rm2"} <= texts
+
+
+def mim_boxes(path):
+    """Every MIM (36/0) rectangle of the flattened cb_pair, in um."""
+    script = ("import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); "
+              "top = layout.cell('cb_pair'); region = db.Region(top.begin_shapes_rec(layout.layer(36, 0))); "
+              "[print(*(round(v * layout.dbu, 3) for v in (b.left, b.bottom, b.right, b.top))) "
+              "for b in (p.bbox() for p in region.each())]")
+    result = subprocess.run([PYTHON, "-c", script, str(path)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return [tuple(float(v) for v in line.split()) for line in result.stdout.splitlines()]
+
+
+@pytest.mark.parametrize("side_um", [3.5, 8.0])
+def test_trim_capacitors_follow_the_sizing_and_mirror(side_um, tmp_path):
+    sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
+    sizing["trim_capacitor"] = {"unit_w_um": side_um, "unit_l_um": side_um}
+    (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
+    print(f"drawing cb_pair with {side_um} um trim capacitors")
+    result = generate("cb_pair", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # Pick the two trim units out of the sampling capacitors by size
+    unit = sizing["capacitor"]["unit_w_um"]
+    boxes = mim_boxes(tmp_path / "cb_pair.gds")
+    trims = sorted(box for box in boxes if abs(box[2] - box[0] - unit) > 0.01)
+    assert len(boxes) == 2 * sizing["capacitor"]["units"] + 2
+    assert [(round(x2 - x1, 3), round(y2 - y1, 3)) for x1, y1, x2, y2 in trims] == [(side_um, side_um)] * 2
+    left, right = trims
+    assert left[0] == pytest.approx(-right[2]) and left[1] == pytest.approx(right[1])
+
+
+def test_too_small_trim_capacitor_fails_clearly(tmp_path):
+    sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
+    sizing["trim_capacitor"] = {"unit_w_um": 1.5, "unit_l_um": 1.5}
+    (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
+    result = generate("cb_pair", tmp_path)
+    assert result.returncode != 0
+    assert "too small for its TopMetal1 feed" in result.stderr
+
+
 @pytest.mark.parametrize("fault", ["sg13g2_base_switch_min_width", "sg13g2_tswitch_single_device"])
 def test_fault_patch_applies_and_draws(fault, tmp_path):
     tree = tmp_path / "tree"

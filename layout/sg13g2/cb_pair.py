@@ -10,9 +10,9 @@ from common import (Box, BottomSwitch, Canvas, CapacitorArray, Device, NpnArray,
 
 PORTS = ["vdd", "vss", "vb", "out1", "out2", "prech1", "prech1_b", "base_vdd1_b", "base_gnd1", "base_vb1",
          "base_vb1_b", "prech2", "prech2_b", "base_vdd2_b", "base_gnd2", "base_vb2", "base_vb2_b", "xfer", "xfer_b",
-         "bot_gnd"]
+         "bot_gnd", "trim1", "trim1_b", "trim2", "trim2_b"]
 SHARED = ["vdd", "vss", "vb", "xfer", "xfer_b"]
-SIDE_PORTS = ["out", "prech", "prech_b", "base_gnd"]
+SIDE_PORTS = ["out", "prech", "prech_b", "base_gnd", "trim", "trim_b"]
 UNUSED = ["base_vdd{k}_b", "base_vb{k}", "base_vb{k}_b"]
 TRIM_HEIGHT = 24.37
 
@@ -62,6 +62,34 @@ def side_rows(canvas, sizing):
             fet("MTAp", "p", wp_tr, l_tr, "tm", "xfer_b", "c", "transfer"),
             Tap(canvas, "p", "vdd")]
     return [("n", tall), ("n", nrow), ("p", prow)]
+
+
+def add_trim_switch(canvas, sizing, rows):
+    """Put the trim T-switch at the right end of the n and p rows, its c strip against the transfer switch's."""
+    wn, wp, l = switch(sizing, "trim", "wn_um", "wp_um", "l_um")
+    wn_mid, wp_mid, l_mid = switch(sizing, "trim_mid", "wn_um", "wp_um", "l_um")
+    fingers = int(sizing["switch"]["trim"].get("fingers", 1))
+    fingers_mid = int(sizing["switch"]["trim_mid"].get("fingers", 1))
+    devices = {
+        "n": [Device(canvas, "MRAn", "n", wn, l, fingers, {"d": "c", "g": "trim", "s": "rm"}),
+              Device(canvas, "MRMn", "n", wn_mid, l_mid, fingers_mid, {"d": "rm", "g": "trim_b", "s": "vb"}),
+              Device(canvas, "MRBn", "n", wn, l, fingers, {"d": "rm", "g": "trim", "s": "t"})],
+        "p": [Device(canvas, "MRAp", "p", wp, l, fingers, {"d": "c", "g": "trim_b", "s": "rm"}),
+              Device(canvas, "MRMp", "p", wp_mid, l_mid, fingers_mid, {"d": "rm", "g": "trim", "s": "vb"}),
+              Device(canvas, "MRBp", "p", wp, l, fingers, {"d": "rm", "g": "trim_b", "s": "t"})],
+    }
+    for kind, items in rows[1:]:
+        if not isinstance(items[-2], Device) or items[-2].nets["s"] != "c":
+            fail(f"the {kind} row does not end in a device with its source on c for the trim switch to join")
+        items[-1:-1] = devices.pop(kind)
+    return rows
+
+
+def trim_spines(order):
+    """The trim switch's nets in the spine order: rm and the gates nearest the rows, t beside the vss spine,
+    which keeps it away from c."""
+    at = order.index("vss")
+    return ["rm", "trim", "trim_b"] + order[:at] + ["t"] + order[at:]
 
 
 def check_patterns(rows, bjt, units):
@@ -289,7 +317,8 @@ def build():
 
     # Put c on the lowest track of each row, under a vss track, with its spine next to the vss spine. b and bm
     # get spines over the rows, because a b or bm wire next to c couples the base step onto the sampling node.
-    block = SwitchBlock(canvas, side_rows(canvas, sizing), 0.0, 0.0, spine_order=order, first=["c", "vss"],
+    rows = add_trim_switch(canvas, sizing, side_rows(canvas, sizing))
+    block = SwitchBlock(canvas, rows, 0.0, 0.0, spine_order=trim_spines(order), first=["c", "vss"],
                         shields={"c": "vss"}, local=["bm", "b"], align_right=True, join_strips=True).build()
     canvas.drawing_into(previous)
     y_gate_bus = mbot2.gate.y1 - 1.2
@@ -307,8 +336,28 @@ def build():
     ends["b"] = [jog_y["b1"] - offset_y + 0.2]
     ends["vss"].append(y_shield - offset_y + 0.2)
     ends["xfer"].append(y_xfer_jog - offset_y + 0.2)
+
+    # Place the trim capacitor under the port ends, fed from the t spine in TopMetal1
+    # The bottom plate reaches vss through the vss spine beside t, so no other net passes the t wiring.
+    trim = sizing["trim_capacitor"]
+    trim_w, trim_l = trim["unit_w_um"], trim["unit_l_um"]
+    x_t, x_vss = block.spine_x["t"], block.spine_x["vss"]
+    y_low = y_ports - offset_y - 0.8
+    t_stack = Box(x_t + 0.18 - 1.7, y_low - 1.7, x_t + 0.18, y_low)
+    plate_top = t_stack.y1 - 0.6
+    mim = Box(t_stack.cx - trim_w / 2, plate_top - 0.6 - trim_l, t_stack.cx + trim_w / 2, plate_top - 0.6)
+    landing = Box(x_vss - 0.18, plate_top - 0.5, x_vss + 0.3, y_low)
+    if trim_w < t_stack.width + 0.2 or trim_l < 2.5:
+        fail(f"the trim capacitor ({trim_w:g} x {trim_l:g} um) is too small for its TopMetal1 feed")
+    ends["t"] = [t_stack.y2 - 0.3]
+    ends["vss"].append(landing.y1 + 0.3)
+
     previous = canvas.drawing_into(side)
     block.draw_spines(ends)
+    canvas.place(canvas.pcell("cmim", {"w": f"{trim_w:g}u", "l": f"{trim_l:g}u"}), mim.x1, mim.y1)
+    canvas.stack(t_stack, "Metal3", "TopMetal1")
+    canvas.rect("TopMetal1", t_stack.x1, mim.y2 - 2.0, t_stack.x2, t_stack.y2)
+    canvas.stack(landing, "Metal3", "Metal5")
     for net in SHARED:
         x = block.spine_x[net]
         y = buses[net] - offset_y
@@ -375,7 +424,7 @@ def build():
     for k, sign in (("1", -1), ("2", 1)):
         for net in SIDE_PORTS:
             x = spine(net, sign)
-            name = f"{net}{k}" if net != "prech_b" else f"prech{k}_b"
+            name = f"{net[:-2]}{k}_b" if net.endswith("_b") else f"{net}{k}"
             canvas.label("Metal3", name, Box(x - 0.18, y_ports - 0.25, x + 0.18, y_ports + 0.5))
         for index, pattern in enumerate(UNUSED):
             x = sign * (-offset_x + 1.0 + index * 1.0)
@@ -386,6 +435,10 @@ def build():
     for net in ("c1", "b1", "c2", "b2"):
         lane = lanes[net]
         canvas.label("Metal3", net, Box(lane.x1, active_y + 0.1, lane.x2, active_y + 0.2), port=False)
+    for k, sign in (("1", -1), ("2", 1)):
+        for net, y in (("t", y_ports), ("rm", offset_y + sum(block.spines["rm"][1:]) / 2)):
+            x = spine(net, sign)
+            canvas.label("Metal3", f"{net}{k}", Box(x - 0.18, y - 0.05, x + 0.18, y + 0.05), port=False)
 
     canvas.write(PORTS)
 

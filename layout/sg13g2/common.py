@@ -636,6 +636,10 @@ class SwitchBlock:
 
     def draw_spines(self, ends):
         """Draw each spine from its tracks to the ends asked for (net: list of y) in Metal3."""
+        # Give a net that reaches no device a stub at its ends, long enough to hold a port label
+        for net, ys in ends.items():
+            if net in self.spine_x and net not in self.spines:
+                self.spines[net] = [self.spine_x[net], min(ys), max(ys) + 0.5]
         for net, (x, y1, y2) in self.spines.items():
             ys = [y1, y2] + list(ends.get(net, []))
             self.canvas.rect("Metal3", x - SPINE_WIDTH / 2, min(ys) - 0.25, x + SPINE_WIDTH / 2, max(ys) + 0.25)
