@@ -6,8 +6,9 @@
 * transfer starts. The VB branch is discharged for t1 before t2 opens,
 * because its swing from vdd to VBE reaches the sampling nodes through the
 * T-switch middle nodes that it holds. The t2-role side's trim capacitor is
-* joined from the start until trel after the t2 window ends (trim=0 leaves
-* both trim capacitors out, for studies of the floor).
+* grounded from 2 us, after the precharge, until trel after the t2 window
+* ends (trim=0 leaves both trim capacitors floating, for studies of the
+* floor).
 .param vd={vdd} cs=8p edge=0.2n gap=0 chop=0 t1len=1u t1start=0 trel=100n trim=1
 
 * Transfer after the read: txlen long into the input level vin, with the
@@ -26,7 +27,7 @@
 .param tmax=20n pace=4n rtol=1e-6 ttol=7
 .param tpre=4u t2on={tpre} t2off={tpre+32u}
 .param t1on={t1start ? t2on : tpre+16u-t1len/2} t1off={t1start ? t2on+t1len : tpre+16u+t1len/2}
-.param tread={t2off+0.5u} vbon={tpre-2u} troff={t2off+trel}
+.param tread={t2off+0.5u} vbon={tpre-2u} trimon=2u troff={t2off+trel}
 .param vbrel={tread+5n} txon={tread+200n} botoff={txon-10n} txoff={txon+txlen}
 .param on1={chop ? t2on : t1on} off1={chop ? t2off : t1off}
 .param on2={chop ? t1on : t2on} off2={chop ? t1off : t2off}
@@ -78,13 +79,14 @@ Vbb1b base_vb1_b 0 PWL(0 {vd} {off1+gap} {vd} {off1+gap+edge} 0 {vbrel} 0 {vbrel
 Vbb2 base_vb2 0 PWL(0 0 {off2+gap} 0 {off2+gap+edge} {vd} {vbrel} {vd} {vbrel+edge} 0)
 Vbb2b base_vb2_b 0 PWL(0 {vd} {off2+gap} {vd} {off2+gap+edge} 0 {vbrel} 0 {vbrel+edge} {vd})
 
-* Join each side's trim capacitor while the side has the t2 role, and keep
-* the t1-role side's open
+* Ground the lower plate of the t2-role side's trim capacitor from after the
+* precharge until trel after the window ends, and leave the t1-role side's
+* floating
 .param tr1={trim*chop} tr2={trim*(1-chop)}
-Vtr1 trim1 0 PWL(0 {vd*tr1} {troff} {vd*tr1} {troff+edge} 0)
-Vtr1b trim1_b 0 PWL(0 {vd*(1-tr1)} {troff} {vd*(1-tr1)} {troff+edge} {vd})
-Vtr2 trim2 0 PWL(0 {vd*tr2} {troff} {vd*tr2} {troff+edge} 0)
-Vtr2b trim2_b 0 PWL(0 {vd*(1-tr2)} {troff} {vd*(1-tr2)} {troff+edge} {vd})
+Vtr1 trim1 0 PWL(0 0 {trimon} 0 {trimon+edge} {vd*tr1} {troff} {vd*tr1} {troff+edge} 0)
+Vtr1b trim1_b 0 PWL(0 {vd} {trimon} {vd} {trimon+edge} {vd*(1-tr1)} {troff} {vd*(1-tr1)} {troff+edge} {vd})
+Vtr2 trim2 0 PWL(0 0 {trimon} 0 {trimon+edge} {vd*tr2} {troff} {vd*tr2} {troff+edge} 0)
+Vtr2b trim2_b 0 PWL(0 {vd} {trimon} {vd} {trimon+edge} {vd*(1-tr2)} {troff} {vd*(1-tr2)} {troff+edge} {vd})
 
 * Discharge the VB branch for t1
 Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+t1len} {vd} {vbon+t1len+edge} 0)

@@ -27,8 +27,8 @@ def test_pair_ports_and_devices(sizing):
     netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
     assert f".subckt cb_pair {PAIR_PORTS}" in netlist
     capacitors = devices(netlist, "cap_mim_m3_1")
-    assert sorted((c[1], c[2]) for c in capacitors) == ([("e1", "bot1")] * 8 + [("e2", "bot2")] * 8
-                                                        + [("t1", "vss"), ("t2", "vss")])
+    assert sorted((c[1], c[2]) for c in capacitors) == sorted([("e1", "bot1")] * 8 + [("e2", "bot2")] * 8
+                                                              + [("e1", "t1"), ("e2", "t2")])
     pnps = devices(netlist, "pnp_05v5_W3p40L3p40")
     assert [p[1:4] for p in pnps].count(["vss", "b1", "e1"]) == 2
     assert [p[1:4] for p in pnps].count(["vss", "b2", "e2"]) == 2
@@ -42,20 +42,22 @@ def test_every_switch_on_a_sampled_node_is_a_t_switch(sizing):
         for node in ("e1", "e2"):
             if node in (drain, source):
                 other = source if drain == node else drain
-                assert re.fullmatch(r"(pm|tm|rm)[12]", other), f"{mos[0]} joins {node} to {other}"
+                assert re.fullmatch(r"(pm|tm)[12]", other), f"{mos[0]} joins {node} to {other}"
 
 
-def test_trim_capacitor_joins_its_own_side_through_a_t_switch(sizing):
+def test_trim_capacitor_hangs_from_its_own_side(sizing):
+    # The lower plate is grounded through a T-switch in the t2 role and set
+    # to vdd from the precharge switch's middle node
     netlist = render_cell("cb_pair", sizing, "sizing/sky130.toml")
-    mos = {m[0]: m[1:4] for m in devices(netlist, "fet_01v8")}
+    mos = {m[0]: m[1:5] for m in devices(netlist, "fet_01v8")}
     for k in (1, 2):
         trim = next(c for c in devices(netlist, "cap_mim_m3_1") if c[0] == f"XCT{k}_0")
-        assert trim[1:3] == [f"t{k}", "vss"] and trim[4:] == ["W=6.4", "L=6.4"]
-        assert mos[f"XMRA{k}n"] == [f"e{k}", f"trim{k}", f"rm{k}"]
-        assert mos[f"XMRA{k}p"] == [f"e{k}", f"trim{k}_b", f"rm{k}"]
-        assert mos[f"XMRB{k}n"] == [f"rm{k}", f"trim{k}", f"t{k}"]
-        assert mos[f"XMRM{k}n"] == [f"rm{k}", f"trim{k}_b", "vb"]
-        assert mos[f"XMRM{k}p"] == [f"rm{k}", f"trim{k}", "vb"]
+        assert trim[1:3] == [f"e{k}", f"t{k}"] and trim[4:] == ["W=6.4", "L=6.4"]
+        assert mos[f"XMRGA{k}"] == [f"t{k}", f"trim{k}", f"gt{k}", "vss"]
+        assert mos[f"XMRGB{k}"] == [f"gt{k}", f"trim{k}", "vss", "vss"]
+        assert mos[f"XMRGM{k}n"][:3] == [f"gt{k}", f"trim{k}_b", "vb"]
+        assert mos[f"XMRGM{k}p"][:3] == [f"gt{k}", f"trim{k}", "vb"]
+        assert mos[f"XMRP{k}"] == [f"t{k}", f"prech{k}_b", f"pm{k}", "vdd"]
 
 
 def test_sizes_follow_the_sizing_file(write_sizing):
@@ -164,8 +166,8 @@ def test_sg13g2_pair_keeps_the_sky130_ports(sg13g2):
 def test_sg13g2_npn_has_collector_on_the_capacitor(sg13g2):
     netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
     capacitors = devices(netlist, "cap_cmim")
-    assert sorted((c[1], c[2]) for c in capacitors) == ([("c1", "bot1")] * 8 + [("c2", "bot2")] * 8
-                                                        + [("t1", "vss"), ("t2", "vss")])
+    assert sorted((c[1], c[2]) for c in capacitors) == sorted([("c1", "bot1")] * 8 + [("c2", "bot2")] * 8
+                                                              + [("c1", "t1"), ("c2", "t2")])
     npns = [n[1:5] for n in devices(netlist, "npn13G2")]
     assert npns.count(["c1", "b1", "vss", "vss"]) == 1
     assert npns.count(["c2", "b2", "vss", "vss"]) == 1
@@ -176,7 +178,7 @@ def test_sg13g2_every_switch_on_a_held_node_is_a_t_switch(sg13g2):
     # Through the window the base carries the collector's voltage, so it is
     # held like the collector
     netlist = render_cell("cb_pair", sg13g2, "sizing/sg13g2.toml")
-    allowed = {"c": r"(pm|tm|bm|rm)", "b": r"(bm|gm)"}
+    allowed = {"c": r"(pm|tm|bm)", "b": r"(bm|gm)"}
     for mos in sg13g2_mos(netlist):
         drain, source = mos[1], mos[3]
         for k in (1, 2):

@@ -31,14 +31,18 @@
 {{ d.tgate("MBB" ~ k, "b" ~ k, "vb", "base_vb" ~ k, "base_vb" ~ k ~ "_b", sw.base_vb) }}
 {%- endif %}
 
-* side {{ k }}: trim capacitor, joined to the sampling node through a T-switch
-* while side {{ k }} has the t2 role, from its precharge until just after its
-* window ends, and released before the transfer. It raises the t2 current and
-* so cancels the CB-law floor by role; the middle node is at vb when off.
-{{ d.capacitors("CT" ~ k, "t" ~ k, "vss", 1, trim_capacitor) -}}
-{{ d.tgate("MRA" ~ k, s, "rm" ~ k, "trim" ~ k, "trim" ~ k ~ "_b", sw.trim) }}
-{{ d.tgate("MRB" ~ k, "rm" ~ k, "t" ~ k, "trim" ~ k, "trim" ~ k ~ "_b", sw.trim) }}
-{{ d.tgate("MRM" ~ k, "rm" ~ k, "vb", "trim" ~ k ~ "_b", "trim" ~ k, sw.trim_mid) }}
+* side {{ k }}: trim capacitor from the sampling node. While side {{ k }} has the
+* t2 role its lower plate is grounded from after the precharge until just
+* after the window ends, so the t2 current comes out larger by C_T/C_S. The
+* lower plate is set to vdd with the sampling node in every precharge and
+* floats otherwise, so it follows the node without charge when the side has
+* the t1 role. Its switches are T-switches with the middle nodes at vb when
+* off, because a floating lower plate passes its leakage on to the node.
+{{ d.capacitors("CT" ~ k, s, "t" ~ k, 1, trim_capacitor) -}}
+{{ d.nfet("MRGA" ~ k, "t" ~ k, "trim" ~ k, "gt" ~ k, "vss", sw.trim_ground.w_um, sw.trim_ground.l_um) }}
+{{ d.nfet("MRGB" ~ k, "gt" ~ k, "trim" ~ k, "vss", "vss", sw.trim_ground.w_um, sw.trim_ground.l_um) }}
+{{ d.tgate("MRGM" ~ k, "gt" ~ k, "vb", "trim" ~ k ~ "_b", "trim" ~ k, sw.trim_ground_mid) }}
+{{ d.pfet("MRP" ~ k, "t" ~ k, "prech" ~ k ~ "_b", "pm" ~ k, "vdd", sw.trim_precharge.w_um, sw.trim_precharge.l_um) }}
 
 * side {{ k }}: precharge T-switch from vdd, middle node to vb when off
 {{ d.pfet("MPA" ~ k, "pm" ~ k, "prech" ~ k ~ "_b", "vdd", "vdd", sw.precharge.w_um, sw.precharge.l_um) }}
