@@ -1,24 +1,27 @@
 #!/usr/bin/env bash
 # Run the discharge testbench outside signoff on one pair of netlists
 set -euo pipefail
-# Take the kit, the temperature and -p NAME=VALUE overrides of the bench's
-# parameters first
+# Take the kit, the temperature, -p NAME=VALUE overrides of the bench's
+# parameters and -m FILE of extra control lines first
 kit=sky130
 temp=125
 overrides=()
+measures=
 while [ $# -gt 0 ]; do
     case "$1" in
         -k) [ $# -ge 2 ] || { echo "-k needs a kit: sky130 or sg13g2" >&2; exit 2; }
             kit=$2; shift 2 ;;
         -t) [[ ${2:-} =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "-t needs a temperature in C, not '${2:-}'" >&2; exit 2; }
             temp=$2; shift 2 ;;
+        -m) [ -f "${2:-}" ] || { echo "-m needs a file of control lines, not '${2:-}'" >&2; exit 2; }
+            measures=$(cd "$(dirname "$2")" && pwd)/$(basename "$2"); shift 2 ;;
         -p) [[ ${2:-} =~ ^[a-z0-9_]+=[^[:space:]]+$ ]] || { echo "bad parameter '${2:-}': expected NAME=VALUE" >&2; exit 2; }
             overrides+=("$2"); shift 2 ;;
         *) break ;;
     esac
 done
 if [ $# -lt 2 ] || [ $# -gt 3 ]; then
-    echo "usage: study/run_discharge.sh [-k sky130|sg13g2] [-t CELSIUS] [-p NAME=VALUE ...] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
+    echo "usage: study/run_discharge.sh [-k sky130|sg13g2] [-t CELSIUS] [-p NAME=VALUE ...] [-m FILE] NETLIST_FOLDER RUN_FOLDER [CORNER]" >&2
     exit 2
 fi
 case "$kit" in
@@ -80,6 +83,12 @@ if [ "$kit" = sg13g2 ]; then
     done > "$run/.spiceinit"
 fi
 
+# Extra control lines go after each transient, so the bench must still have that line
+if [ -n "$measures" ] && ! grep -qxF '  set tranplot = $curplot' "$root/benches/discharge.sp"; then
+    echo "the bench has no '  set tranplot = \$curplot' line to put $measures after" >&2
+    exit 1
+fi
+
 # Put the models, temperature, supply, adapter and cells under the bench's title line
 {
     head -n 1 "$root/benches/discharge.sp"
@@ -93,6 +102,9 @@ fi
             for override in "${overrides[@]}"; do echo ".param $override"; done
         fi
         printf '%s\n' "$line"
+        if [ -n "$measures" ] && [ "$line" = "  set tranplot = \$curplot" ]; then
+            cat "$measures"
+        fi
     done
 } > "$run/discharge.sp"
 

@@ -21,7 +21,7 @@ The project is signed off by the machine's `signoff` command, which runs DRC, LV
 
 | cell | contents |
 |---|---|
-| `cb_pair` | two CB branches (sides 1 and 2), each with an 8 pF sampling capacitor of MIM units placed common-centroid across the pair, its BJTs in one array with a dummy ring and a guard ring, the base switches, a precharge T-switch from VDD, a transfer T-switch to its output and a bottom-plate switch to ground, and a switch that joins the two bottom plates during the transfer |
+| `cb_pair` | two CB branches (sides 1 and 2), each with an 8 pF sampling capacitor of MIM units placed common-centroid across the pair, a trim capacitor hung from its sampling node, its BJTs in one array with a dummy ring and a guard ring, the base switches, a precharge T-switch from VDD, a transfer T-switch to its output and a bottom-plate switch to ground, and a switch that joins the two bottom plates during the transfer |
 | `vb_branch` | the auxiliary branch, discharged for t1 through a switch in series with its BJT, that holds VB on its own 8 pF capacitor |
 
 The two kits differ in the BJT and the base switching:
@@ -49,10 +49,14 @@ The two kits differ in the BJT and the base switching:
 | `prech2` ... `base_vb2_b` | input | the same for side 2 |
 | `xfer`, `xfer_b` | input | transfer of both sides to the outputs, with the two bottom plates joined |
 | `bot_gnd` | input | each side's bottom plate to ground through its own switch, released during the transfer |
+| `trim1`, `trim1_b` | input | side 1 trim capacitor's lower plate to ground through a T-switch (asserted high, with its complement), while side 1 has the t2 role |
+| `trim2`, `trim2_b` | input | the same for side 2 |
 
 The SG13G2 pair keeps these ports, so that one testbench drives both kits. On SG13G2 `base_gnd1` alone sets the base (a local inverter makes its complement), and `base_vdd1_b`, `base_vb1`, `base_vb1_b` and their side 2 twins reach no device.
 
-On SKY130 the base of each side must be held at exactly one level at a time: VDD during precharge and wait, ground during its discharge window and VB from the end of the window until the transfer ends. The base must reach VB no later than the ground switch opens (`base_vb1` rising no later than `base_gnd1` falling). If the base floats even briefly, the turn-off charge of the 50 µm ground switch pulls it below ground and the PNP goes on conducting at many times I1. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates joined and floating, so only the differential charge is passed on.
+On SKY130 the base of each side must be held at exactly one level at a time: VDD during the transfer, precharge and wait, ground during its discharge window and VB from the end of the window until the transfer is about to start. The base must reach VB no later than the ground switch opens (`base_vb1` rising no later than `base_gnd1` falling). If the base floats even briefly, the turn-off charge of the 50 µm ground switch pulls it below ground and the PNP goes on conducting at many times I1. Before the transfer, VB lets go and VDD takes the base a few nanoseconds later (the testbench gives 2 ns), so that no PNP conducts while the input level pulls its emitter up. During the transfer the two sampling capacitors are in series between `out1` and `out2` with their bottom plates joined and floating, so only the differential charge is passed on.
+
+The trim capacitor follows the role, not the side. Its lower plate is set to VDD through every precharge. On the side that has the t2 role, `trim` is asserted after the precharge ends and before the window opens, and released after the base has reached VB at the window's end, before the read (the testbench asserts it at 2 µs and releases it 100 ns after the window ends). On the side that has the t1 role it is never asserted. The t2 current then comes out larger by C_T/C_S, which cancels the current ratio above 32 and the larger base step of the t1 side (design review DR37). The clock generator swaps the two `trim` signals with the chop state.
 
 ### vb_branch ports
 

@@ -4,7 +4,9 @@ The testbenches that signoff runs on the extracted cells are kept here as plain 
 
 ## discharge
 
-`discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The VB branch discharges for 1 µs from 2 µs, the t2 side for 32 µs from 4 µs and the t1 side for 1 µs centred in the t2 window. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends, where the transfer would start. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
+`discharge.sp` runs one sample of `cb_pair` with `vb_branch` at 125 °C. Both sides and the VB branch are precharged until 1.9 µs. The VB branch discharges for 1 µs from 2 µs, the t2 side for 32 µs from 4 µs and the t1 side for 1 µs centred in the t2 window. The lower plate of the t2 side's trim capacitor is grounded from 2 µs until 100 ns after its window ends, and the t1 side's stays floating. At the end of each window the base is handed from ground to VB with no gap, and the pair is read 0.5 µs after t2 ends. 5 ns after the read both bases let go of VB and return to VDD 2 ns later, the bottom plates are released 190 ns after the read, and the transfer starts 10 ns after that. The deck runs twice, once with t1 on side 1 and once with t1 on side 2 (the two chop states).
+
+The transfer runs for 8 µs into an ideal virtual ground: each output is held by a voltage source at the input level `vin` (0.55 V, the level of the design review's transfer run, because the first integrator and its level are not built yet). Chop state 0 transfers in bitstream state 0, with both outputs at `vin`. Chop state 1 transfers in bitstream state 1, where the t1 side is grounded, here by a 0 V source on its output. The two other pairings of chop and bitstream state are not run. With both bases at VDD no PNP conducts in the transfer whatever the input level, and the deck reports the charge that each junction draws from its sampling node through the transfer.
 
 The reference is m·VT·ln 32 from two operating points of the kit's reference devices (`pair_reference`, as many BJTs in parallel as on each side), biased by ideal currents I1 and I1/32 with the substrate junction at zero bias. I1 is the current at which these devices take the t1 side's own junction voltage 1 ns before its window closes, found by Newton steps on the exponential law from a first guess out of the sampling node's slope. VT is kT/q at the simulated temperature. Through each transient the reference devices sit unbiased behind a 1 Ω shunt, because a tight run once stopped on the node of the biased I1/32 device, and they are biased only for the operating points that follow.
 
@@ -22,6 +24,8 @@ The deck is the same on both kits. The pair keeps one port list, and each kit's 
 | `m`, `ratio` | | emission coefficient between I1 and I1/32, and I1/I2 at the two window ends |
 | `dvbe_vs_kt_pct` | % | held ΔVBE against kT/q·ln 32 |
 | `dvbe_ideal_mv` | mV | the reference m·VT·ln 32 |
+| `xfer_q1_fc`, `xfer_q2_fc` | fC | charge drawn through the junction of the t1 and the t2 side during the transfer, from the exponential law between the reference points |
+| `xfer_diff_pct` | % | the difference of the two against C_S·ΔVBE of the reference, with the nominal C_S (`cs`) |
 
 Each figure is printed for both chop states with a `chop0_` or `chop1_` prefix, and the plain names carry the state whose `dvbe_error_pct` has the larger magnitude (`worse_chop` says which).
 
@@ -42,6 +46,14 @@ The `-k` option names the kit (`sky130` by default), and the `-p` option overrid
 | `t1len` | 1 µs | length of the t1 window and of the VB branch's window |
 | `tmax`, `pace`, `rtol`, `ttol` | 20 ns, 4 ns, 1e-6, 7 | time-step controls (see above) |
 | `t1start` | 0 | 1 opens the t1 window together with the t2 window instead of centring it |
+| `trim` | 1 | 0 leaves both trim capacitors floating, for studies of the floor |
+| `trel` | 100 ns | release of the t2 side's trim capacitor after its window ends |
+| `vin`, `txlen` | 0.55 V, 8 µs | input level and length of the transfer |
+| `cs` | 8 pF | nominal C_S, for the first guess of I1 and the scale of `xfer_diff_pct` |
+
+The `-t` option sets the temperature (125 °C by default), for the residual of the row at other temperatures:
+
+    study/run_discharge.sh -t -40 build/netlists/sky130 build/study/cold tt
 
 ### Time step
 
@@ -54,7 +66,7 @@ The held value keeps the truncation error of the log-law discharge, most of all 
 | `rtol` | 1e-6 | 1e-7 | reltol |
 | `ttol` | 7 | 7 | trtol |
 
-The reference takes a quarter of every step control and a tenth of reltol. The committed settings are converged when `dvbe_error_pct` and `window_error_pct` of both chop states move by at most 0.005 %, a fortieth of the row's limit, between the two. `study/convergence.py` runs both and fails otherwise:
+The reference takes a quarter of every step control and a tenth of reltol. The committed settings are converged when `dvbe_error_pct`, `window_error_pct` and `xfer_diff_pct` of both chop states move by at most 0.005 %, a fortieth of the row's limit, between the two. `study/convergence.py` runs both and fails otherwise:
 
     .venv/bin/python study/convergence.py build/netlists/sky130
     .venv/bin/python study/convergence.py --kit sg13g2 --corners ss build/extracted
@@ -63,7 +75,7 @@ The reference takes a quarter of every step control and a tenth of reltol. The c
 
 ## leakage
 
-`leakage.sp` puts `cb_pair` and `vb_branch` in the hold state at 125 °C and reads the DC current that each held node draws. Precharge, transfer and the VB branch are off, each base is at its hold level (VB on SKY130, ground on SG13G2), the bottom plates are grounded and the outputs sit at vdd/2. The t1 side's sampling node is held at VBE1, the t2 side's at VBE2 and VB at VBE1. VBE1 and VBE2 come from the reference devices (`pair_reference`) biased at I1 = VT·C_S/t1, with C_S = 8 pF and t1 = 1 µs, and at I1/32. A separate copy of one side's BJTs (`hold_reference` in the kit's adapter) is held at VBE1 in the same bias, so the device's own share can be told apart from the switches. The deck solves one operating point for each chop state and prints the raw voltages and currents, and `leakage.py` turns them into figures.
+`leakage.sp` puts `cb_pair` and `vb_branch` in the hold state at 125 °C and reads the DC current that each held node draws. Precharge, transfer, both trim capacitors and the VB branch are off, each base is at its hold level (VB on SKY130, ground on SG13G2), the bottom plates are grounded and the outputs sit at vdd/2. The t1 side's sampling node is held at VBE1, the t2 side's at VBE2 and VB at VBE1. VBE1 and VBE2 come from the reference devices (`pair_reference`) biased at I1 = VT·C_S/t1, with C_S = 8 pF and t1 = 1 µs, and at I1/32. A separate copy of one side's BJTs (`hold_reference` in the kit's adapter) is held at VBE1 in the same bias, so the device's own share can be told apart from the switches. The deck solves one operating point for each chop state and prints the raw voltages and currents, and `leakage.py` turns them into figures.
 
 The sampling nodes are held through `hold_points`, a subcircuit of the kit's adapter that reaches them as global nodes, so other benches that include the adapter are not changed. A current is positive where it leaves the held node, which is where the leakage would discharge the node if it were not held. Each figure carries the chop state of larger magnitude, and the `chop0_` and `chop1_` figures give both states.
 
