@@ -70,11 +70,14 @@ def test_every_port_is_labelled(root, tmp_path):
     assert not missing, f"ports without a label: {sorted(missing)}"
 
 
-def test_trim_capacitor_size_changes_the_pair(root, tmp_path, write_sizing):
+@pytest.mark.parametrize("side", [4.0, 9.0])
+def test_trim_capacitor_size_changes_the_pair(root, tmp_path, write_sizing, side):
     sizing = load_sizing(root / "sizing" / "sky130.toml")
-    smaller = load_sizing(write_sizing("[trim_capacitor]\nw_um = 6.4\nl_um = 6.4", "[trim_capacitor]\nw_um = 4.0\nl_um = 4.0"))
+    resized = load_sizing(write_sizing("[trim_capacitor]\nw_um = 6.4\nl_um = 6.4",
+                                       f"[trim_capacitor]\nw_um = {side}\nl_um = {side}"))
     first = build_layouts(sizing, "default", root, tmp_path / "default", cells=["cb_pair"])
-    second = build_layouts(smaller, "smaller", root, tmp_path / "smaller", cells=["cb_pair"])
+    second = build_layouts(resized, "resized", root, tmp_path / "resized", cells=["cb_pair"])
+    print(f"trim capacitor {side} um built")
     assert gds_records(first[0]) != gds_records(second[0])
 
 

@@ -23,8 +23,9 @@ proc side_items {k} {
     set precharge_mid [dict get $sw precharge_mid]
     set transfer [dict get $sw transfer]
     set transfer_mid [dict get $sw transfer_mid]
-    set trim [dict get $sw trim]
-    set trim_mid [dict get $sw trim_mid]
+    set trim_ground [dict get $sw trim_ground]
+    set trim_ground_mid [dict get $sw trim_ground_mid]
+    set trim_precharge [dict get $sw trim_precharge]
     set items [concat \
         [list [list thru prech${k}_b]] \
         [fingers MTB${k}p pfet $transfer wp_um tm$k xfer_b out$k] \
@@ -38,14 +39,13 @@ proc side_items {k} {
         [fingers MBB${k}p pfet $base_vb wp_um b$k base_vb${k}_b vb] \
         [fingers MBB${k}n nfet $base_vb wn_um b$k base_vb$k vb] \
         [fingers MBG${k} nfet $base_gnd w_um b$k base_gnd$k vss] \
-        [list [list thru trim$k] [list thru trim${k}_b]] \
-        [fingers MRB${k}p pfet $trim wp_um t$k trim${k}_b rm$k] \
-        [fingers MRB${k}n nfet $trim wn_um t$k trim$k rm$k] \
-        [fingers MRM${k}p pfet $trim_mid wp_um vb trim$k rm$k] \
-        [fingers MRM${k}n nfet $trim_mid wn_um vb trim${k}_b rm$k] \
-        [fingers MRA${k}p pfet $trim wp_um rm$k trim${k}_b e$k] \
-        [fingers MRA${k}n nfet $trim wn_um rm$k trim$k e$k] \
-        [fingers MPB${k} pfet $precharge w_um e$k prech${k}_b pm$k] \
+        [list [list thru trim$k]] \
+        [fingers MRGB${k} nfet $trim_ground w_um vss trim$k gt$k] \
+        [fingers MRGM${k}n nfet $trim_ground_mid wn_um gt$k trim${k}_b vb] \
+        [fingers MRGM${k}p pfet $trim_ground_mid wp_um vb trim$k gt$k] \
+        [fingers MRGA${k} nfet $trim_ground w_um gt$k trim$k t$k] \
+        [fingers MRP${k} pfet $trim_precharge w_um t$k prech${k}_b pm$k] \
+        [fingers MPB${k} pfet $precharge w_um pm$k prech${k}_b e$k] \
         [fingers MTA${k}p pfet $transfer wp_um e$k xfer_b tm$k] \
         [fingers MTA${k}n nfet $transfer wn_um e$k xfer tm$k]]
     if {$k == 2} {
@@ -79,7 +79,7 @@ dd::run cb_pair {
                    [list {thru xfer_b} {thru xfer}] \
                    [lreverse [side_items 2]] [list {taps}]]
     set partners [dict create]
-    foreach net {b% e% pm% tm% out% t% rm% trim% trim%_b prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd% bot%} {
+    foreach net {b% e% pm% tm% out% t% gt% trim% trim%_b prech% prech%_b base_vdd%_b base_vb% base_vb%_b base_gnd% bot%} {
         dict set partners [string map {% 1} $net] [string map {% 2} $net]
     }
 
@@ -104,43 +104,47 @@ dd::run cb_pair {
     }
     set landings [lmap net {b1 e1 bot1 bot2 e2 b2} { list $net [dict get $landing $net] }]
 
-    # Drop each trim net and a vss wire from the switch tracks to the trim capacitor under the block
-    # The trim net leaves from the middle of its outer T-switch PMOS, where the
-    # NMOS row below is empty, and vss from between the side's two trim gate
-    # wires.
+    # Drop the sampling node and the lower plate net of each side to its trim capacitor
+    # The sampling node leaves from the middle of its precharge PMOS and the
+    # lower plate from the middle of the PMOS beside it, where the NMOS row
+    # below is empty. The sampling node wire adds to the node's capacitance, so
+    # it is one straight met3 run, the same on both sides.
     set drops {}
-    set trim_x [dict create]
     foreach k {1 2} {
-        set xt [dd::grid [slot_x $slots MRB${k}p]]
-        set xv [dd::grid [expr {([slot_x $slots trim$k] + [slot_x $slots trim${k}_b]) / 2.0}]]
-        dict set trim_x $k [list $xt $xv]
-        lappend drops [list t$k $xt] [list vss $xv]
+        lappend drops [list e$k [dd::grid [slot_x $slots MPB$k]]] [list t$k [dd::grid [slot_x $slots MRP$k]]]
     }
     set sb [dd::switch_block $items [concat $landings $drops] $cx 0.0 $partners]
 
-    # Draw the trim capacitors under the switch block, side 2 mirrored
-    # The outer edge of each bottom plate lies 0.6 um outside its vss drop, and
-    # the trim net reaches the top plate from above by a via3 and a met4 stub.
-    # The via3 stays 1.5 um above the plate, because other met3 must keep
-    # 1.34 um from a MIM capacitor (capm.11).
-    set trim_unit [dd::mim_unit [dict get $trim_capacitor unit_w_um] [dict get $trim_capacitor unit_l_um] {mimcapcontact}]
-    lassign [dict get $trim_unit bbox] bx1 by1 bx2 by2
+    # Draw a trim capacitor under each side of the switch block
+    # The cell of side 1 is the mirrored one, so the met4 strip of each lower
+    # plate lies on its outer edge. Each top plate contact ends 0.6 um inward
+    # of its sampling node wire, which keeps the floating lower plates of the
+    # two sides well apart. The top plate is reached from above by a via3 and a
+    # met4 stub. The via3 stays 1.5 um above the lower plate, because other met3
+    # must keep 1.34 um from a MIM capacitor (capm.11).
+    set trim_unit [dd::mim_unit [dict get $trim_capacitor unit_w_um] [dict get $trim_capacitor unit_l_um] {mimcapcontact metal3}]
     lassign [dict get $trim_unit mimcapcontact] mx1 my1 mx2 my2
+    lassign [dict get $trim_unit metal3] px1 py1 px2 py2
     set plate_top -1.5
-    set oy [expr {$plate_top - $by2}]
-    foreach k {1 2} sign {1 -1} {
-        lassign [dict get $trim_x $k] xt xv
-        set ox [expr {$xv - $sign * (0.6 + $bx1)}]
-        dd::place [dict get $trim_unit cell] [dict get $trim_unit bbox] $ox $oy CT$k [expr {$k == 2}]
-        lassign [lsort -real [list [expr {$ox + $sign * $mx1}] [expr {$ox + $sign * $mx2}]]] cx1 cx2
-        if {$xt < $cx1 + 0.5 || $xt > $cx2 - 0.5} {
-            dd::fail "the t$k drop at x = $xt um misses the top plate of its trim capacitor ($cx1 to $cx2 um)"
+    set oy [expr {$plate_top - $py2}]
+    set yv [expr {$plate_top + 1.5}]
+    foreach {e_drop t_drop} $drops k {1 2} sign {1 -1} {
+        set xe [lindex $e_drop 1]
+        set xt [lindex $t_drop 1]
+        set ox [expr {$xe + $sign * (0.6 + $mx1)}]
+        dd::place [dict get $trim_unit cell] [dict get $trim_unit bbox] $ox $oy CT$k [expr {$k == 1}]
+
+        # Check that the lower plate's wire lands on it
+        lassign [lsort -real [list [expr {$ox - $sign * $px1}] [expr {$ox - $sign * $px2}]]] lx1 lx2
+        if {$xt < $lx1 + 0.3 || $xt > $lx2 - 0.3} {
+            dd::fail "the t$k drop at x = $xt um misses the lower plate of its trim capacitor ($lx1 to $lx2 um)"
         }
-        set yv [expr {$plate_top + 1.5}]
-        dd::vertical $xt $yv [dict get $sb y sd t$k]
-        dd::via3 $xt $yv
-        dd::rect m4 [expr {$xt - 0.2}] [expr {$oy + $my2 - 0.5}] [expr {$xt + 0.2}] $yv
-        dd::vertical $xv [expr {$plate_top - 0.1}] [dict get $sb y sd vss] 0.6
+
+        # Run both wires down
+        dd::vertical $xe $yv [dict get $sb y sd e$k]
+        dd::via3 $xe $yv
+        dd::rect m4 [expr {$xe - 0.2}] [expr {$oy + $my2 - 0.5}] [expr {$xe + 0.2}] $yv
+        dd::vertical $xt [expr {$plate_top - 0.1}] [dict get $sb y sd t$k]
     }
 
     # Leave a channel for the jogs under the PNP array, the outermost nets lowest
@@ -385,15 +389,15 @@ dd::run cb_pair {
     # Label the ports
     foreach net {vdd vss vb out1 out2} { dd::label_track $sb sd $net }
     foreach net {prech1 prech1_b base_vdd1_b base_vb1_b prech2 prech2_b base_vdd2_b base_vb2_b xfer xfer_b
-                 trim1 trim1_b trim2 trim2_b} {
+                 trim1 trim2} {
         dd::label_track $sb pg $net
     }
-    foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2} { dd::label_track $sb ng $net }
+    foreach net {base_gnd1 base_vb1 base_gnd2 base_vb2 trim1_b trim2_b} { dd::label_track $sb ng $net }
     lassign [dict get $ca gate] gx1 gy
     dd::text bot_gnd m2 $gx1 [expr {$gy - 0.15}] [expr {$gx1 + 0.3}] [expr {$gy + 0.15}]
 
     # Label the inner nets that the testbenches probe
     # These are plain labels, not ports, so the cell keeps its 24 ports. They
     # name the nets when a faulty layout no longer matches its schematic.
-    foreach net {e1 e2 b1 b2 bot1 bot2 t1 t2 rm1 rm2} { dd::label_track $sb sd $net }
+    foreach net {e1 e2 b1 b2 bot1 bot2 t1 t2 gt1 gt2} { dd::label_track $sb sd $net }
 }
