@@ -106,7 +106,7 @@ def test_pair_labels_its_trim_nets(built):
     pins = {text for text, _, datatype in labels if datatype == 2}
     texts = {text for text, _, datatype in labels if datatype == 25}
     assert {"trim1", "trim1_b", "trim2", "trim2_b"} <= pins
-    assert {"t1", "t2", "rm1", "rm2"} <= texts
+    assert {"t1", "t2", "gt1", "gt2"} <= texts
 
 
 def mim_boxes(path):
@@ -120,7 +120,7 @@ def mim_boxes(path):
     return [tuple(float(v) for v in line.split()) for line in result.stdout.splitlines()]
 
 
-@pytest.mark.parametrize("side_um", [3.5, 8.0])
+@pytest.mark.parametrize("side_um", [3.5, 9.0])
 def test_trim_capacitors_follow_the_sizing_and_mirror(side_um, tmp_path):
     sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
     sizing["trim_capacitor"] = {"unit_w_um": side_um, "unit_l_um": side_um}
@@ -146,6 +146,16 @@ def test_too_small_trim_capacitor_fails_clearly(tmp_path):
     result = generate("cb_pair", tmp_path)
     assert result.returncode != 0
     assert "too small for its TopMetal1 feed" in result.stderr
+
+
+def test_too_large_trim_capacitor_fails_clearly(tmp_path):
+    sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
+    sizing["trim_capacitor"] = {"unit_w_um": 20.0, "unit_l_um": 20.0}
+    (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
+    result = generate("cb_pair", tmp_path)
+    assert result.returncode != 0
+    assert "the trim capacitor (20 x 20 um)" in result.stderr
+    assert not (tmp_path / "cb_pair.gds").exists()
 
 
 @pytest.mark.parametrize("fault", ["sg13g2_base_switch_min_width", "sg13g2_tswitch_single_device"])

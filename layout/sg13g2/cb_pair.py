@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.environ.get("LAYOUT_SRC") or os.path.dirname(os.path.abspath(__file__)))
 
-from common import (Box, BottomSwitch, Canvas, CapacitorArray, Device, NpnArray, SwitchBlock, Tap,  # noqa: E402
-                    count, fail, gate_strap, guard_ring, load_sizing, run, switch)
+from common import (TRACK_PITCH, Box, BottomSwitch, Canvas, CapacitorArray, Device, NpnArray,  # noqa: E402
+                    SwitchBlock, Tap, count, fail, gate_strap, guard_ring, load_sizing, run, switch)
 
 PORTS = ["vdd", "vss", "vb", "out1", "out2", "prech1", "prech1_b", "base_vdd1_b", "base_gnd1", "base_vb1",
          "base_vb1_b", "prech2", "prech2_b", "base_vdd2_b", "base_gnd2", "base_vb2", "base_vb2_b", "xfer", "xfer_b",
@@ -65,31 +65,34 @@ def side_rows(canvas, sizing):
 
 
 def add_trim_switch(canvas, sizing, rows):
-    """Put the trim T-switch at the right end of the n and p rows, its c strip against the transfer switch's."""
-    wn, wp, l = switch(sizing, "trim", "wn_um", "wp_um", "l_um")
-    wn_mid, wp_mid, l_mid = switch(sizing, "trim_mid", "wn_um", "wp_um", "l_um")
-    fingers = int(sizing["switch"]["trim"].get("fingers", 1))
-    fingers_mid = int(sizing["switch"]["trim_mid"].get("fingers", 1))
+    """Put the lower plate's switches at the right end of the n and p rows, each t strip last before the tap."""
+    w_gnd, l_gnd = switch(sizing, "trim_ground", "w_um", "l_um")
+    wn_mid, wp_mid, l_mid = switch(sizing, "trim_ground_mid", "wn_um", "wp_um", "l_um")
+    w_pre, l_pre = switch(sizing, "trim_precharge", "w_um", "l_um")
+
+    def fingers(entry):
+        return int(sizing["switch"][entry].get("fingers", 1))
+
     devices = {
-        "n": [Device(canvas, "MRAn", "n", wn, l, fingers, {"d": "c", "g": "trim", "s": "rm"}),
-              Device(canvas, "MRMn", "n", wn_mid, l_mid, fingers_mid, {"d": "rm", "g": "trim_b", "s": "vb"}),
-              Device(canvas, "MRBn", "n", wn, l, fingers, {"d": "rm", "g": "trim", "s": "t"})],
-        "p": [Device(canvas, "MRAp", "p", wp, l, fingers, {"d": "c", "g": "trim_b", "s": "rm"}),
-              Device(canvas, "MRMp", "p", wp_mid, l_mid, fingers_mid, {"d": "rm", "g": "trim", "s": "vb"}),
-              Device(canvas, "MRBp", "p", wp, l, fingers, {"d": "rm", "g": "trim_b", "s": "t"})],
+        "n": [Device(canvas, "MRGMn", "n", wn_mid, l_mid, fingers("trim_ground_mid"),
+                     {"d": "vb", "g": "trim_b", "s": "gt"}),
+              Device(canvas, "MRGB", "n", w_gnd, l_gnd, fingers("trim_ground"), {"d": "vss", "g": "trim", "s": "gt"}),
+              Device(canvas, "MRGA", "n", w_gnd, l_gnd, fingers("trim_ground"), {"d": "gt", "g": "trim", "s": "t"})],
+        "p": [Device(canvas, "MRGMp", "p", wp_mid, l_mid, fingers("trim_ground_mid"),
+                     {"d": "vb", "g": "trim", "s": "gt"}),
+              Device(canvas, "MRP", "p", w_pre, l_pre, fingers("trim_precharge"),
+                     {"d": "pm", "g": "prech_b", "s": "t"})],
     }
     for kind, items in rows[1:]:
-        if not isinstance(items[-2], Device) or items[-2].nets["s"] != "c":
-            fail(f"the {kind} row does not end in a device with its source on c for the trim switch to join")
+        if not isinstance(items[-1], Tap):
+            fail(f"the {kind} row does not end in a tap for the trim switches to stand against")
         items[-1:-1] = devices.pop(kind)
     return rows
 
 
 def trim_spines(order):
-    """The trim switch's nets in the spine order: rm and the gates nearest the rows, t beside the vss spine,
-    which keeps it away from c."""
-    at = order.index("vss")
-    return ["rm", "trim", "trim_b"] + order[:at] + ["t"] + order[at:]
+    """The trim switch's nets in the spine order, nearest the rows. t has no spine."""
+    return ["gt", "trim", "trim_b"] + order
 
 
 def check_patterns(rows, bjt, units):
@@ -317,9 +320,12 @@ def build():
 
     # Put c on the lowest track of each row, under a vss track, with its spine next to the vss spine. b and bm
     # get spines over the rows, because a b or bm wire next to c couples the base step onto the sampling node.
+    # The lower plate t floats through the hold, and every net beside it reaches the sampling node through the
+    # trim capacitor. It leaves each row on a stub between vss tracks and runs to the capacitor in Metal5.
     rows = add_trim_switch(canvas, sizing, side_rows(canvas, sizing))
-    block = SwitchBlock(canvas, rows, 0.0, 0.0, spine_order=trim_spines(order), first=["c", "vss"],
-                        shields={"c": "vss"}, local=["bm", "b"], align_right=True, join_strips=True).build()
+    block = SwitchBlock(canvas, rows, 0.0, 0.0, spine_order=trim_spines(order), first=["c", "vss", "t"],
+                        shields={"c": "vss", "t": "vss"}, local=["bm", "b"], stubs=["t"], align_right=True,
+                        join_strips=True).build()
     canvas.drawing_into(previous)
     y_gate_bus = mbot2.gate.y1 - 1.2
     offset_x = -22.0 - block.spine_x["c"]
@@ -337,27 +343,38 @@ def build():
     ends["vss"].append(y_shield - offset_y + 0.2)
     ends["xfer"].append(y_xfer_jog - offset_y + 0.2)
 
-    # Place the trim capacitor under the port ends, fed from the t spine in TopMetal1
-    # The bottom plate reaches vss through the vss spine beside t, so no other net passes the t wiring.
+    # Place the trim capacitor right of the c spine, level with the n row's t stub
+    # The t run lies over the vss track that shields that stub, as far as the vss spine.
     trim = sizing["trim_capacitor"]
     trim_w, trim_l = trim["unit_w_um"], trim["unit_l_um"]
-    x_t, x_vss = block.spine_x["t"], block.spine_x["vss"]
-    y_low = y_ports - offset_y - 0.8
-    t_stack = Box(x_t + 0.18 - 1.7, y_low - 1.7, x_t + 0.18, y_low)
-    plate_top = t_stack.y1 - 0.6
-    mim = Box(t_stack.cx - trim_w / 2, plate_top - 0.6 - trim_l, t_stack.cx + trim_w / 2, plate_top - 0.6)
-    landing = Box(x_vss - 0.18, plate_top - 0.5, x_vss + 0.3, y_low)
-    if trim_w < t_stack.width + 0.2 or trim_l < 2.5:
+    if min(trim_w, trim_l) < 3.0:
         fail(f"the trim capacitor ({trim_w:g} x {trim_l:g} um) is too small for its TopMetal1 feed")
-    ends["t"] = [t_stack.y2 - 0.3]
-    ends["vss"].append(landing.y1 + 0.3)
+    (x_low, y_low), (x_high, y_high) = sorted(block.stub_vias["t"], key=lambda point: point[1])
+    y_run = y_low + TRACK_PITCH
+    x_c = block.spine_x["c"]
+    middle = max(y_run + 0.6, trim_l / 2 + 0.6)
+    c_pad = Box(x_c - 0.18, middle - 0.05, x_c + 1.62, middle + 0.85)
+    mim = Box(c_pad.x2 + 1.0, middle - trim_l / 2, c_pad.x2 + 1.0 + trim_w, middle + trim_l / 2)
+    if mim.y2 + 0.6 > block.top - 1.5 or mim.y1 - 0.35 > y_run:
+        fail(f"the trim capacitor ({trim_w:g} x {trim_l:g} um) is taller than the switch block beside it")
+    if mim.x2 + 0.6 + offset_x > -2.0:
+        fail(f"the trim capacitor ({trim_w:g} x {trim_l:g} um) reaches the middle of the pair")
 
     previous = canvas.drawing_into(side)
     block.draw_spines(ends)
     canvas.place(canvas.pcell("cmim", {"w": f"{trim_w:g}u", "l": f"{trim_l:g}u"}), mim.x1, mim.y1)
-    canvas.stack(t_stack, "Metal3", "TopMetal1")
-    canvas.rect("TopMetal1", t_stack.x1, mim.y2 - 2.0, t_stack.x2, t_stack.y2)
-    canvas.stack(landing, "Metal3", "Metal5")
+
+    # Take t up from both stubs to Metal5 and over to the lower plate
+    for x, y in ((x_low, y_low), (x_high, y_high)):
+        canvas.stack(Box(x - 0.25, y - 0.25, x + 0.25, y + 0.25), "Metal3", "Metal5")
+    canvas.rect("Metal5", x_low - 0.25, y_low - 0.25, x_low + 0.25, y_high + 0.25)
+    canvas.rect("Metal5", min(x_low, x_high) - 0.25, y_high - 0.25, max(x_low, x_high) + 0.25, y_high + 0.25)
+    canvas.rect("Metal5", x_low - 0.25, y_run - 0.25, mim.x1, y_run + 0.25)
+
+    # Feed the top plate from the c spine in TopMetal1, over the t run
+    canvas.stack(c_pad, "Metal3", "Metal5")
+    feed = canvas.rect("TopMetal1", c_pad.x1, middle - 0.45, mim.x1 + 1.2, middle + 1.25)
+    canvas.vias("TopVia1", Box(c_pad.x1, feed.y1, c_pad.x2, feed.y2))
     for net in SHARED:
         x = block.spine_x[net]
         y = buses[net] - offset_y
@@ -400,14 +417,18 @@ def build():
     canvas.rect("Metal2", min(x_xfer, x_spine) - 0.15, y_xfer_jog - 0.15, max(x_xfer, x_spine) + 0.2, y_xfer_jog + 0.15)
     canvas.rect("Via2", x_spine - 0.095, y_xfer_jog - 0.095, x_spine + 0.095, y_xfer_jog + 0.095)
 
-    # Tie the guard ring down to the vss bus beside the side 2 switch
+    # Tie the guard ring down to the vss bus beside the side 2 switch, then along the block tops to the middle
+    # The riser comes down in the middle so that it passes over neither trim capacitor.
     y_vss = buses["vss"]
     x_riser = mbot2.outline.x1 - 2.1
+    y_jog = offset_y + block.top
     corner = Box(ring.x1, ring.y1, ring.x1 + 0.8, ring.y1 + 0.8)
     canvas.stack(corner, "Metal1", "Metal3")
     canvas.rect("Metal3", x_riser - 0.2, corner.y1, corner.x2, corner.y2)
-    canvas.rect("Metal3", x_riser - 0.2, y_vss - 0.3, x_riser + 0.2, corner.y2)
-    canvas.rect("Via3", x_riser - 0.095, y_vss - 0.095, x_riser + 0.095, y_vss + 0.095)
+    canvas.rect("Metal3", x_riser - 0.2, y_jog - 0.2, x_riser + 0.2, corner.y2)
+    canvas.rect("Metal3", x_riser - 0.2, y_jog - 0.2, 0.2, y_jog + 0.2)
+    canvas.rect("Metal3", -0.2, y_vss - 0.3, 0.2, y_jog + 0.2)
+    canvas.rect("Via3", -0.095, y_vss - 0.095, 0.095, y_vss + 0.095)
 
     # Feed both bottom switch gates from a bot_gnd bus under the side 2 switch
     gate2 = mbot2.gate
@@ -436,8 +457,8 @@ def build():
         lane = lanes[net]
         canvas.label("Metal3", net, Box(lane.x1, active_y + 0.1, lane.x2, active_y + 0.2), port=False)
     for k, sign in (("1", -1), ("2", 1)):
-        for net, y in (("t", y_ports), ("rm", offset_y + sum(block.spines["rm"][1:]) / 2)):
-            x = spine(net, sign)
+        for net, x, y in (("t", -sign * (x_low + offset_x), offset_y + y_low),
+                          ("gt", spine("gt", sign), offset_y + sum(block.spines["gt"][1:]) / 2)):
             canvas.label("Metal3", f"{net}{k}", Box(x - 0.18, y - 0.05, x + 0.18, y + 0.05), port=False)
 
     canvas.write(PORTS)

@@ -457,10 +457,11 @@ class SwitchBlock:
     """Rows of small transistors whose terminals run in Metal1 to Metal2 tracks and from there to Metal3 spines.
 
     Each row has a track channel above it for the sources and drains and one below it for the gates.
-    Every net has one Metal3 spine, at the right of the rows, or over the rows for a local net.
+    Every net has one Metal3 spine, at the right of the rows, or over the rows for a local net. A stub net has
+    no spine: its track stops just past its strips, and stub_vias holds where each stub takes a Via2.
     """
 
-    def __init__(self, canvas, rows, x0, y0, spine_order=None, first=(), shields=None, local=(),
+    def __init__(self, canvas, rows, x0, y0, spine_order=None, first=(), shields=None, local=(), stubs=(),
                  align_right=False, join_strips=False):
         self.canvas = canvas
         self.rows = rows
@@ -469,6 +470,8 @@ class SwitchBlock:
         self.first = list(first)
         self.shields = shields or {}
         self.local = list(local)
+        self.stubs = list(stubs)
+        self.stub_vias = {}
         self.align_right = align_right
         self.join_strips = join_strips
         self.spines = {}
@@ -508,10 +511,13 @@ class SwitchBlock:
             row_top = active_bottom + max(item.outline.y2 for item in items) + 0.3
 
             # Stack the source and drain tracks, a shield track on each open side of a shielded net
+            # Two shielded nets with one shield share the shield track between them.
             slots = []
             for index, net in enumerate(sd_nets):
                 shield = self.shields.get(net)
-                if shield and slots and slots[-1] != shield:
+                previous = slots[-1] if slots else None
+                after_shield = isinstance(previous, tuple) and self.shields[previous[1]] == shield
+                if shield and previous is not None and previous != shield and not after_shield:
                     slots.append(("shield", net))
                 slots.append(net)
                 if shield and (index + 1 == len(sd_nets) or sd_nets[index + 1] != shield):
@@ -526,7 +532,8 @@ class SwitchBlock:
         spine_nets = []
         for kind, items, gate_tracks, sd_tracks, _, _ in placed_rows:
             spine_nets += list(gate_tracks) + list(sd_tracks)
-        spine_nets = [net for net in dict.fromkeys(self.spine_order + spine_nets) if net not in self.local]
+        spine_nets = [net for net in dict.fromkeys(self.spine_order + spine_nets)
+                      if net not in self.local and net not in self.stubs]
         self.spine_x = {net: right + 0.6 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
         self.right = right + 0.6 + len(spine_nets) * SPINE_PITCH
         spans = {net: [] for net in spine_nets + self.local}
@@ -565,19 +572,32 @@ class SwitchBlock:
                     canvas.rect("Metal1", strip.cx - 0.13, track - 0.2, strip.cx + 0.13, track + 0.2)
                 self.track_via(strip.cx, track)
                 starts.setdefault(net, []).append(strip.cx)
+            # End each stub just past its last strip
+            reach = dict(self.spine_x)
+            for net in self.stubs:
+                if net in starts:
+                    x_via = max(starts[net]) + 0.4
+                    canvas.rect("Metal2", min(starts[net]) - 0.2, sd_tracks[net] - TRACK_WIDTH / 2, x_via + 0.3,
+                                sd_tracks[net] + TRACK_WIDTH / 2)
+                    canvas.rect("Via2", x_via - 0.095, sd_tracks[net] - 0.095, x_via + 0.095, sd_tracks[net] + 0.095)
+                    self.stub_vias.setdefault(net, []).append((x_via, sd_tracks[net]))
+                    reach[net] = x_via + 0.3 - SPINE_WIDTH / 2
+
             # Stretch a shield net's own track over the net that it shields
             for net, track in sd_tracks.items():
+                if net in self.stubs:
+                    continue
                 extra = []
                 for shielded, shield in self.shields.items():
                     if shield == net and shielded in starts:
-                        extra = [min(starts[shielded]) - 0.5, self.spine_x[shielded]]
+                        extra += [min(starts[shielded]) - 0.5, reach[shielded]]
                 self.track(net, track, starts.get(net, []), spans, extra)
 
             # Ground each shield track on its spine
             for track, shielded in shield_tracks:
                 shield = self.shields[shielded]
                 x1 = min(starts[shielded]) - 0.5
-                x2 = max(self.spine_x[shielded], self.spine_x[shield]) + SPINE_WIDTH / 2
+                x2 = max(reach[shielded], self.spine_x[shield]) + SPINE_WIDTH / 2
                 canvas.rect("Metal2", x1, track - TRACK_WIDTH / 2, x2, track + TRACK_WIDTH / 2)
                 x_spine = self.spine_x[shield]
                 canvas.rect("Via2", x_spine - 0.095, track - 0.095, x_spine + 0.095, track + 0.095)
