@@ -41,17 +41,17 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - medium
      - SKY130 with two base levels: the emitter waits at VDD with the base at VB, so each PNP conducts 48 nA to 1 µA at 27 °C (up to 2.3 µA in total, over the 2 µA limit) and 19 µA at 125 °C, and its base current pumps VB towards VDD.
      - Each base of ``cb_pair`` has three levels: a pfet to VDD (``base_vdd1_b``), an nfet to ground (``base_gnd1``) and a transmission gate to VB (``base_vb1``, ``base_vb1_b``). VB comes from ``vb_branch``, which is discharged for t1. The pfet to VDD is 1 µm by 0.5 µm, because at 0.15 µm its off-current from VDD into VB raised VB by 81 mV over a sample at ff (the first cell). For the same reason the transmission gate to VB is 24 µm by 0.5 µm, because the base that waits for t1 sits at VDD while VB is held (DR26). What remains of ``vb_drift_mv`` is charge shared with the two bases as they join VB and leakage over the 33 µs that VB is held.
-     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −28.6 mV (tt), −30.2 mV (ss), −30.8 mV (ff), −30.3 mV (sf) and −28.2 mV (fs), within 0.1 mV of the earlier settings. The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``, earlier settings). The supply testbench at 27 °C is not built yet.
+     - The three levels are covered by ``tests/test_render.py``. Discharge testbench on the extracted cells (``signoff run``, 125 °C): ``vb_drift_mv`` −29.6 mV (tt), −31.2 mV (ss), −32.1 mV (ff), −31.5 mV (sf) and −29.2 mV (fs) with the trim capacitor (DR37). Before it the drift was −28.6 mV to −30.8 mV, within 0.1 mV of the earlier settings. The first cell with the 0.15 µm pfet gave +13 mV (tt), +81 mV (ff) and +72 mV (fs) on its schematic, and the drawn cell with a 0.15 µm gate to VB +190 mV at ff (``study/run_discharge.sh``, earlier settings). The supply testbench at 27 °C is not built yet.
    * - DR7
      - high
      - A base switch at minimum width: the first hand calculation counted only R_on·(I_B1 − I_B2), 0.02 % to 0.035 % on SKY130, and expected the planted fault to pass. DR20 showed that the start delay of the dump through the base dominates.
      - The design is not weakened. The fault ``base_switch_min_width`` sets the base-to-ground switch to 0.42 µm by 0.15 µm in one finger in the sizing file, and its build re-renders the netlists and redraws the layouts. The drawn switch is 50 µm (10 fingers of 5 µm), at most 0.38 ns of start delay (DR20).
-     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state: −0.011 % (tt), −0.118 % (ss), +0.098 % (ff), +0.986 % (sf) and −1.338 % (fs), against +0.256 % to +0.285 % unpatched. The patched cell misses the limit at sf and fs, but the unpatched cell misses it at every corner, so signoff's fault check has nothing to catch and the fault is listed in ``signoff/pending`` until dvbe_error is met. On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells gives +0.185 % (tt), +0.847 % (ss), +0.093 % (ff), +0.184 % (sf) and +0.190 % (fs), against +0.127 % to +0.319 % unpatched, so it would fail the row at ss. It is listed for the same reason as on SKY130.
+     - signoff's fault run on the patched and extracted cells (``signoff run``), worse chop state, with the trim capacitor (DR37): −0.264 % (tt), −0.381 % (ss), −0.149 % (ff), +0.729 % (sf) and −1.579 % (fs), against −0.024 % to +0.019 % unpatched, so signoff's fault check catches it at ss, sf and fs. Before the trim capacitor the unpatched cell missed the row and the fault stayed listed. On SG13G2 the base switch is the pair of transmission gates from the collector to the base, in the loop as R/(β+1) while the window starts. By hand, 0.15 µm gates (about 25 kΩ at the start, where only the pfet conducts) delay the window by some 10 ns, about +0.3 %. ``tests/faults/sg13g2_base_switch_min_width.patch`` sets both to 0.15 µm. signoff's fault run on the patched and extracted cells with the trim capacitor gives −0.043 % (tt), +0.585 % (ss), −0.161 % (ff), −0.035 % (sf) and −0.054 % (fs), so it is caught at ss.
    * - DR8
      - medium
      - A T-switch collapsed to one device: a single nfet_01v8 leaks 15 pA at ff where about 60 pA would be needed, a pfet_01v8 with L of 0.5 µm or more leaks under 1 pA, and leakage common to both branches cancels with the centred t1 window. SG13G2's minimum lv NMOS leaks 0.18 nA to 1.25 nA and may bite.
-     - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
-     - signoff's fault run on the patched and extracted cells: +0.270 % (tt), +0.281 % (ss), +0.264 % (ff), +0.284 % (sf) and +0.255 % (fs), within 0.0009 % of the unpatched cell, so the fault is not caught. It stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device`` On SG13G2 (``tests/faults/sg13g2_tswitch_single_device.patch``) the collapsed precharge pfet and transfer gate leak about 1 nA into each sampling node at 125 °C, but the leakage is common to both sides. signoff's fault run on the patched and extracted cells gives +0.242 % (tt), +0.337 % (ss), +0.127 % (ff), +0.215 % (sf) and +0.258 % (fs), at most 0.023 % from the unpatched cell, while the window-end error moves to −2.35 % at ff. The fault is listed as ``frontend_sg13g2:faults:tswitch_single_device``.
+     - The lengths of switches on held nodes are fixed in the sizing file (``leakage = true``, at least 0.5 µm, checked when the file is read). The fault ``tswitch_single_device`` collapses the precharge and transfer T-switches of each side and the ground T-switch of the trim capacitor's lower plate into one device of the same W and L, in the template and the layout generator. With 8 pF a differential leakage of about 120 pA on the t2 side, I_L·t2/(2·m·C_S), would be needed to move ΔVBE by 0.2 %, so the fault is not expected to bite on SKY130.
+     - signoff's fault run on the patched and extracted cells with the trim capacitor, worse chop state: SKY130 +0.011 % (tt), +0.017 % (ss), −0.040 % (ff), −0.051 % (sf) and −0.003 % (fs), at most 0.071 % from the unpatched cell, so the fault is not caught and stays listed in ``signoff/pending`` as ``frontend_sky130:faults:tswitch_single_device``. SG13G2 −1.610 % (tt), +0.111 % (ss), −7.446 % (ff), −0.348 % (sf) and −3.579 % (fs), so it is caught at tt, ff, sf and fs. Before the trim capacitor the same fault moved the row by at most 0.0009 % on SKY130 and 0.023 % on SG13G2, where the collapsed precharge pfet and transfer gate leak about 1 nA into both sampling nodes at 125 °C and the centred window cancels it. The large SG13G2 change therefore comes from the single ground switch on the lower plate, which floats through the hold in the t1 role (DR43). That part was not run on its own.
    * - DR9
      - high
      - A best-corner fault that re-runs only ``render`` leaves the old sizing in the extraction, so ``cold_conversion`` still passes. Re-running the optimiser over 45 corner points a candidate does not fit CI, and Python's ``min`` over a list that holds NaN depends on the order.
@@ -175,13 +175,13 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
    * - DR36
      - high
      - The discharge testbench at its first settings (gear, reltol 1e-5, trtol 7, a 20 ns step everywhere) under-read dvbe_error. The SKY130 schematic read +0.146 % at tt against +0.232 % with the converged settings, and the SG13G2 schematic −0.039 % against +0.131 %. The fast part of each discharge leaves its truncation error in the held value, and an error made in the t1 window is forgotten only in proportion to the time still to run, so a 20 ns step in that window cost 53 µV on the t1 side. The SKY130 row stood as met on the time step alone, and with the converged bench both kits miss it.
-     - The bench takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs at reltol 1e-6 (``benches/README.md``, Time step). The convergence record below holds it against a quarter of every step control and a tenth of reltol. The model checks' decay deck runs at 1 ns and reltol 1e-7, and ``study/element_shorted.py`` runs the bench at its own settings. dvbe_error is listed in ``signoff/pending`` on both kits with its converged figures, and its cancellation comes with the cut-off design (DR37).
+     - The bench takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs at reltol 1e-6 (``benches/README.md``, Time step). The convergence record below holds it against a quarter of every step control and a tenth of reltol. The model checks' decay deck runs at 1 ns and reltol 1e-7, and ``study/element_shorted.py`` runs the bench at its own settings. With the converged bench both kits missed dvbe_error until the trim capacitor cancelled the floor (DR37).
      - ``tests/test_convergence.py`` (the record on both schematics at tt, the second simulation of this figure), ``study/convergence.py`` on both extractions at all five corners (record below), ``tests/test_modelcheck.py`` (the decay deck's record at 125 °C) and ``tests/test_study.py`` (the element-shorted study's record at tt). ``signoff run`` with the converged bench: SKY130 +0.271 % (tt), +0.282 % (ss), +0.265 % (ff), +0.285 % (sf) and +0.256 % (fs); SG13G2 +0.230 %, +0.319 %, +0.127 %, +0.192 % and +0.253 %, worse chop state.
    * - DR37
      - high
      - SKY130 with ideal MOS switches at 125 °C, converged: the floor is +0.239 % with 4 pF a side and +0.219 % with 8 pF (tt). The current ratio at the window ends grows with current density (32.09 and 32.16, window-end error +0.050 % and +0.114 %), and the base step to VB lifts the t1 side more (``step1_mv`` − ``step2_mv`` 0.251 mV and 0.143 mV), which falls as C_S grows. No size of C_S meets the row.
-     - Not built yet. The cut-off is to cancel both terms by role, for example with a t2-role cut-off level above VB or a trim capacitor switched onto the t2-role side during its window (DR39). Until then dvbe_error stays listed in ``signoff/pending``.
-     - Discharge testbench with ideal switches at the converged settings (DR2). The hand calculation of each term from the model card comes with the cut-off design.
+     - A trim capacitor hangs from each sampling node. Its lower plate is grounded through a T-switch while the side has the t2 role, from after the precharge until 100 ns after the window ends, so the t2 current comes out larger by C_T/C_S and the current ratio falls below 32 by as much as the two terms add. In the t1 role the lower plate is set to VDD in the precharge and floats, so it follows the node with no charge. The roles swap with the chop state in the clock logic (DR14). The trim capacitor is 6.4 µm square on SKY130 (85.8 fF, 1.07 % of C_S) and 6.8 µm on SG13G2 (70.4 fF, 0.88 %), set from the extracted pairs. It was the third of three recorded attempts (DR42 to DR44). A cut-off level above VB for the t2 role was not taken, because it moves the held value and not the charge that the transfer delivers (DR45).
+     - The hand calculation (``study/cb_floor_hand.py``) takes each term from the BJT's model card: the current ratio from the CB law with the junction capacitance, the stored charge τ_F·I (a start delay of 5.5 ns on the t1 side against 7.7 ns on the t2 side on SKY130, through the base resistance) and m's change with current, and each base step from charge conservation on the sampling node. At tt and 125 °C with ideal switches and no trim it agrees with the testbench within 4.2 % on every term at 4, 8 and 16 pF on both kits (SKY130 8 pF: ratio 32.156 by hand against 32.158, window-end error +0.112 % against +0.114 %, ``step1_mv`` − ``step2_mv`` 0.141 mV against 0.143 mV). The ratio term is mostly the stored charge's start delay (×1.0053), with m (×0.998) and the junction capacitance (×1.0004) small. On SG13G2 it is the collector-substrate leakage (×1.0046) and the start delay (×1.0008). ``signoff run`` on the extracted pairs, held error in chop states 0 and 1: SKY130 −0.004 % and +0.001 % (tt), −0.010 % and −0.004 % (ss), +0.005 % and +0.008 % (ff), +0.015 % and +0.019 % (sf), −0.024 % and −0.019 % (fs); SG13G2 +0.017 % and +0.013 %, +0.103 % and +0.100 %, −0.121 % and −0.138 %, −0.018 % and −0.022 %, +0.032 % and +0.028 %. At tt on the same extractions (``study/run_discharge.sh -t``) SKY130 reads +0.521 % and +0.545 % at −40 °C and −0.090 % and −0.074 % at 27 °C. SG13G2 reads −0.246 % and −0.254 % at −40 °C and −0.234 % and −0.237 % at 27 °C. The trim moves the error by a fixed part of ΔVBE, which the 1-point trim at 27 °C takes out. What it leaves are the residuals of the pair without it: on SKY130 the base's slow settling to VB at −40 °C, which the clock boosters take up, and on SG13G2 the rise of the leakage residue towards 125 °C, about 0.25 % of ΔVBE from 27 °C to 125 °C. Both reach the inaccuracy rows, whose testbench is not built yet.
    * - DR38
      - medium
      - The discharge testbench printed every figure as 0 when its transient aborted, and its worse-state pick then took the 0 of the aborted chop state as the smaller error. signoff refuses such a run on ngspice's error lines, but another reader of the output would not.
@@ -190,8 +190,8 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
    * - DR39
      - high
      - A role-dependent cut-off moves the error into the transfer: the t1-role PNP, whose base stays at VB below the input level, then draws more charge in a floating transfer than the t2-role PNP (0.078 % into 0.55 V at tt, 125 °C, in the review's run).
-     - Not built yet. Whatever cancels the floor (DR37) must leave no PNP conducting differently by role in Φ2, and the discharge testbench is to report the PNP charge drawn during the transfer at 125 °C in both bitstream states.
-     - None yet. The transfer-phase figure comes with the cut-off design.
+     - The trim capacitor leaves both bases at VB through the hold. Both bases return to VDD 7 ns after the read, before the transfer, so no PNP conducts in Φ2 whatever the input level. The discharge testbench transfers for 8 µs into an ideal virtual ground at 0.55 V (the integrator and its input level are not built yet), in bitstream state 0 in chop state 0 and bitstream state 1 (the t1 side's output at 0 V) in chop state 1, and reports the charge drawn through each junction. With both bases still at VB the figure was not zero even with equal bases: on the SKY130 schematic at 125 °C the t1-role junction drew 0.52 fC and the t2-role 0.15 fC at tt (0.039 % of C_S·ΔVBE), 0.090 % at ff. The 1 µm transfer T-switches near mid-rail settle the differential charge over microseconds (5 % of it was still on the pair after 8 µs at tt), and through that time the t1-role emitter sits above the input level. That slow transfer belongs to the transfer path and input level (DR23, DR25).
+     - ``signoff run`` on both extractions: ``xfer_diff_pct`` below 1e-8 % at every corner in both states. Each SKY130 junction reads −0.012 fC to −0.017 fC, the reverse saturation current of the law over 8 µs, the same on both sides, and each SG13G2 junction less than 1e-5 fC. ``study/convergence.py`` holds the figure with the others (record below).
    * - DR40
      - high
      - The tight runs of a convergence record abort where coarse ones do not. In this project's sweep on the SKY130 schematic at tt, 20 ns with reltol 1e-6 and trtol 1 stopped at 2.0 µs on the junction probe ``junc1``, 1 ns with 1e-7 stopped at 2.0 µs and 0.25 ns with 1e-7 stopped chop state 0 at 20.5 µs, both on an inner node of a dummy PNP of ``vb_branch`` (on ``vbot``'s branch current with vntol 1e-8). The SG13G2 schematic with 1 ns and reltol 1e-6 stopped at 2.0 µs on ``vo2``'s branch current. Every stop came at the end of a clock edge, where the step is cut and the tolerances of abstol 1e-14 and vntol 1e-9 could no longer be met.
@@ -202,6 +202,31 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - A converged bench with a small step everywhere does not fit CI: on the SKY130 schematic both chop states took 165 s at 0.5 ns and reltol 1e-6 (the SG13G2 schematic 704 s), and the extracted SKY130 pair took 217 s at 2 ns and 1e-6 even with KLU, for each of 30 sign-off runs. A setting that agrees with the next halving of the step still leaves about 0.01 %, because the error falls about in proportion to the step.
      - The step is small only where the error is made, by the paced breakpoints, and KLU solves the extracted pairs four times faster than the default solver with the same figures. A committed run of both chop states takes 53 s to 83 s on an extracted pair. The record compares with a quarter of every step control, not with the next halving. ``README.md`` gives the measured CI time of each group.
      - ``.ci/run`` prints the time of each group. The times of the clean-clone runs of this change are in ``README.md`` (CI).
+   * - DR42
+     - high
+     - Attempt 1 at the cancellation: the trim capacitor's top plate switched onto the t2-role sampling node by a T-switch of 0.42 µm by 0.5 µm transmission gates (SKY130). On the schematic at 125 °C it read −0.042 % held and −0.223 % at the window end at tt, and −0.062 % and −0.225 % at fs, the worst corner, with 6.4 µm. At −40 °C the held error was −0.180 % and the window-end error −0.918 %. The trim node hung 100 mV above the emitter at the end of t2 (0.78 V against 0.68 V at tt), because both devices of a switch at mid-rail are nearly off at −40 °C, so the trim capacitor went on feeding the node. Its effect on the window-end error grew from −0.31 % at 125 °C to −0.65 % at −40 °C. On SG13G2 (6.3 µm) the trim moved the held error by −0.326 %, against about −0.22 % from its capacitance alone, and the difference was not traced.
+     - The trim capacitor hangs from the sampling node and its lower plate is switched, so every switch of the trim sits at a rail (attempt 2). Its effect on the window-end error is then −0.306 %, −0.307 % and −0.308 % at 125, 27 and −40 °C (SKY130 schematic, tt). The switches need no clock booster.
+     - ``study/run_discharge.sh`` with ``-t`` on the rendered netlists of commits 5c2551e (attempt 1) and c3ddaf3 (final), schematic, tt. The waveform of the trim node was read from a copy of the run's deck.
+   * - DR43
+     - high
+     - Attempt 2: the lower plate grounded by one nfet (0.42 µm by 0.15 µm) and set to VDD by one pfet from VDD. On the SKY130 schematic at tt it read −0.040 % held and −0.190 % at the window end at 125 °C, −0.158 % and −0.366 % at 27 °C, and +0.209 % and −0.580 % at −40 °C. On SG13G2 (5.1 µm) it read −0.080 % and −0.285 % at 125 °C. A floating lower plate passes the leakage of its switches on to the sampling node almost whole, because the trim capacitor is far larger than the plate's own capacitance to ground. With both lower plates left floating (``trim=0``) the SG13G2 window-end error moved by +0.08 %.
+     - The ground switch of the lower plate is a T-switch whose middle node sits at VB when off, and the lower plate's precharge pfet hangs from the precharge T-switch's middle node (attempt 3). In the t1 role the floating plate then sits near VBE1 and both devices see little voltage through the hold.
+     - ``study/run_discharge.sh`` on the rendered netlists of the attempt, schematic, tt, with ``-p trim=0`` for the floating case.
+   * - DR44
+     - high
+     - Attempt 3, first sizing: with the lower plate's precharge pfet as wide as the precharge switch (1.0 µm by 0.5 µm), the SG13G2 schematic read +0.083 % held at tt and 125 °C, where a trim of that size should have given about −0.01 %. In the t1 role the lower plate floats through the 16 µs hold. It rose by 22 mV there while the held VBE1 rose by 0.18 mV, because the drain of the pfet leaks into it at 125 °C. With a body tied to its source it read +0.049 %, and with a 0.15 µm pfet +0.003 %.
+     - The lower plate's precharge pfet is the kit's narrowest (0.15 µm on SG13G2, 0.42 µm on SKY130), with its own entry in the sizing file, and the SG13G2 layout keeps its drain as small as the rules allow. The SKY130 pair was unchanged by the same step, because a pfet_01v8 of L = 0.5 µm leaks below 1 pA.
+     - ``study/run_discharge.sh -k sg13g2`` on copies of the rendered netlist with the pfet widened, its body moved and narrowed, schematic, tt. Final trim sizes on the extractions: SG13G2 with 5.1 µm read +0.123 % (tt), +0.210 % (ss), −0.030 % (ff), +0.088 % (sf) and +0.138 % (fs), worse chop state, which missed at ss, and 6.8 µm meets every corner (DR37).
+   * - DR45
+     - medium
+     - A cut-off level for the t2 role above VB moves the held value and not the charge that the transfer delivers, as long as both bases sit at the same level in the transfer. No PNP conducts between the window end and the transfer, so the charge on each sampling node is conserved, and the charge that the floating transfer passes on depends only on the state at the window end and on the base level in the transfer. The held value also counts the junction charge at the hold level, which the transfer does not see once the bases are equal again. If the bases stay unequal through the transfer, the PNPs conduct differently by role (DR39).
+     - Not used. The trim capacitor changes the current at the window end, so it moves the held value and the transferred charge together.
+     - ``study/transfer_charge.py`` on the SKY130 pair with ideal switches at tt and 125 °C, with 10 kΩ in series with each output so that the charge integrates: side 2's hold level 0.1 V above VB moved the held ΔVBE by −0.206 % and the charge by 0.0000 %. Switching in the trim capacitor moved them by −0.297 % and −0.298 %. The charge is C_S/2 times the held difference within 0.3 % (482.27 fC against 483.49 fC by hand), which ``tests/test_transfer_charge.py`` holds within 1 %.
+   * - DR46
+     - medium
+     - The trim capacitor's ground switch puts its channel charge on the t2 sample when it opens after the window. On the SKY130 schematic at tt the trim lowers the window-end error by 0.306 % to 0.308 % at −40, 27 and 125 °C but the held error by 0.226 %, 0.241 % and 0.262 %, a shift of about 55 µV at every temperature. That part is not proportional to absolute temperature, so a 1-point trim at 27 °C leaves about 0.02 % of ΔVBE from it at the ends of the range.
+     - The ground switch is the kit's smallest nfet. Opening it inside the window at t_r would scale both its charge and the trim's effect by t_r/t2, so a larger trim capacitor opened earlier would shrink the charge's share. That was not needed to meet the row and is not done.
+     - Schematic runs of DR42, with and without ``trim``.
 
 Convergence record of the discharge testbench
 ---------------------------------------------
@@ -349,7 +374,7 @@ The rows of the first settings, of 5 ns, 2 ns and 1 ns with 1e-6, of 20 ns with 
 
 The first try at breakpoints used a pulse without a flat top, from which ngspice lays only the first breakpoint, and read +0.1874 % on SKY130 like 20 ns alone. On the extracted SKY130 pair at tt, the first settings read +0.1857 % in 111 s, 2 ns with 1e-6 and KLU +0.2662 % in 217 s, and the committed settings +0.2694 % in 53 s with KLU and 217 s without it.
 
-On the extracted pairs with wire resistance (``study/convergence.py --corners tt,ss,ff,sf,fs`` on the netlists of ``signoff extract``, this change's runs) both settings completed at every corner. The table gives the held error of the worse chop state at both settings and the largest change of any of the four figures.
+Before the trim capacitor, on the extracted pairs with wire resistance (``study/convergence.py --corners tt,ss,ff,sf,fs`` on the netlists of ``signoff extract``), both settings completed at every corner. The table gives the held error of the worse chop state at both settings and the largest change of any of the four figures.
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +422,52 @@ On the extracted pairs with wire resistance (``study/convergence.py --corners tt
      - +0.25307
      - +0.25381
      - 0.00074
+
+With the trim capacitor and the transfer (DR37, DR39) the record covers ``xfer_diff_pct`` as well. It was run again on the extracted pairs of this change at all five corners, with the committed runs taking 49 s to 102 s and the reference runs 179 s to 260 s. Both settings completed everywhere, and the largest change of any figure was 0.00131 % on SKY130 (ff) and 0.00146 % on SG13G2 (tt). On the schematics at tt (``tests/test_convergence.py``) it was 0.00138 % and 0.00047 %. The table gives the held error of the worse chop state at both settings and the largest change of any of the six figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - SKY130 committed %
+     - SKY130 reference %
+     - SKY130 largest change %
+     - SG13G2 committed %
+     - SG13G2 reference %
+     - SG13G2 largest change %
+   * - tt
+     - −0.00384
+     - −0.00475
+     - 0.00104
+     - +0.01680
+     - +0.01711
+     - 0.00146
+   * - ss
+     - −0.00984
+     - −0.01088
+     - 0.00124
+     - +0.10314
+     - +0.10369
+     - 0.00095
+   * - ff
+     - +0.00766
+     - +0.00659
+     - 0.00131
+     - −0.13764
+     - −0.13687
+     - 0.00079
+   * - sf
+     - +0.01898
+     - +0.01776
+     - 0.00122
+     - −0.02226
+     - −0.02136
+     - 0.00130
+   * - fs
+     - −0.02375
+     - −0.02466
+     - 0.00107
+     - +0.03157
+     - +0.03280
+     - 0.00132

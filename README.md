@@ -75,35 +75,39 @@ The held value keeps the truncation error of the fast part of each discharge, so
 
 ### SKY130
 
-These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells with the converged testbench. signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %, and it is missed at every corner.
+These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells with the converged testbench. signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %, and it is met at every corner in both chop states.
 
 | corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | conduction after the window | VB drift |
 |---|---|---|---|---|---|---|
-| tt | +0.264 % | +0.271 % | +0.147 % | +0.143 % | 0.11 ns | −28.6 mV |
-| ss | +0.274 % | +0.282 % | +0.151 % | +0.147 % | 0.11 ns | −30.2 mV |
-| ff | +0.259 % | +0.265 % | +0.147 % | +0.142 % | 0.16 ns | −30.8 mV |
-| sf | +0.279 % | +0.285 % | +0.157 % | +0.153 % | 0.12 ns | −30.3 mV |
-| fs | +0.250 % | +0.256 % | +0.142 % | +0.137 % | 0.13 ns | −28.2 mV |
+| tt | −0.004 % | +0.001 % | −0.138 % | −0.142 % | 0.11 ns | −29.6 mV |
+| ss | −0.010 % | −0.004 % | −0.143 % | −0.146 % | 0.11 ns | −31.2 mV |
+| ff | +0.005 % | +0.008 % | −0.129 % | −0.135 % | 0.17 ns | −32.1 mV |
+| sf | +0.015 % | +0.019 % | −0.127 % | −0.132 % | 0.12 ns | −31.5 mV |
+| fs | −0.024 % | −0.019 % | −0.144 % | −0.149 % | 0.12 ns | −29.2 mV |
 
-The same testbench with ideal switches gives a floor of +0.218 % to +0.219 % at tt, ss, ff and sf with 8 pF a side, and +0.230 % to +0.249 % with 4 pF. About half of it is the current ratio at the window ends, 32.16 against 32 (window-end error +0.11 %). The rest is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. No size of C_S meets the row alone, so the cut-off must cancel both terms by role (design review DR2, DR37). When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 10.8 mV to 11.8 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
+Without the trim capacitor the pair read +0.250 % to +0.285 %. The same testbench with ideal switches and no trim gives a floor of +0.218 % to +0.219 % at tt, ss, ff and sf with 8 pF a side, and +0.230 % to +0.249 % with 4 pF. About half of it is the current ratio at the window ends, 32.16 against 32 (window-end error +0.11 %), which the stored charge of the PNP makes by delaying the start of each discharge. The rest is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The 6.4 µm trim capacitor (85.8 fF, 1.07 % of C_S) lowers the held error by about 0.26 % (design review DR37). The transfer then passes the held value. With ideal switches, the charge that it delivers into an ideal virtual ground moves with the held ΔVBE within 0.001 % when the trim is switched in (`study/transfer_charge.py`). When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 9.5 mV to 12.2 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
 
-Two planted faults guard the switches. While the row is missed, signoff's fault check has nothing to catch, so both stay listed in `signoff/pending` with their figures. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) reads −0.011 % (tt), −0.118 % (ss), +0.098 % (ff), +0.986 % (sf) and −1.338 % (fs), so it would fail the row at sf and fs. `tswitch_single_device` (each T-switch on a sampling node collapsed into one device) moves the row by at most 0.0009 %.
+At tt the held error is +0.52 % (state 0) and +0.54 % (state 1) at −40 °C, and −0.090 % and −0.074 % at 27 °C (`study/run_discharge.sh -t` on the same extraction). On the schematic at tt the trim lowers the window-end error by 0.306 % to 0.308 % at −40, 27 and 125 °C, a fixed part of ΔVBE that the 1-point trim at 27 °C takes out. It lowers the held error by 0.226 %, 0.241 % and 0.262 %, because the charge of its ground switch, which opens after the window, shifts the t2 sample by about 55 µV whatever the temperature. The rise at −40 °C comes from the base, which settles to VB slowly there, and is left to the clock boosters.
+
+Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) reads −0.264 % (tt), −0.381 % (ss), −0.149 % (ff), +0.729 % (sf) and −1.579 % (fs), so signoff's fault check catches it at ss, sf and fs. `tswitch_single_device` collapses each T-switch on a sampling node into one device, including the ground switch of the trim capacitor's lower plate. It moves the row by at most 0.071 % (sf), and the row is still met, so it stays listed in `signoff/pending`.
 
 ### SG13G2
 
-These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance and the converged testbench. The last column comes from the same testbench on the same extraction with the t1 window opened together with the t2 window (`study/run_discharge.sh -k sg13g2 -p t1start=1`), worse chop state. The row's limit is ±0.2 %, and it is missed at tt, ss and fs.
+These are the figures of `signoff run signoff/frontend_sg13g2.toml` on the extracted cells, with `cb_pair` extracted with its wire resistance and the converged testbench. The row's limit is ±0.2 %, and it is met at every corner in both chop states.
 
-| corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | kick on the idle side | VB drift | held error, t1 at the start of t2 |
-|---|---|---|---|---|---|---|---|
-| tt | +0.230 % | +0.225 % | +0.126 % | +0.125 % | 0.64 mV | −51.0 mV | −0.199 % |
-| ss | +0.319 % | +0.316 % | +0.282 % | +0.283 % | 0.57 mV | −9.7 mV | −0.078 % |
-| ff | +0.127 % | +0.121 % | −0.016 % | −0.019 % | 0.70 mV | −180 mV | −0.357 % |
-| sf | +0.192 % | +0.187 % | +0.104 % | +0.103 % | 0.63 mV | −7.6 mV | −0.223 % |
-| fs | +0.253 % | +0.248 % | +0.136 % | +0.135 % | 0.64 mV | −107 mV | −0.187 % |
+| corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | kick on the idle side | VB drift |
+|---|---|---|---|---|---|---|
+| tt | +0.017 % | +0.013 % | −0.109 % | −0.111 % | 0.64 mV | −53.9 mV |
+| ss | +0.103 % | +0.100 % | +0.041 % | +0.041 % | 0.56 mV | −11.4 mV |
+| ff | −0.121 % | −0.138 % | −0.239 % | −0.237 % | 0.69 mV | −201.7 mV |
+| sf | −0.018 % | −0.022 % | −0.133 % | −0.135 % | 0.63 mV | −10.9 mV |
+| fs | +0.032 % | +0.028 % | −0.096 % | −0.097 % | 0.64 mV | −111.5 mV |
 
-The centred window removes 0.40 % to 0.48 % of error that leakage common to both sides would otherwise leave. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 180 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
+Without the trim capacitor the pair read +0.121 % to +0.319 %. On SG13G2 the CB law itself leaves little, because the npn13G2's stored charge is small. Most of the error is what the centred window leaves of the leakage common to both sides, and the spread over the corners follows the leakage. The 6.8 µm trim capacitor (70.4 fF, 0.88 % of C_S) lowers the held error by 0.21 % to 0.26 % and centres the corners in the limit. Its lower plate's precharge pfet is the kit's narrowest, because in the t1 role the plate floats through the hold and passes the pfet's drain leakage on to the sampling node (design review DR44). At tt the held error is −0.246 % (state 0) and −0.254 % (state 1) at −40 °C, and −0.234 % and −0.237 % at 27 °C (`study/run_discharge.sh -k sg13g2 -t` on the same extraction). The rise of about 0.25 % of ΔVBE from 27 °C to 125 °C is the leakage residue, which grows with temperature, and a 1-point trim at 27 °C does not take it out.
 
-The base switch at the kit's least width (`base_switch_min_width`) reads +0.185 % (tt), +0.847 % (ss), +0.093 % (ff), +0.184 % (sf) and +0.190 % (fs), so it would fail the row at ss. The collapsed T-switches (`tswitch_single_device`) move the row by at most 0.023 %, because they leak about 1 nA into both sampling nodes and the centred window cancels it. Both faults stay listed in `signoff/pending`, as on SKY130.
+The centred window removed 0.40 % to 0.48 % of error on the pair before the trim capacitor, against the t1 window opened at the start of t2. Most of that leakage is the npn13G2's own collector-to-substrate current. The leakage testbench puts that current at 88.8 pA a device at 125 °C (`leak_bjt_pa`, tt), against 88.5 pA from the model card (`study/leak_bjt_hand.py`). VB falls by up to 202 mV over a sample at ff, because every nfet that ties a T-switch's middle node to VB leaks from it. On SG13G2 VB only has to keep those nodes near mid-rail, which it does. The kick on the idle side stays under the 1 mV that the plan allows.
+
+Both planted faults are caught. The base switch at the kit's least width (`base_switch_min_width`) reads −0.043 % (tt), +0.585 % (ss), −0.161 % (ff), −0.035 % (sf) and −0.054 % (fs), so it fails the row at ss. With each T-switch on a sampling node collapsed into one device (`tswitch_single_device`), the row reads −1.610 % (tt), +0.111 % (ss), −7.446 % (ff), −0.348 % (sf) and −3.579 % (fs) in the worse chop state. The same fault without the trim capacitor moved the row by at most 0.023 %, so most of the change comes from the single ground switch on the trim capacitor's lower plate, which floats through the hold in the t1 role. That part was not run on its own.
 
 ## Equation models
 
