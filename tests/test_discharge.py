@@ -176,3 +176,33 @@ def test_shorting_keeps_one_device_per_switch(study_module):
     assert [l.split()[0] for l in lines[1:-1]] == ["BMBOT1", "XMBG1", "BMBV1"]
     assert lines[1].startswith("BMBOT1 bot1 vss I=v(bot1,vss)/(1+exp(-(v(bot_gnd)-0.6)/0.02))")
     assert "(v(vdd)-v(base_vdd1_b))" in lines[3]
+
+
+@pytest.mark.parametrize("arguments, message", [(["-t", "warm", "a", "b"], "-t needs a temperature"),
+                                                (["-m", "no_such_file", "a", "b"], "-m needs a file")])
+def test_bad_temperature_or_measures_fail(root, arguments, message):
+    result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), *arguments],
+                            capture_output=True, text=True, cwd=root)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_transfer_charge_is_the_reverse_current_with_bases_at_vdd(root, tmp_path):
+    # With both bases at VDD through the transfer, each junction draws only the
+    # law's reverse current, I1*exp(-VBE1/(m*VT)), for the 8 us of the
+    # transfer. By hand I1 is about m*VT*C_S/t1 and VBE1 is the held value less
+    # the base step, so the printed charge must agree within 10 %.
+    render_all(load_sizing(root / "sizing" / "sky130.toml"), "test", tmp_path / "net", ideal_switches=True)
+    result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), "-t", "27", str(tmp_path / "net"),
+                             str(tmp_path / "run")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert ".temp 27" in (tmp_path / "run" / "discharge.sp").read_text()
+    values = figures(result.stdout)
+    vt = 1.380649e-23 * (27 + 273.15) / 1.602176634e-19
+    mvt = values["m"] * vt
+    cs = 8 * 2e-15 * (22.2 + 0.15) ** 2
+    vbe1 = 1e-3 * (values["vbe1_mv"] - values["step1_mv"])
+    hand = -1e15 * mvt * cs / 1e-6 * math.exp(-vbe1 / mvt) * 8e-6
+    print(f"xfer_q1_fc {values['xfer_q1_fc']:.4g} fC, by hand {hand:.4g} fC")
+    assert values["xfer_q1_fc"] == pytest.approx(hand, rel=0.1)
+    assert values["xfer_q2_fc"] == pytest.approx(values["xfer_q1_fc"], rel=1e-6)
