@@ -311,7 +311,17 @@ def vbic_depletion(voltage, potential, grading, coefficient):
 
 # Devices at the bench temperature
 
-class GummelPoon:
+class Device:
+    """What both BJT laws share."""
+
+    def node_voltage(self, junction):
+        """Voltage of the sampling node over the junction and the drops in RE and RB."""
+        emitter, base, _, qb = self.currents(junction)
+        emitter_resistance, base_resistance = self.resistances(base, qb)
+        return junction + emitter_resistance * emitter + base_resistance * base
+
+
+class GummelPoon(Device):
     """One SKY130 PNP with base and collector joined, as ngspice's BJT model computes it."""
 
     kind = "Gummel-Poon (ngspice level 1)"
@@ -402,12 +412,6 @@ class GummelPoon:
             base_resistance = self.base_minimum + (self.base_resistance - self.base_minimum) / qb
         return self.emitter_resistance, base_resistance
 
-    def node_voltage(self, junction):
-        """Emitter voltage with the base and collector at ground."""
-        emitter, base, _, qb = self.currents(junction)
-        emitter_resistance, base_resistance = self.resistances(base, qb)
-        return junction + emitter_resistance * emitter + base_resistance * base
-
     def stored_charge(self, junction):
         junction = np.asarray(junction, dtype=float)
         _, _, forward, qb = self.currents(junction)
@@ -445,7 +449,7 @@ class GummelPoon:
         }
 
 
-class Vbic:
+class Vbic(Device):
     """One npn13G2 with base and collector joined, as ngspice's VBIC code computes it."""
 
     kind = "VBIC (ngspice level 9)"
@@ -553,12 +557,6 @@ class Vbic:
     def resistances(self, base, qb):
         return self.emitter_resistance, self.base_outer + self.base_inner / qb
 
-    def node_voltage(self, junction):
-        """Collector and base voltage with the emitter at ground."""
-        emitter, base, _, qb = self.currents(junction)
-        emitter_resistance, base_resistance = self.resistances(base, qb)
-        return junction + emitter_resistance * emitter + base_resistance * base
-
     def stored_charge(self, junction):
         junction = np.asarray(junction, dtype=float)
         _, _, forward, qb = self.currents(junction)
@@ -620,28 +618,27 @@ def dc_point(device, count, junction):
     return volts, count * current
 
 
-def dc_current(device, count, volts):
-    """Current of count devices at a node voltage."""
-    low, high = -0.2, volts + 0.1
+def junction_for(device, count, target, index, high):
+    """The junction voltage whose DC point gives target in its entry index
+    (0 the node voltage, 1 the current), by bisection."""
+    low = -0.2
     for _ in range(100):
         middle = 0.5 * (low + high)
-        if dc_point(device, count, middle)[0] < volts:
+        if dc_point(device, count, middle)[index] < target:
             low = middle
         else:
             high = middle
-    return dc_point(device, count, 0.5 * (low + high))[1]
+    return 0.5 * (low + high)
+
+
+def dc_current(device, count, volts):
+    """Current of count devices at a node voltage."""
+    return dc_point(device, count, junction_for(device, count, volts, 0, volts + 0.1))[1]
 
 
 def dc_voltage(device, count, amperes):
     """Node voltage of count devices carrying a current."""
-    low, high = -0.2, 1.5
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if dc_point(device, count, middle)[1] < amperes:
-            low = middle
-        else:
-            high = middle
-    return dc_point(device, count, 0.5 * (low + high))[0]
+    return dc_point(device, count, junction_for(device, count, amperes, 1, 1.5))[0]
 
 
 # The CB law with the device's own charge

@@ -128,8 +128,10 @@ def test_bench_that_stops_early_prints_no_figure(root, tmp_path):
     assert "dvbe_error_pct" not in values and "worse_chop" not in values
 
 
-@pytest.mark.parametrize("arguments, message", [(["-k"], "-k needs a kit"), (["-k", "nokit", "a", "b"], "unknown kit 'nokit'")])
-def test_bad_kit_fails(root, arguments, message):
+@pytest.mark.parametrize("arguments, message", [(["-k"], "-k needs a kit"), (["-k", "nokit", "a", "b"], "unknown kit 'nokit'"),
+                                                (["-t", "warm", "a", "b"], "-t needs a temperature"),
+                                                (["-m", "no_such_file", "a", "b"], "-m needs a file")])
+def test_bad_option_fails(root, arguments, message):
     result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), *arguments],
                             capture_output=True, text=True, cwd=root)
     assert result.returncode == 2
@@ -176,15 +178,6 @@ def test_shorting_keeps_one_device_per_switch(study_module):
     assert [l.split()[0] for l in lines[1:-1]] == ["BMBOT1", "XMBG1", "BMBV1"]
     assert lines[1].startswith("BMBOT1 bot1 vss I=v(bot1,vss)/(1+exp(-(v(bot_gnd)-0.6)/0.02))")
     assert "(v(vdd)-v(base_vdd1_b))" in lines[3]
-
-
-@pytest.mark.parametrize("arguments, message", [(["-t", "warm", "a", "b"], "-t needs a temperature"),
-                                                (["-m", "no_such_file", "a", "b"], "-m needs a file")])
-def test_bad_temperature_or_measures_fail(root, arguments, message):
-    result = subprocess.run(["bash", str(root / "study" / "run_discharge.sh"), *arguments],
-                            capture_output=True, text=True, cwd=root)
-    assert result.returncode == 2
-    assert message in result.stderr
 
 
 def test_transfer_charge_is_the_reverse_current_with_bases_at_vdd(root, tmp_path):

@@ -139,22 +139,15 @@ def test_trim_capacitors_follow_the_sizing_and_mirror(side_um, tmp_path):
     assert left[0] == pytest.approx(-right[2]) and left[1] == pytest.approx(right[1])
 
 
-def test_too_small_trim_capacitor_fails_clearly(tmp_path):
+@pytest.mark.parametrize("side_um, message", [(1.5, "too small for its TopMetal1 feed"),
+                                              (20.0, "the trim capacitor (20 x 20 um)")])
+def test_trim_capacitor_out_of_range_fails_clearly(tmp_path, side_um, message):
     sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
-    sizing["trim_capacitor"] = {"unit_w_um": 1.5, "unit_l_um": 1.5}
+    sizing["trim_capacitor"] = {"unit_w_um": side_um, "unit_l_um": side_um}
     (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
     result = generate("cb_pair", tmp_path)
     assert result.returncode != 0
-    assert "too small for its TopMetal1 feed" in result.stderr
-
-
-def test_too_large_trim_capacitor_fails_clearly(tmp_path):
-    sizing = load_sizing(ROOT / "sizing" / "sg13g2.toml")
-    sizing["trim_capacitor"] = {"unit_w_um": 20.0, "unit_l_um": 20.0}
-    (tmp_path / "sizing.json").write_text(sizing_json(sizing, "sizing/sg13g2.toml"))
-    result = generate("cb_pair", tmp_path)
-    assert result.returncode != 0
-    assert "the trim capacitor (20 x 20 um)" in result.stderr
+    assert message in result.stderr
     assert not (tmp_path / "cb_pair.gds").exists()
 
 
