@@ -180,8 +180,8 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
    * - DR37
      - high
      - SKY130 with ideal MOS switches at 125 °C, converged: the floor is +0.239 % with 4 pF a side and +0.219 % with 8 pF (tt). The current ratio at the window ends grows with current density (32.09 and 32.16, window-end error +0.050 % and +0.114 %), and the base step to VB lifts the t1 side more (``step1_mv`` − ``step2_mv`` 0.251 mV and 0.143 mV), which falls as C_S grows. No size of C_S meets the row.
-     - A trim capacitor hangs from each sampling node. Its lower plate is grounded through a T-switch while the side has the t2 role, from after the precharge until 100 ns after the window ends, so the t2 current comes out larger by C_T/C_S and the current ratio falls below 32 by as much as the two terms add. In the t1 role the lower plate is set to VDD in the precharge and floats, so it follows the node with no charge. The roles swap with the chop state in the clock logic (DR14). The trim capacitor is 6.4 µm square on SKY130 (85.8 fF, 1.07 % of C_S) and 6.8 µm on SG13G2 (70.4 fF, 0.88 %), set from the extracted pairs. It was the third of three recorded attempts (DR42 to DR44). A cut-off level above VB for the t2 role was not taken, because it moves the held value and not the charge that the transfer delivers (DR45).
-     - The hand calculation (``study/cb_floor_hand.py``) takes each term from the BJT's model card: the current ratio from the CB law with the junction capacitance, the stored charge τ_F·I (a start delay of 5.5 ns on the t1 side against 7.7 ns on the t2 side on SKY130, through the base resistance) and m's change with current, and each base step from charge conservation on the sampling node. At tt and 125 °C with ideal switches and no trim it agrees with the testbench within 4.2 % on every term at 4, 8 and 16 pF on both kits (SKY130 8 pF: ratio 32.156 by hand against 32.158, window-end error +0.112 % against +0.114 %, ``step1_mv`` − ``step2_mv`` 0.141 mV against 0.143 mV). The ratio term is mostly the stored charge's start delay (×1.0053), with m (×0.998) and the junction capacitance (×1.0004) small. On SG13G2 it is the collector-substrate leakage (×1.0046) and the start delay (×1.0008). ``signoff run`` on the extracted pairs, held error in chop states 0 and 1: SKY130 −0.004 % and +0.001 % (tt), −0.010 % and −0.004 % (ss), +0.005 % and +0.008 % (ff), +0.015 % and +0.019 % (sf), −0.024 % and −0.019 % (fs); SG13G2 +0.017 % and +0.013 %, +0.103 % and +0.100 %, −0.121 % and −0.138 %, −0.018 % and −0.022 %, +0.032 % and +0.028 %. At tt on the same extractions (``study/run_discharge.sh -t``) SKY130 reads +0.521 % and +0.545 % at −40 °C and −0.090 % and −0.074 % at 27 °C. SG13G2 reads −0.246 % and −0.254 % at −40 °C and −0.234 % and −0.237 % at 27 °C. The trim moves the error by a fixed part of ΔVBE, which the 1-point trim at 27 °C takes out. What it leaves are the residuals of the pair without it: on SKY130 the base's slow settling to VB at −40 °C, which the clock boosters take up, and on SG13G2 the rise of the leakage residue towards 125 °C, about 0.25 % of ΔVBE from 27 °C to 125 °C. Both reach the inaccuracy rows, whose testbench is not built yet.
+     - A trim capacitor hangs from each sampling node. Its lower plate is grounded through a T-switch while the side has the t2 role, from after the precharge until 100 ns after the window ends, so the t2 current comes out larger by C_T/C_S, which lowers the current ratio and the held ΔVBE by as much as the two terms add. In the t1 role the lower plate is set to VDD in the precharge and floats, so it follows the node with no charge. The roles swap with the chop state in the clock logic (DR14). The trim capacitor is 6.4 µm square on SKY130 (85.8 fF, 1.07 % of C_S) and 6.8 µm on SG13G2 (70.4 fF, 0.88 %), set from the extracted pairs. It was the third of three recorded attempts (DR42 to DR44). A cut-off level above VB for the t2 role was not taken, because it moves the held value and not the charge that the transfer delivers (DR45).
+     - The hand calculation (``study/cb_floor_hand.py``) takes each term from the BJT's model card: the current ratio from the CB law with the junction capacitance, the stored charge τ_F·I (a start delay of 5.5 ns on the t1 side against 7.7 ns on the t2 side on SKY130, through the base resistance) and m's change with current, and each base step from charge conservation on the sampling node. At tt and 125 °C with ideal switches and no trim it agrees with the testbench within 4.2 % on every term at 4, 8 and 16 pF on both kits (SKY130 8 pF: ratio 32.156 by hand against 32.158, window-end error +0.112 % against +0.114 %, ``step1_mv`` − ``step2_mv`` 0.141 mV against 0.143 mV). The ratio term is mostly the stored charge's start delay (×1.0053), with m (×0.998) and the junction capacitance (×1.0004) small. On SG13G2 it is the collector-substrate leakage (×1.0046) and the start delay (×1.0008). ``signoff run`` on the extracted pairs, held error in chop states 0 and 1: SKY130 −0.004 % and +0.001 % (tt), −0.010 % and −0.004 % (ss), +0.005 % and +0.008 % (ff), +0.015 % and +0.019 % (sf), −0.024 % and −0.019 % (fs); SG13G2 +0.017 % and +0.013 %, +0.103 % and +0.100 %, −0.121 % and −0.138 %, −0.018 % and −0.022 %, +0.032 % and +0.028 %. At tt on the same extractions (``study/run_discharge.sh -t``) SKY130 reads +0.521 % and +0.545 % at −40 °C and −0.090 % and −0.074 % at 27 °C. SG13G2 reads −0.246 % and −0.254 % at −40 °C and −0.234 % and −0.237 % at 27 °C. The trim moves the error by a fixed part of ΔVBE, which the 1-point trim at 27 °C takes out, apart from the charge of its ground switch (DR46). What it leaves are the residuals of the pair without it: on SKY130 the base's slow settling to VB at −40 °C, which the clock boosters take up, and on SG13G2 the rise of the leakage residue towards 125 °C, about 0.25 % of ΔVBE from 27 °C to 125 °C. Both reach the inaccuracy rows, whose testbench is not built yet.
    * - DR38
      - medium
      - The discharge testbench printed every figure as 0 when its transient aborted, and its worse-state pick then took the 0 of the aborted chop state as the smaller error. signoff refuses such a run on ngspice's error lines, but another reader of the output would not.
@@ -211,22 +211,22 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - high
      - Attempt 2: the lower plate grounded by one nfet (0.42 µm by 0.15 µm) and set to VDD by one pfet from VDD. On the SKY130 schematic at tt it read −0.040 % held and −0.190 % at the window end at 125 °C, −0.158 % and −0.366 % at 27 °C, and +0.209 % and −0.580 % at −40 °C. On SG13G2 (5.1 µm) it read −0.080 % and −0.285 % at 125 °C. A floating lower plate passes the leakage of its switches on to the sampling node almost whole, because the trim capacitor is far larger than the plate's own capacitance to ground. With both lower plates left floating (``trim=0``) the SG13G2 window-end error moved by +0.08 %.
      - The ground switch of the lower plate is a T-switch whose middle node sits at VB when off, and the lower plate's precharge pfet hangs from the precharge T-switch's middle node (attempt 3). In the t1 role the floating plate then sits near VBE1 and both devices see little voltage through the hold.
-     - ``study/run_discharge.sh`` on the rendered netlists of the attempt, schematic, tt, with ``-p trim=0`` for the floating case.
+     - ``study/run_discharge.sh`` on netlists rendered from a version of the template with those two devices, which was not committed, schematic, tt, with ``-p trim=0`` for the floating case.
    * - DR44
      - high
      - Attempt 3, first sizing: with the lower plate's precharge pfet as wide as the precharge switch (1.0 µm by 0.5 µm), the SG13G2 schematic read +0.083 % held at tt and 125 °C, where a trim of that size should have given about −0.01 %. In the t1 role the lower plate floats through the 16 µs hold. It rose by 22 mV there while the held VBE1 rose by 0.18 mV, because the drain of the pfet leaks into it at 125 °C. With a body tied to its source it read +0.049 %, and with a 0.15 µm pfet +0.003 %.
      - The lower plate's precharge pfet is the kit's narrowest (0.15 µm on SG13G2, 0.42 µm on SKY130), with its own entry in the sizing file, and the SG13G2 layout keeps its drain as small as the rules allow. The SKY130 pair was unchanged by the same step, because a pfet_01v8 of L = 0.5 µm leaks below 1 pA.
-     - ``study/run_discharge.sh -k sg13g2`` on copies of the rendered netlist with the pfet widened, its body moved and narrowed, schematic, tt. Final trim sizes on the extractions: SG13G2 with 5.1 µm read +0.123 % (tt), +0.210 % (ss), −0.030 % (ff), +0.088 % (sf) and +0.138 % (fs), worse chop state, which missed at ss, and 6.8 µm meets every corner (DR37).
+     - ``study/run_discharge.sh -k sg13g2``, schematic, tt, on the netlist rendered with the precharge switch's size for the pfet, which was not committed, and on copies of it with the pfet's body moved to its source and with the pfet narrowed. Final trim sizes on the extractions: SG13G2 with 5.1 µm read +0.123 % (tt), +0.210 % (ss), −0.030 % (ff), +0.088 % (sf) and +0.138 % (fs), worse chop state, which missed at ss, and 6.8 µm meets every corner (DR37).
    * - DR45
      - medium
-     - A cut-off level for the t2 role above VB moves the held value and not the charge that the transfer delivers, as long as both bases sit at the same level in the transfer. No PNP conducts between the window end and the transfer, so the charge on each sampling node is conserved, and the charge that the floating transfer passes on depends only on the state at the window end and on the base level in the transfer. The held value also counts the junction charge at the hold level, which the transfer does not see once the bases are equal again. If the bases stay unequal through the transfer, the PNPs conduct differently by role (DR39).
+     - A cut-off level for the t2 role above VB moves the held value and not the charge that the transfer delivers, as long as both bases sit at the same level in the transfer. No PNP conducts between the window end and the transfer, so the charge on each sampling node is conserved, and the charge that the floating transfer passes on depends only on the state at the window end and on the base level in the transfer. Raising one base's hold level pushes charge through its junction onto the sampling node and raises the held value, and the same charge flows back when the bases are made equal for the transfer. If the bases stay unequal through the transfer, the PNPs conduct differently by role (DR39).
      - Not used. The trim capacitor changes the current at the window end, so it moves the held value and the transferred charge together.
      - ``study/transfer_charge.py`` on the SKY130 pair with ideal switches at tt and 125 °C, with 10 kΩ in series with each output so that the charge integrates: side 2's hold level 0.1 V above VB moved the held ΔVBE by −0.206 % and the charge by 0.0000 %. Switching in the trim capacitor moved them by −0.297 % and −0.298 %. The charge is C_S/2 times the held difference within 0.3 % (482.27 fC against 483.49 fC by hand), which ``tests/test_transfer_charge.py`` holds within 1 %.
    * - DR46
      - medium
      - The trim capacitor's ground switch puts its channel charge on the t2 sample when it opens after the window. On the SKY130 schematic at tt the trim lowers the window-end error by 0.306 % to 0.308 % at −40, 27 and 125 °C but the held error by 0.226 %, 0.241 % and 0.262 %, a shift of about 55 µV at every temperature. That part is not proportional to absolute temperature, so a 1-point trim at 27 °C leaves about 0.02 % of ΔVBE from it at the ends of the range.
      - The ground switch is the kit's smallest nfet. Opening it inside the window at t_r would scale both its charge and the trim's effect by t_r/t2, so a larger trim capacitor opened earlier would shrink the charge's share. That was not needed to meet the row and is not done.
-     - Schematic runs of DR42, with and without ``trim``.
+     - ``study/run_discharge.sh -t`` on the schematic at tt, with the trim in and with ``-p trim=0``, on the netlists of c3ddaf3.
 
 Convergence record of the discharge testbench
 ---------------------------------------------

@@ -69,7 +69,7 @@ The trim capacitor follows the role, not the side. Its lower plate is set to VDD
 
 ## Testbenches
 
-The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same BJTs at I1 and I1/32. It runs both chop states and reports the worse. It is one deck for both kits: each kit's adapter in `benches/kits/` brings out the sampling nodes and the ends of each junction and gives the reference devices. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
+The discharge testbench (`benches/discharge.sp`, described in `benches/README.md`) measures the dvbe_error row: ΔVBE held on the pair just before its transfer at 125 °C, against m·VT·ln 32 from DC points of the same BJTs at I1 and I1/32. It runs both chop states and reports the worse. After the read it transfers the pair for 8 µs into an ideal virtual ground and reports the charge that each junction draws there (design review DR39). It is one deck for both kits: each kit's adapter in `benches/kits/` brings out the sampling nodes and the ends of each junction and gives the reference devices. The VB branch is discharged for t1 before the pair's windows open, and the clock generator must keep that order.
 
 The held value keeps the truncation error of the fast part of each discharge, so the testbench's time step is set by a convergence record (design review DR36). It takes steps of at most 20 ns, lays breakpoints every 4 ns through the t1 window and the first microsecond of t2, and runs with reltol 1e-6. Its figures move by at most 0.0013 % against a quarter of every step and a tenth of reltol, on the schematics at tt and on the extracted pairs at all five corners. The first settings (a 20 ns step everywhere and reltol 1e-5) read the row 0.08 % to 0.17 % low, and both kits' earlier passes came from that. A chop state whose transient, operating points or measures fail prints no figures, and the worse-state figures need both states.
 
