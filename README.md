@@ -136,29 +136,29 @@ The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of sid
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, rebuilds the netlists and layouts of each kit, runs `signoff run` on each kit and prints the time of each group and of the whole run. It must end within 60 minutes on a machine with two cores. These are the times of two clean-clone runs of this change made side by side with an empty HOME, one pinned to two cores (`taskset -c 0,1`) and one to six:
+`.ci/run` installs what it uses, runs `make test`, rebuilds the netlists and layouts of each kit, runs `signoff run` on each kit and prints the time of each group and of the whole run. It must end within 60 minutes on a machine with two cores. These are the times of two clean-clone runs of this change made side by side with an empty HOME, one pinned to two cores (`taskset -c 0,1`) and one to six. The signoff groups are the times that signoff prints for each check, with DRC, LVS and extraction added up.
 
 | group | SKY130, 2 cores | SKY130, 6 cores | SG13G2, 2 cores | SG13G2, 6 cores |
 |---|---|---|---|---|
-| build (netlists and layouts) | 3 s | 3 s | 4 s | 4 s |
-| DRC, LVS and extraction in signoff | 37 s | 31 s | 139 s | 96 s |
-| discharge testbench, five corners | 183 s | 72 s | 260 s | 143 s |
-| faults (two, each rebuilt, extracted and run at five corners) | 304 s | 115 s | 349 s | 200 s |
-| signoff, whole | 487 s | 188 s | 610 s | 345 s |
+| build (netlists and layouts) | 2 s | 3 s | 3 s | 3 s |
+| DRC, LVS and extraction in signoff | 42 s | 35 s | 123 s | 105 s |
+| discharge testbench, five corners | 242 s | 115 s | 235 s | 146 s |
+| faults (two, each rebuilt, extracted and run at five corners) | 247 s | 130 s | 364 s | 221 s |
+| signoff, whole | 490 s | 246 s | 600 s | 367 s |
 
-The tests of both kits took 359 s on two cores and 315 s on six, because the convergence records run the tight settings one after the other. Installing took 19 s. The whole run took 1482 s (24.7 min) on two cores and 874 s on six. One run of the discharge testbench, both chop states on one core, takes 48 s to 119 s on an extracted pair at the committed settings and 168 s to 287 s at the reference settings (`study/convergence.py`).
+The tests of both kits took 437 s on two cores and 397 s on six, because the convergence records run the tight settings one after the other. Installing took 18 s. The whole run took 1550 s (25.8 min) on two cores and 1033 s on six. One run of the discharge testbench, both chop states on one core, takes 49 s to 102 s on an extracted pair at the committed settings and 179 s to 260 s at the reference settings (`study/convergence.py`).
 
 The plan's budget was set before the testbench was converged (design review DR41). Re-sized from these times, the budget per kit on two cores is:
 
 | group | measured per kit | budget per kit |
 |---|---|---|
-| build, DRC, LVS and extraction | 0.7 min (SKY130), 2.4 min (SG13G2) | 3 min |
-| deterministic testbenches at five corners | 3.1 min and 4.3 min for the discharge testbench | 6 min |
+| build, DRC, LVS and extraction | 0.7 min (SKY130), 2.1 min (SG13G2) | 3 min |
+| deterministic testbenches at five corners | 4.0 min and 3.9 min for the discharge testbench | 6 min |
 | inaccuracy, 20 samples at three corners | not built yet | 5 min |
-| faults | 5.1 min and 5.8 min for two | 9 min for three |
-| tests | 6.0 min for both kits | 7 min for both kits |
+| faults | 4.1 min and 6.1 min for two | 9 min for three |
+| tests | 7.3 min for both kits | 8 min for both kits |
 
-That is 53 minutes on two cores with both kits, which leaves 7 minutes in hand.
+The tests grew past the 7 minutes they had been given, with the layout tests that draw the smallest and largest trim capacitors and the transfer checks, so they now have 8. That is 54 minutes on two cores with both kits, which leaves 6 minutes in hand.
 
 ## Documents
 
