@@ -193,3 +193,23 @@ def test_pair_rows_are_common_centroid(units):
 
 def test_kit_file_has_supply():
     assert load_kit("sky130")["vdd"] == 1.2
+
+
+@pytest.mark.parametrize("side, fits", [(1.0, True), (0.99, False), (30.0, True), (30.01, False)])
+def test_trim_capacitor_side_limits(write_sizing, side, fits):
+    path = write_sizing("[trim_capacitor]\nw_um = 6.4", f"[trim_capacitor]\nw_um = {side}")
+    if fits:
+        assert load_sizing(path)["trim_capacitor"]["unit_w_um"] == side
+    else:
+        with pytest.raises(SizingError, match="trim_capacitor: w_um"):
+            load_sizing(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[trim_capacitor]\nw_um = 6.4\nl_um = 6.4\n", "", "missing table \\[trim_capacitor\\]"),
+    ("[trim_capacitor]\nw_um = 6.4", "[trim_capacitor]\nw_um = 6.4\nunits = 2", "trim_capacitor: unknown keys"),
+    ("[trim_capacitor]\nw_um = 6.4\nl_um = 6.4", "[trim_capacitor]\nw_um = 6.4\nl_um = \"6.4\"", "must be a number"),
+])
+def test_trim_capacitor_missing_or_garbled_fails(write_sizing, old, new, message):
+    with pytest.raises(SizingError, match=message):
+        load_sizing(write_sizing(old, new))

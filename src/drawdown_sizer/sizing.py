@@ -137,7 +137,7 @@ def _check(data):
     sizing["capacitor"]["units"] = units
     sizing["capacitor"]["rows"] = pair_capacitor_rows(units)
 
-    # One trim capacitor a side, switched onto the side that has the t2 role
+    # One trim capacitor a side, whose lower plate is grounded in the t2 role
     trim = data.get("trim_capacitor")
     if not isinstance(trim, dict):
         raise SizingError("missing table [trim_capacitor]")
