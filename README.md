@@ -130,7 +130,7 @@ The decay law with m and IS alone, as the reference design's equation (1) writes
 
 ## Layout
 
-The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed.
+The generators are run by `drawdown-sizer layout --kit KIT`. On SKY130 it writes the sizing as Tcl (`build/layout/sky130/sizing.tcl`) and calls Magic once per cell. On SG13G2 it writes the sizing as JSON (`build/layout/sg13g2/sizing.json`) and runs `layout/sg13g2/CELL.py` in `$PYTHON_EXE`, which draws with `klayout.db` and the kit's SG13_dev PCells. Devices come from the PDKs' device generators and no kit cell is copied. The GDS files stay in `build/` and are never committed. Each side's trim capacitor is drawn beside its own switch block, under it on SKY130 and right of the collector spine on SG13G2, and the two sides mirror each other. Its top plate joins the sampling node by a short straight wire, because that wire adds to the node's capacitance, and the two floating lower plates are kept apart.
 
 The SG13G2 `cb_pair` generator is written for one NPN a side, side 1 left of side 2 in the middle of the array, and capacitor rows with side 1 at both ends. It refuses other patterns. In each side's switch block the collector takes the lowest track of every row with a ground track beside it, and a ground lane runs between the collector and base lanes up to the NPNs. The base step at the end of each window then reaches the sampling node through less than 1 fF (design review DR33). Side 1's outer capacitor units are reached round the top of the array, and a plate on side 2's collector (`TRIM_HEIGHT` in `layout/sg13g2/cb_pair.py`) evens the two collectors' capacitance. It was set from extractions of this layout and must be set again when the routing or the unit size changes. The kit's PCell code writes each preprocessed module under a fixed name in the temporary folder, so two generators that run at once (signoff's fault builds do) broke each other. Each generator therefore gives the kit's code a temporary folder of its own.
 
