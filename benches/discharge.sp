@@ -14,8 +14,8 @@
 * Transfer after the read: txlen long into the input level vin, with the
 * bottom plates joined and floating. The first integrator is not built yet,
 * so each output is held by an ideal source at vin, an ideal virtual ground.
-* 0.55 V is the input level of the design review's transfer run (DR39); the
-* integrator's own level is not chosen yet. Bitstream state 0 transfers
+* 0.55 V is the input level of the design review's transfer run (DR39),
+* because the integrator's own level is not chosen yet. Bitstream state 0 transfers
 * dVBE. In bitstream state 1 the t1 side is grounded (the plan's -VBE2
 * configuration), here by an ideal 0 V source on its output. Chop state 0
 * runs bitstream state 0 and chop state 1 runs bitstream state 1.
@@ -92,9 +92,9 @@ Vtr2b trim2_b 0 PWL(0 {vd} {trimon} {vd} {trimon+edge} {vd*(1-tr2)} {troff} {vd*
 Vvd vb_dis 0 PWL(0 0 {vbon} 0 {vbon+edge} {vd} {vbon+t1len} {vd} {vbon+t1len+edge} 0)
 Vvdb vb_dis_b 0 PWL(0 {vd} {vbon} {vd} {vbon+edge} 0 {vbon+t1len} 0 {vbon+t1len+edge} {vd})
 
-* Release the bottom plates after the read, then transfer into the ideal
-* virtual ground; in chop state 1 (bitstream state 1) the t1 side, side 2,
-* is grounded
+* Release the bottom plates after the read and transfer into the ideal
+* virtual ground. In chop state 1 (bitstream state 1) the t1 side, side 2,
+* is grounded.
 Vbot bot_gnd 0 PWL(0 {vd} {botoff} {vd} {botoff+edge} 0)
 Vx xfer 0 PWL(0 0 {txon} 0 {txon+edge} {vd})
 Vxb xfer_b 0 PWL(0 {vd} {txon} {vd} {txon+edge} 0)
