@@ -84,8 +84,9 @@ if [ "$kit" = sg13g2 ]; then
 fi
 
 # Extra control lines go after each transient, so the bench must still have that line
-if [ -n "$measures" ] && ! grep -qxF '  set tranplot = $curplot' "$root/benches/discharge.sp"; then
-    echo "the bench has no '  set tranplot = \$curplot' line to put $measures after" >&2
+anchor='  set tranplot = $curplot'
+if [ -n "$measures" ] && ! grep -qxF "$anchor" "$root/benches/discharge.sp"; then
+    echo "the bench has no '$anchor' line to put $measures after" >&2
     exit 1
 fi
 
@@ -102,7 +103,7 @@ fi
             for override in "${overrides[@]}"; do echo ".param $override"; done
         fi
         printf '%s\n' "$line"
-        if [ -n "$measures" ] && [ "$line" = "  set tranplot = \$curplot" ]; then
+        if [ -n "$measures" ] && [ "$line" = "$anchor" ]; then
             cat "$measures"
         fi
     done

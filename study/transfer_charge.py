@@ -81,14 +81,14 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, choices=(0, 1), default=0)
     parser.add_argument("--out", default="build/study/transfer_charge")
     arguments = parser.parse_args(argv)
+    netlists = Path(arguments.netlists).resolve()
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
         print("running the pair with equal hold levels")
-        equal = run(Path(arguments.netlists).resolve(), Path(tempfile.mkdtemp(dir=out)), 0.0, arguments.trim)
+        equal = run(netlists, Path(tempfile.mkdtemp(dir=out)), 0.0, arguments.trim)
         print(f"running the pair with side 2's hold level {arguments.offset} V above vb")
-        raised = run(Path(arguments.netlists).resolve(), Path(tempfile.mkdtemp(dir=out)), arguments.offset,
-                     arguments.trim)
+        raised = run(netlists, Path(tempfile.mkdtemp(dir=out)), arguments.offset, arguments.trim)
     except StudyError as error:
         print(f"transfer charge study failed: {error}", file=sys.stderr)
         return 1

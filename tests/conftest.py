@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def root():
     return ROOT
 
@@ -32,7 +32,7 @@ def write_sizing(tmp_path, sizing_text):
     return write
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def study_module():
     """Load a script of study/ as a module."""
     def load(name):

@@ -20,6 +20,14 @@ def ideal(root, tmp_path):
     return tmp_path / "ideal"
 
 
+@pytest.fixture(scope="module")
+def equal_run(study_module, root, tmp_path_factory):
+    """The ideal-switch pair with equal hold levels, run once for the tests that compare with it."""
+    folder = tmp_path_factory.mktemp("transfer")
+    render_all(load_sizing(root / "sizing" / "sky130.toml"), "test", folder / "ideal", ideal_switches=True)
+    return study_module("transfer_charge").run(folder / "ideal", folder / "equal", 0.0, 0)[0], folder / "ideal"
+
+
 def test_hold_level_needs_the_base_switch(study, root, tmp_path):
     render_all(load_sizing(root / "sizing" / "sg13g2.toml"), "test", tmp_path / "npn")
     with pytest.raises(study.StudyError, match="MBB2"):
@@ -48,20 +56,19 @@ def test_a_run_without_its_study_lines_fails(study, ideal, tmp_path, monkeypatch
         study.run(ideal, tmp_path / "out", 0.0, 0)
 
 
-def test_charge_against_the_held_value(study, root, ideal, tmp_path):
+def test_charge_against_the_held_value(root, equal_run):
     # By hand the floating pair passes C_S/2 times the held difference, where
     # C_S is eight units of 22.2 um grown by 0.15 um at 2 fF/um2 (7.99 pF). The
     # junctions' own charge makes the rest, well under 1 %.
-    result = study.run(ideal, tmp_path / "equal", 0.0, 0)
-    held, charge = result[0]
-    cs = nominal_capacitance(load_sizing(root / "sizing" / "sky130.toml")["kit"],
-                             load_sizing(root / "sizing" / "sky130.toml")["capacitor"])
+    (held, charge), _ = equal_run
+    sizing = load_sizing(root / "sizing" / "sky130.toml")
+    cs = nominal_capacitance(sizing["kit"], sizing["capacitor"])
     print(f"held {1e3 * held:.4f} mV, charge {1e15 * charge:.3f} fC, C_S/2 times held {1e15 * cs / 2 * held:.3f} fC")
     assert charge == pytest.approx(cs / 2 * held, rel=0.01)
 
 
-def test_raised_hold_level_moves_the_held_value_only(study, ideal, tmp_path):
-    equal = study.run(ideal, tmp_path / "equal", 0.0, 0)[0]
+def test_raised_hold_level_moves_the_held_value_only(study, equal_run, tmp_path):
+    equal, ideal = equal_run
     raised = study.run(ideal, tmp_path / "raised", 0.1, 0)[0]
     print(f"held {equal[0]:.6f} V and {raised[0]:.6f} V, charge {equal[1]:.6e} C and {raised[1]:.6e} C")
     assert raised[0] / equal[0] - 1 < -0.001

@@ -30,6 +30,14 @@ def _number(table, key, where):
     return float(value)
 
 
+def _capacitor_side(table, key, where, kit):
+    """One side of a MIM capacitor, no larger than the kit allows."""
+    side = _number(table, key, where)
+    if side > kit["max_capacitor_side_um"]:
+        raise SizingError(f"{where}: {key} = {side} is over the kit's {kit['max_capacitor_side_um']} um")
+    return side
+
+
 def _pattern(rows, letters, where):
     if not isinstance(rows, list) or not rows or not all(isinstance(r, str) for r in rows):
         raise SizingError(f"{where}: must be a list of strings")
@@ -127,10 +135,7 @@ def _check(data):
     capacitor = data["capacitor"]
     sizing = {"kit": kit, "capacitor": {}, "switch": {}}
     for key in ("unit_w_um", "unit_l_um"):
-        side = _number(capacitor, key, "capacitor")
-        if side > kit["max_capacitor_side_um"]:
-            raise SizingError(f"capacitor: {key} = {side} is over the kit's {kit['max_capacitor_side_um']} um")
-        sizing["capacitor"][key] = side
+        sizing["capacitor"][key] = _capacitor_side(capacitor, key, "capacitor", kit)
     units = capacitor.get("units")
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise SizingError(f"capacitor: 'units' must be a positive integer, not {units!r}")
@@ -146,9 +151,7 @@ def _check(data):
         raise SizingError(f"trim_capacitor: unknown keys {unknown}")
     sizing["trim_capacitor"] = {}
     for key in ("w_um", "l_um"):
-        side = _number(trim, key, "trim_capacitor")
-        if side > kit["max_capacitor_side_um"]:
-            raise SizingError(f"trim_capacitor: {key} = {side} is over the kit's {kit['max_capacitor_side_um']} um")
+        side = _capacitor_side(trim, key, "trim_capacitor", kit)
         if side < kit["min_capacitor_side_um"]:
             raise SizingError(f"trim_capacitor: {key} = {side} is below the kit's {kit['min_capacitor_side_um']} um")
         sizing["trim_capacitor"]["unit_" + key] = side
