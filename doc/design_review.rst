@@ -117,6 +117,11 @@ This table carries the findings of the plan's design review (DR1 to DR12) and th
      - The window ends when conduction ends, not when the ground switch opens. With 20 ns between the ground switch opening and the VB switch closing, the base floats and the PNP keeps conducting.
      - The base is handed from ground to VB with no gap, and the testbench reports the conduction after the window end as an equivalent time at I1. With the 50 µm base switch a floating base is worse than in the first cell, because the switch's turn-off charge pulls the base below ground (DR27).
      - Discharge testbench with ``-p gap=20n`` at tt: the first cell's schematic gives ``after_window_ns`` 28 ns and a held error of +1.49 % against +2.32 % with no gap, about −0.04 % a ns. The present cell, in the capacitance-only extraction of its layout before the redraw of DR28, gives 160 ns and −4.3 %. With no gap it gives 0.11 ns to 0.16 ns at the five corners (``signoff run``), against the 0.7 ns the plan allows. The gap figures are of the earlier settings.
+   * - DR23, DR25
+     - high
+     - SKY130, −40 °C: with both ends near mid-rail, the transfer T-switches do not pass the held sample within a sample.
+     - Open: the clock boosters.
+     - The booster testbench, not built; the discharge testbench transfers only at 125 °C.
    * - DR24
      - medium
      - DR18's split of the held-minus-window-end shift was wrong: most of it was conduction in the floating gap.

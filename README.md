@@ -75,7 +75,7 @@ The held value keeps the truncation error of the fast part of each discharge, so
 
 ### SKY130
 
-These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells with the converged testbench. signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %, and it is met at every corner in both chop states.
+These are the figures of `signoff run signoff/frontend_sky130.toml` on the extracted cells with the converged testbench. signoff extracts `cb_pair` with its wire resistance, because the discharge loops carry milliamperes as each window opens. The row's limit is ±0.2 %, and it is met at every corner in both chop states. These figures hold for the testbench's own conditions: ideal control edges of 0.2 ns with each complement switching with its signal, t1 centred in t2 and the read 0.5 µs after t2 ends. Slower or skewed control edges and a longer hold before the transfer both lower the held error.
 
 | corner | held error, state 0 | held error, state 1 | window-end error, state 0 | window-end error, state 1 | conduction after the window | VB drift |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ These are the figures of `signoff run signoff/frontend_sky130.toml` on the extra
 
 Without the trim capacitor the pair read +0.250 % to +0.285 %. The same testbench with ideal switches and no trim gives a floor of +0.218 % to +0.219 % at tt, ss, ff and sf with 8 pF a side, and +0.230 % to +0.249 % with 4 pF. About half of it is the current ratio at the window ends, 32.16 against 32 (window-end error +0.11 %), which the stored charge of the PNP makes by delaying the start of each discharge. The rest is the base step at the cut-off, which couples more charge through the forward-biased junction of the t1 side than through that of the t2 side. The 6.4 µm trim capacitor (85.8 fF, 1.07 % of C_S) lowers the held error by about 0.26 % (design review DR37). The transfer then passes the held value. With ideal switches, the charge that it delivers into an ideal virtual ground moves with the held ΔVBE within 0.001 % when the trim is switched in (`study/transfer_charge.py`). When the t1 side opens, its dump lifts the shared ground and moves the other side's sampling node by 9.5 mV to 12.2 mV for about a nanosecond, against the 1 mV that the plan allows, which stays open in `signoff/pending`.
 
-At tt the held error is +0.52 % (state 0) and +0.54 % (state 1) at −40 °C, and −0.090 % and −0.074 % at 27 °C (`study/run_discharge.sh -t` on the same extraction). On the schematic at tt the trim lowers the window-end error by 0.306 % to 0.308 % at −40, 27 and 125 °C, a fixed part of ΔVBE that the 1-point trim at 27 °C takes out. It lowers the held error by 0.226 %, 0.241 % and 0.262 %, because the charge of its ground switch, which opens after the window, shifts the t2 sample by about 55 µV whatever the temperature. The rise at −40 °C comes from the base, which settles to VB slowly there, and is left to the clock boosters.
+At tt the held error is +0.52 % (state 0) and +0.54 % (state 1) at −40 °C, and −0.090 % and −0.074 % at 27 °C (`study/run_discharge.sh -t` on the same extraction). On the schematic at tt the trim lowers the window-end error by 0.306 % to 0.308 % at −40, 27 and 125 °C, a fixed part of ΔVBE that the 1-point trim at 27 °C takes out. It lowers the held error by 0.226 %, 0.241 % and 0.262 %, because the charge of its ground switch, which opens after the window, shifts the t2 sample by about 55 µV whatever the temperature. The rise at −40 °C comes from the base, which settles to VB slowly there, and is left to the clock boosters. The built pair already fails the conversion at −40 °C (`cold_conversion`), because its transfer T-switches do not pass the held sample into an input level near mid-rail within a sample, which waits for the clock boosters.
 
 Two planted faults guard the switches. `base_switch_min_width` (the base-to-ground switch at 0.42 µm) reads −0.264 % (tt), −0.381 % (ss), −0.149 % (ff), +0.729 % (sf) and −1.579 % (fs), so signoff's fault check catches it at ss, sf and fs. `tswitch_single_device` collapses each T-switch on a sampling node into one device, including the ground switch of the trim capacitor's lower plate. It moves the row by at most 0.071 % (sf), and the row is still met, so it stays listed in `signoff/pending`.
 
